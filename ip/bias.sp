@@ -1,6 +1,6 @@
 * snowline-pix bias: every branch mirrors the bench's 1 uA
 
-.subckt bias vdd vss ibias nb pb pcas vfr
+.subckt bias vdd vss ibias nb pb pcas ncas vfr vlk
 
 * nmos reference, 1 uA in W/L 2u/2u
 xmref ibias ibias vss vss sg13_lv_nmos w=2u l=2u
@@ -14,12 +14,19 @@ xmpref pb pb vdd vdd sg13_lv_pmos w=4u l=2u
 xcpb vdd pb cap_cmim w=6u l=6u
 
 * cascode gate for the folded branch: weak diode leaves about 0.2 V on the csa source
-xmcgen pcas nb vss vss sg13_lv_nmos w=0.5u l=2u
-xmcref pcas pcas vdd vdd sg13_lv_pmos w=0.5u l=6u
+xmcgen pcas nb vss vss sg13_lv_nmos w=0.2u l=2u
+xmcref pcas pcas vdd vdd sg13_lv_pmos w=0.2u l=6u
 
-* feedback reference, one nmos vgs so sfo tracks the input device
-xmfgen vfr pb vdd vdd sg13_lv_pmos w=2u l=2u
-xmfref vfr vfr vss vss sg13_lv_nmos w=8u l=1u
+* cascode gate for the csa load: 0.1 uA into a weak diode, about 0.2 V above the load's vgs
+xmngen ncas pb vdd vdd sg13_lv_pmos w=0.8u l=2u
+xmnref ncas ncas vss vss sg13_lv_nmos w=0.2u l=4u
+
+* feedback reference sets the follower output: 0.4 uA into 500 kohm gives 0.2 V, so the
+* follower sink keeps its headroom at ff and hot, where an nmos vgs would fall to 80 mV.
+* vlk, a fifth of the way down, is where the leakage integrator holds sfo (pair split 4:1).
+xmfgen vfr pb vdd vdd sg13_lv_pmos w=3.2u l=2u
+xrfr1 vfr vlk vss rppd w=0.5u l=192u
+xrfr2 vlk vss vss rppd w=0.5u l=768u
 
 * wire estimates
 cw1 nb vss 5f

@@ -1,0 +1,50 @@
+# snowline-pix make targets
+SHELL := /bin/bash
+export TMPDIR ?= /tmp
+
+CONFIGS := $(wildcard signoff/*.toml)
+CHANNEL := signoff/channel.toml
+BENCHES := calibrate noise leakage pileup loop startup threshold
+VVP := build/rtl/calib.vvp
+
+.PHONY: all rtl typ corners mc test test-tcl test-rtl signoff core logic tot-sweep clean
+
+all: rtl
+
+rtl: $(VVP)
+
+$(VVP): rtl/calib.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# whole channel at typical, calibration logic in the loop
+typ: rtl
+	signoff sim $(CHANNEL) calibrate --corner tt
+
+# every bench over the three corners, and the mismatch samples at typical
+corners: rtl
+	@for b in $(BENCHES); do signoff sim $(CHANNEL) $$b || exit 1; done
+
+mc: rtl
+	signoff sim $(CHANNEL) threshold --corner tt --samples 40
+
+test: rtl test-tcl test-rtl signoff
+
+test-tcl:
+	tclsh tests/tcl/all.tcl
+
+test-rtl: rtl
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/calib_tb.vvp rtl/calib.sv tests/rtl/calib_tb.sv
+	vvp -n build/rtl/calib_tb.vvp
+
+signoff: rtl
+	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@echo "== open items (signoff/pending)"; cat signoff/pending
+
+core logic tot-sweep:
+	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,130 @@
+snowline-pix calibrate: whole channel from reset with the trim search acting in ngspice
+
+* calib.sv runs in Icarus through d_cosim. After the search: a 2000 e and a 1000 e hit through
+* the injection path (strobe), the clock stopped for the power window, then a sweep of all
+* eight codes (four 1500 e injections each) driven by the bench through a digital mux.
+
+.param ileak=1n
+* injected charge: the inj block's MIM (1.14u x 1.145u) at this corner's capacitance
+.param cinj={cap_carea*1.14*1.145 + 80e-18*(1.14+1.145)}
+.param epv={cinj/1.602e-19}
+.param tsweep=36.5u tcode=4.6u
+.options method=gear reltol=1e-4
+
+* levels above the leaf cells
+.include ip/core.sp
+.include ip/pixel.sp
+
+vsup vdd 0 {vdd}
+ib vdd ibias 1u
+
+* vcal: 1500 e for the search and the sweep, 2000 e and 1000 e for the two test hits
+vcalsrc vcals 0 pwl(0 {1500/epv} 29.5u {1500/epv} 29.6u {2000/epv} 31.5u {2000/epv}
++ 31.6u {1000/epv} 33.5u {1000/epv} 33.6u {1500/epv})
+rcal vcals vcal 1k
+
+cdet pad 0 200f
+ileak pad 0 {ileak}
+
+* clock 10 MHz from a digital oscillator, so its edges do not depend on the analog time step;
+* stopped from 34 us. Reset released at 2 us; two strobes.
+vosc oscctl 0 0.5
+aosc oscctl dclkp osc10
+.model osc10 d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-10 fall_delay=1e-10)
+vrun run 0 pwl(0 {vdd} 34u {vdd} 34.001u 0)
+vrst rstn 0 pwl(0 0 2u 0 2.001u {vdd})
+vstb strobe 0 pwl(0 0 30.45u 0 30.451u {vdd} 30.65u {vdd} 30.651u 0
++ 32.45u 0 32.451u {vdd} 32.65u {vdd} 32.651u 0)
+
+* sweep: code k from tsweep + k*tcode, injections 0.6 us later, 1 us apart, 0.5 us wide
+vsel sel 0 pwl(0 0 36u 0 36.001u {vdd})
+vf2 f2 0 pwl(0 0 {tsweep+4*tcode} 0 {tsweep+4*tcode+1n} {vdd})
+vf1 f1 0 pwl(0 0 {tsweep+2*tcode} 0 {tsweep+2*tcode+1n} {vdd} {tsweep+4*tcode} {vdd}
++ {tsweep+4*tcode+1n} 0 {tsweep+6*tcode} 0 {tsweep+6*tcode+1n} {vdd})
+vf0 f0 0 pulse(0 {vdd} {tsweep+tcode} 1n 1n {tcode-1n} {2*tcode})
+vfinj finj 0 pulse(0 {vdd} {tsweep+0.6u} 1n 1n 0.5u 1u 40)
+
+* logic and bench glue in the digital domain
+aadc [run rstn hit strobe sel f2 f1 f0 finj] [drun drst dhit dstb dsel df2 df1 df0 dfinj] adcb
+.model adcb adc_bridge(in_low={0.33*vdd} in_high={0.67*vdd})
+aclk [dclkp drun] dclk dand
+adut [dclk drst dhit dstb] [dinj dc2 dc1 dc0 ddone drange] null dut
+.model dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calib.vvp"]
+ainv dsel dseln dinv
+amx1 [dinj dseln] dmx1 dand
+amx2 [dfinj dsel] dmx2 dand
+amx3 [dmx1 dmx2] dinjm dor
+amx4 [dc2 dseln] dmx4 dand
+amx5 [df2 dsel] dmx5 dand
+amx6 [dmx4 dmx5] dc2m dor
+amx7 [dc1 dseln] dmx7 dand
+amx8 [df1 dsel] dmx8 dand
+amx9 [dmx7 dmx8] dc1m dor
+amx10 [dc0 dseln] dmx10 dand
+amx11 [df0 dsel] dmx11 dand
+amx12 [dmx10 dmx11] dc0m dor
+.model dand d_and
+.model dor d_or
+.model dinv d_inverter
+adac [dinjm dc2m dc1m dc0m ddone drange] [injd c2d c1d c0d done range] dacb
+.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+
+* the logic's drivers
+rinj injd inj 1k
+rc2 c2d code2 1k
+rc1 c1d code1 1k
+rc0 c0d code0 1k
+cdone done 0 5f
+crange range 0 5f
+
+xpix vdd 0 ibias vcal pad inj code2 code1 code0 hit pixel
+chit hit 0 5f
+
+.control
+set num_threads=1
+tran 5n 73.5u
+meas tran vdd_v find v(vdd) at=1u
+meas tran t_done when v(done)=0.5 rise=1
+* clock edges from reset release to done; done follows its edge by the logic and bridge delays
+let cal_cycles = floor((t_done - 2u)/100n + 0.5)
+let t_read = t_done + 200n
+meas tran b2 find v(c2d) at=$&t_read
+meas tran b1 find v(c1d) at=$&t_read
+meas tran b0 find v(c0d) at=$&t_read
+meas tran rng find v(range) at=$&t_read
+let code = 4*(b2 gt 0.5) + 2*(b1 gt 0.5) + (b0 gt 0.5)
+let range_flag = rng gt 0.5
+
+meas tran hit_2000 max v(hit) from=30.4u to=31.0u
+meas tran hit_1000 max v(hit) from=32.4u to=33.0u
+let fire_2000 = hit_2000 gt vdd_v/2
+let fire_1000 = hit_1000 gt vdd_v/2
+
+meas tran i_idle avg i(vsup) from=35u to=36u
+let power_uw = -1e6*i_idle*vdd_v
+
+* sweep: smallest code with at least three of four injections firing, else 7
+let sweep_code = 7
+let k = 7
+while k ge 0
+  let fires = 0
+  let j = 0
+  while j lt 4
+    let t0 = 36.5u + k*4.6u + 0.6u + j*1u
+    let t1 = t0 + 0.45u
+    meas tran hk max v(hit) from=$&t0 to=$&t1
+    let fires = fires + (hk gt vdd_v/2)
+    let j = j + 1
+  end
+  echo "sweep code $&k: $&fires of 4"
+  if fires ge 3
+    let sweep_code = k
+  end
+  let k = k - 1
+end
+
+let code_error = abs(code - sweep_code)
+let works = (cal_cycles le 256) and (code_error eq 0) and (fire_2000 eq 1) and (fire_1000 eq 0)
+print cal_cycles code range_flag sweep_code code_error fire_2000 fire_1000 power_uw works
+.endc
+.end

@@ -1,0 +1,110 @@
+snowline-pix loop: return ratio of the Cf loop and of the dc feedback loop, 0 and 20 nA
+
+* Each loop is opened by a Tian probe (series vt, shunt it), T = (Tv*Ti - 1)/(Tv + Ti + 2) with
+* Tv = -v(d)/v(l) from vt and Ti = i(vt)/(1 - i(vt)) from it. The feedback loop is measured
+* around the amplifier with Cf in place. For the Cf loop the feedback's input is held at ac
+* ground by lbrk and cbrk, which pass its dc operating point.
+
+.param ileak=0 vac_cf=0 iac_cf=0 vac_fb=0 iac_fb=0 lbrk=1p cbrk=1e-18
+.options method=gear reltol=1e-4
+
+vsup vdd 0 {vdd}
+ib vdd ibias 1u
+xbias vdd 0 ibias nb pb pcas ncas vfr vlk bias
+
+* detector
+cdet in 0 200f
+ileak in 0 {ileak}
+
+* amplifier with both loops opened at probes
+xcsa vdd 0 in out sfo cfd nb pb pcas ncas csa
+vtcf in cfd dc 0 ac {vac_cf}
+itcf 0 in dc 0 ac {iac_cf}
+xfbk vdd 0 in sfol vfr vlk nb pb fbk
+vtfb sfol sfom dc 0 ac {vac_fb}
+lbrk sfom sfo {lbrk}
+cbrk sfol 0 {cbrk}
+itfb 0 sfol dc 0 ac {iac_fb}
+
+* next stage on the follower
+xacc vdd 0 sfo din dtop acc
+xdisc vdd 0 din dref hit nb disc
+xtrim vdd 0 dtop c2 c1 c0 dref pb trim
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
+chit hit 0 5f
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* cf loop, 0  leakage
+alterparam ileak=0
+alterparam lbrk=1e6
+alterparam cbrk=1
+alterparam vac_cf=1
+reset
+ac dec 20 1k 10g
+alterparam vac_cf=0
+alterparam iac_cf=1
+reset
+ac dec 20 1k 10g
+alterparam iac_cf=0
+let tv = -ac1.v(cfd)/ac1.v(in)
+let ti = ac2.i(vtcf)/(1 - ac2.i(vtcf))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_cf_0.dat real(t) imag(t)
+
+* fb loop, 0  leakage
+alterparam ileak=0
+alterparam lbrk=1p
+alterparam cbrk=1e-18
+alterparam vac_fb=1
+reset
+ac dec 20 1k 10g
+alterparam vac_fb=0
+alterparam iac_fb=1
+reset
+ac dec 20 1k 10g
+alterparam iac_fb=0
+let tv = -ac3.v(sfo)/ac3.v(sfol)
+let ti = ac4.i(vtfb)/(1 - ac4.i(vtfb))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_fb_0.dat real(t) imag(t)
+
+* cf loop, 20n leakage
+alterparam ileak=20n
+alterparam lbrk=1e6
+alterparam cbrk=1
+alterparam vac_cf=1
+reset
+ac dec 20 1k 10g
+alterparam vac_cf=0
+alterparam iac_cf=1
+reset
+ac dec 20 1k 10g
+alterparam iac_cf=0
+let tv = -ac5.v(cfd)/ac5.v(in)
+let ti = ac6.i(vtcf)/(1 - ac6.i(vtcf))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_cf_20.dat real(t) imag(t)
+
+* fb loop, 20n leakage
+alterparam ileak=20n
+alterparam lbrk=1p
+alterparam cbrk=1e-18
+alterparam vac_fb=1
+reset
+ac dec 20 1k 10g
+alterparam vac_fb=0
+alterparam iac_fb=1
+reset
+ac dec 20 1k 10g
+alterparam iac_fb=0
+let tv = -ac7.v(sfo)/ac7.v(sfol)
+let ti = ac8.i(vtfb)/(1 - ac8.i(vtfb))
+let t = (tv*ti - 1)/(tv + ti + 2)
+wrdata loop_fb_20.dat real(t) imag(t)
+.endc
+.end

@@ -1,0 +1,31 @@
+* snowline-pix ac coupling: Cac into din, baseline divider shared with the trim as dtop
+
+.subckt acc vdd vss sfo din dtop
+
+* coupling capacitor, bottom plate on the driven side
+xcac din sfo cap_cmim w=18.6u l=18.6u
+
+* baseline divider, half of vdd from eight 333 kohm units (0.45 uA)
+xrd1 vdd d1 vss rppd w=0.5u l=655u
+xrd2 d1 d2 vss rppd w=0.5u l=655u
+xrd3 d2 d3 vss rppd w=0.5u l=655u
+xrd4 d3 dtop vss rppd w=0.5u l=655u
+xrd5 dtop d5 vss rppd w=0.5u l=655u
+xrd6 d5 d6 vss rppd w=0.5u l=655u
+xrd7 d6 d7 vss rppd w=0.5u l=655u
+xrd8 d7 vss vss rppd w=0.5u l=655u
+
+* Split decoupling, about equal to each rail once the resistor substrate capacitance is
+* counted, so dtop follows a supply ramp at once instead of after a few microseconds.
+xcdp vdd dtop cap_cmim w=24u l=24u
+xcdn dtop vss cap_cmim w=21u l=21u
+
+* Feed to din. The divider sits behind 278 kohm, so it is this resistor with Cac and the
+* disc gate that sets the 0.17 us high-pass, and the divider can run at low current.
+* Four pieces spread the resistor's substrate capacitance along the line.
+xrf1 dtop f1 vss rppd w=0.5u l=136.5u
+xrf2 f1 f2 vss rppd w=0.5u l=136.5u
+xrf3 f2 f3 vss rppd w=0.5u l=136.5u
+xrf4 f3 din vss rppd w=0.5u l=136.5u
+
+.ends acc

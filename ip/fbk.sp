@@ -1,0 +1,54 @@
+* snowline-pix dc feedback: constant-current return and a slow loop that sources the leakage
+
+.subckt fbk vdd vss in sfo vfr vlk nb pb
+
+* pair tail Ifb, about 6 nA from the reference line
+xmtail cs pb vdd vdd sg13_lv_pmos w=0.3u l=20u
+* pair in its own well; the sfo side feeds the mirror, the vfr side feeds the input
+xmsense na sfo cs cs sg13_lv_pmos w=1u l=2u
+xmret in vfr cs cs sg13_lv_pmos w=1u l=2u
+
+* fast mirror takes the sense current back out of the input. Minimum gates keep its pole
+* near 8 MHz at 5 nA, well above the loop's crossing.
+xmdiode na na vss vss sg13_lv_nmos w=0.15u l=0.5u
+xmsink in na vss vss sg13_lv_nmos w=0.15u l=0.5u
+
+* leakage integrator: a slow transconductor holds sfo at vlk, about 47 mV under vfr, so the
+* pair idles near 4:1 whatever the leakage and mismatch. A hit then returns at about 1.6 Ifb.
+* An earlier version compared a copy of the sense current with a reference; the minimum-size
+* mirror's mismatch (about 37 % sigma) could ask for more than Ifb and latch the input high.
+* 1 nA tail: a 20000 e hit drives the pair hard for 0.3 us and moves z only 2 mV at this slew
+xmotail os pb vdd vdd sg13_lv_pmos w=0.15u l=40u
+xmoin on sfo os os sg13_lv_pmos w=2u l=4u
+xmoref z vlk os os sg13_lv_pmos w=2u l=4u
+xmomd on on vss vss sg13_lv_nmos w=1u l=4u
+xmomo z on vss vss sg13_lv_nmos w=1u l=4u
+* MIM: a thin-oxide gate of this size leaks nA at ff, as much as the loop's currents
+xcz z vss cap_cmim w=10u l=10u
+
+* leakage source: z sits near one nmos vgs, so it starts at 0 with the source off and
+* has little to travel at power-up
+xmgm npd z vss vss sg13_lv_nmos w=0.15u l=12u
+xmpd npd npd vdd vdd sg13_lv_pmos w=0.5u l=2u
+xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u
+
+* start-up: while the input sits far below its working point (supply ramp, leakage), a
+* scaled copy of the input device starves, nh falls and a limited source charges the input.
+* The copy runs at 1/53 of the input device's density against 2 nA, so it trips about
+* 80 mV below the working point; a hit moves the input by under 20 mV. ny idles at 0,
+* so the inverter draws nothing.
+xmcmp ny in vss vss sg13_lv_nmos w=0.6u l=1u
+xmcmpl ny pb vdd vdd sg13_lv_pmos w=0.15u l=20u
+xminvn nh ny vss vss sg13_lv_nmos w=0.15u l=0.5u
+xminvp nh ny vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xmhelp in nh vdd vdd sg13_lv_pmos w=0.15u l=20u
+* the same flag adds about 20 nA to the integrator's tail, so z walks to its working point
+* at about 130 mV/us while the input is held low (supply ramp, a step of leakage)
+xmobst osb pb vdd vdd sg13_lv_pmos w=0.3u l=4u
+xmobsw os nh osb vdd sg13_lv_pmos w=0.3u l=0.5u
+
+* wire estimates
+cwz z vss 2f
+cwna na vss 1f
+
+.ends fbk

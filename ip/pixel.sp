@@ -1,0 +1,38 @@
+* snowline-pix analog top
+
+.subckt pixel vdd vss ibias vcal pad inj code2 code1 code0 hit
+
+xbias vdd vss ibias nb pb pcas ncas vfr vlk bias
+xcore vdd vss pad sfo nb pb pcas ncas vfr vlk core
+xacc vdd vss sfo din dtop acc
+xtrim vdd vss dtop code2i code1i code0i dref pb trim
+xdisc vdd vss din dref hit nb disc
+xinj vdd vss vcal inji pad inj
+
+* buffers on the logic's lines: two minimum inverters each, so the logic sees a small gate
+* load and the blocks get clean local edges
+xbc2n code2b code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbc2p code2b code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbc2nn code2i code2b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbc2pp code2i code2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbc1n code1b code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbc1p code1b code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbc1nn code1i code1b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbc1pp code1i code1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbc0n code0b code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbc0p code0b code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbc0nn code0i code0b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbc0pp code0i code0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbinjn injb inj vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbinjp injb inj vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbinjnn inji injb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbinjpp inji injb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* wire estimates: bump pad and input route, follower route to the coupling capacitor
+cwpad pad vss 20f
+cwsfo sfo vss 5f
+cwdin din vss 3f
+cwdref dref vss 3f
+cwinj inji vss 3f
+
+.ends pixel

@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met in simulation while the first cut was built, with its cause and
+the fix that went in. Figures are from scratch runs of the core with the bias block, a 200 fF
+detector and a stand-in load at sfo, unless the entry names a bench.
+
+## Follower collapsed at ff and 70 C
+The feedback reference vfr was one NMOS gate-source voltage (0.25 uA into W/L 8u/1u). At ff and
+70 C it fell to 82 mV, so sfo had to sit near 50 mV and the follower's 1 uA sink dropped out of
+saturation. The amplifier output went to ground and the loop lost control. vfr is now 0.4 uA
+from the PMOS line into a 500 kohm rppd, about 0.24 V at every corner.
+
+## Integrator capacitor leaked at ff
+The leakage integrator first used a 25 um^2 thin-oxide NMOS as its capacitor. Its gate current
+is 2 nA at tt and 11 nA at ff (0.9 V across it), as large as the currents the integrator
+compares, so at ff the integrator ran to a rail and the amplifier saturated. The capacitor is
+now a cap_cmim.
+
+## Slow mirror gave an undershoot after large hits
+The mirror that returns the sense current to the input had W/L 1u/4u devices, about 100 fF on
+its gate node. During a 20000 e hit the sense side turns off and that node decays slowly, and
+after the hit it recharged in about 1 us, so the sink lagged and sfo went 57 mV below its
+baseline. Minimum devices (0.15u/0.5u) bring that node's pole to about 8 MHz at 5 nA.
+
+## Feedback loop phase margin of 52 degrees
+With a 15 nA tail, a 2:1 idle split and the large mirror, the feedback loop crossed at 4.5 MHz,
+close to the mirror pole and the amplifier's own closed-loop pole. The tail is now about 7.5 nA,
+the integrator holds the pair at a 4:1 split (which lowers the pair's transconductance for the
+same return current) and the mirror is minimum size. The loop bench's stand-in run gave 72 to 84
+degrees at tt.
+
+## Open-loop gain near 250
+With a plain NMOS sink as the load, its output resistance (1.6 Mohm at 1 uA, L = 4u) set the
+charge amplifier's gain, and the Cf loop's return ratio was only 4.5. The load is now cascoded
+from a new bias line ncas, which raised the return ratio to about 20 and the peak at din for
+1500 e from 26 mV to 29 mV.
+
+## Start-up slower than 10 us at ss and with leakage
+The leakage integrator starts from zero and can only move at nA into 150 fF, and the input node
+charges at nA into 200 fF. Three attempts are recorded:
+1. A start-up device from the input to vfr: it conducted in normal operation at ff (in - vfr was
+   large there) and unbalanced the integrator. Replaced.
+2. A scaled copy of the input device against 2 nA, driving a limited source into the input while
+   the input sits 80 mV or more below its working point. This brought the input up within about
+   1 us, but the integrator then wound up while the amplifier was still saturated, so the input
+   overshot and the slow discharge of the input node set the settling time.
+3. The same flag pre-charging the integrator node at 15 nA. At tt without leakage the channel
+   settles in 4.4 us; at ss it takes 14 us without leakage and 20 us with 20 nA.
+The limit of 10 us is not met at ss; the row stays open with the startup bench's figure.

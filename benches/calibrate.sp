@@ -8,7 +8,7 @@ snowline-pix calibrate: whole channel from reset with the trim search acting in 
 * injected charge: the inj block's MIM (1.14u x 1.145u) at this corner's capacitance
 .param cinj={cap_carea*1.14*1.145 + 80e-18*(1.14+1.145)}
 .param epv={cinj/1.602e-19}
-.param tsweep=36.5u tcode=4.6u
+.param tsweep=36.5u tcode=5.2u
 .options method=gear reltol=1e-4
 
 * levels above the leaf cells
@@ -36,13 +36,46 @@ vrst rstn 0 pwl(0 0 2u 0 2.001u {vdd})
 vstb strobe 0 pwl(0 0 30.45u 0 30.451u {vdd} 30.65u {vdd} 30.651u 0
 + 32.45u 0 32.451u {vdd} 32.65u {vdd} 32.651u 0)
 
-* sweep: code k from tsweep + k*tcode, injections 0.6 us later, 1 us apart, 0.5 us wide
+* sweep: code k from tsweep + k*tcode, with the search's own timing: four injection slots of
+* 1.2 us (inj high for 0.6 us), the first 0.4 us after the code change
 vsel sel 0 pwl(0 0 36u 0 36.001u {vdd})
 vf2 f2 0 pwl(0 0 {tsweep+4*tcode} 0 {tsweep+4*tcode+1n} {vdd})
 vf1 f1 0 pwl(0 0 {tsweep+2*tcode} 0 {tsweep+2*tcode+1n} {vdd} {tsweep+4*tcode} {vdd}
 + {tsweep+4*tcode+1n} 0 {tsweep+6*tcode} 0 {tsweep+6*tcode+1n} {vdd})
 vf0 f0 0 pulse(0 {vdd} {tsweep+tcode} 1n 1n {tcode-1n} {2*tcode})
-vfinj finj 0 pulse(0 {vdd} {tsweep+0.6u} 1n 1n 0.5u 1u 40)
+* injection edges at tsweep + k*tcode + 0.4u + j*1.2u, k = 0..7, j = 0..3
+vfinj finj 0 pwl(0 0 36.900u 0 36.901u {vdd} 37.500u {vdd} 37.501u 0
++ 38.100u 0 38.101u {vdd} 38.700u {vdd} 38.701u 0
++ 39.300u 0 39.301u {vdd} 39.900u {vdd} 39.901u 0
++ 40.500u 0 40.501u {vdd} 41.100u {vdd} 41.101u 0
++ 42.100u 0 42.101u {vdd} 42.700u {vdd} 42.701u 0
++ 43.300u 0 43.301u {vdd} 43.900u {vdd} 43.901u 0
++ 44.500u 0 44.501u {vdd} 45.100u {vdd} 45.101u 0
++ 45.700u 0 45.701u {vdd} 46.300u {vdd} 46.301u 0
++ 47.300u 0 47.301u {vdd} 47.900u {vdd} 47.901u 0
++ 48.500u 0 48.501u {vdd} 49.100u {vdd} 49.101u 0
++ 49.700u 0 49.701u {vdd} 50.300u {vdd} 50.301u 0
++ 50.900u 0 50.901u {vdd} 51.500u {vdd} 51.501u 0
++ 52.500u 0 52.501u {vdd} 53.100u {vdd} 53.101u 0
++ 53.700u 0 53.701u {vdd} 54.300u {vdd} 54.301u 0
++ 54.900u 0 54.901u {vdd} 55.500u {vdd} 55.501u 0
++ 56.100u 0 56.101u {vdd} 56.700u {vdd} 56.701u 0
++ 57.700u 0 57.701u {vdd} 58.300u {vdd} 58.301u 0
++ 58.900u 0 58.901u {vdd} 59.500u {vdd} 59.501u 0
++ 60.100u 0 60.101u {vdd} 60.700u {vdd} 60.701u 0
++ 61.300u 0 61.301u {vdd} 61.900u {vdd} 61.901u 0
++ 62.900u 0 62.901u {vdd} 63.500u {vdd} 63.501u 0
++ 64.100u 0 64.101u {vdd} 64.700u {vdd} 64.701u 0
++ 65.300u 0 65.301u {vdd} 65.900u {vdd} 65.901u 0
++ 66.500u 0 66.501u {vdd} 67.100u {vdd} 67.101u 0
++ 68.100u 0 68.101u {vdd} 68.700u {vdd} 68.701u 0
++ 69.300u 0 69.301u {vdd} 69.900u {vdd} 69.901u 0
++ 70.500u 0 70.501u {vdd} 71.100u {vdd} 71.101u 0
++ 71.700u 0 71.701u {vdd} 72.300u {vdd} 72.301u 0
++ 73.300u 0 73.301u {vdd} 73.900u {vdd} 73.901u 0
++ 74.500u 0 74.501u {vdd} 75.100u {vdd} 75.101u 0
++ 75.700u 0 75.701u {vdd} 76.300u {vdd} 76.301u 0
++ 76.900u 0 76.901u {vdd} 77.500u {vdd} 77.501u 0)
 
 * logic and bench glue in the digital domain
 aadc [run rstn hit strobe sel f2 f1 f0 finj] [drun drst dhit dstb dsel df2 df1 df0 dfinj] adcb
@@ -82,7 +115,7 @@ chit hit 0 5f
 
 .control
 set num_threads=1
-tran 5n 73.5u
+tran 5n 78.5u
 meas tran vdd_v find v(vdd) at=1u
 meas tran t_done when v(done)=0.5 rise=1
 * clock edges from reset release to done; done follows its edge by the logic and bridge delays
@@ -110,8 +143,8 @@ while k ge 0
   let fires = 0
   let j = 0
   while j lt 4
-    let t0 = 36.5u + k*4.6u + 0.6u + j*1u
-    let t1 = t0 + 0.45u
+    let t0 = 36.5u + k*5.2u + 0.4u + j*1.2u
+    let t1 = t0 + 0.55u
     meas tran hk max v(hit) from=$&t0 to=$&t1
     let fires = fires + (hk gt vdd_v/2)
     let j = j + 1

@@ -44,7 +44,7 @@ foreach leak 0 20n
     set mid = "$&mid"
     alterparam qinj=$mid
     reset
-    tran 0.5n 1u
+    tran 1n 1u
     meas tran vdd_v find v(vdd) at=0.4u
     meas tran sfo_base find v(xpix.sfo) at=0.49u
     meas tran sfo_peak max v(xpix.sfo) from=0.5u to=0.7u

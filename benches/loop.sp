@@ -29,7 +29,7 @@ itfb 0 sfol dc 0 ac {iac_fb}
 * next stage on the follower
 xacc vdd 0 sfo din dtop acc
 xdisc vdd 0 din dref hit nb disc
-xtrim vdd 0 dtop c2 c1 c0 dref pb trim
+xtrim vdd 0 dtop c2 c1 c0 dref nb trim
 vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0

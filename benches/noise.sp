@@ -3,7 +3,7 @@ snowline-pix noise: ENC at din with a 200 fF detector and 1 nA of leakage
 * .noise gives the rms noise at din; a true-charge transient from the detector source gives
 * the peak at din per electron. The clocked parts are static here, so this is an estimate.
 
-.param ileak=1n qtest=1500
+.param ileak=1n
 .options method=gear reltol=1e-4
 
 * levels above the leaf cells
@@ -17,7 +17,7 @@ rcal vcals vcal 1k
 
 cdet pad 0 200f
 ileak pad 0 {ileak}
-ihit pad 0 dc 0 ac 1 pwl(0 0 1u 0 1.001u {qtest*1.602e-19/10n} 1.01u {qtest*1.602e-19/10n} 1.011u 0)
+ihit pad 0 dc 0 ac 1 pwl(0 0 1u 0 1.001u {1500*1.602e-19/10n} 1.01u {1500*1.602e-19/10n} 1.011u 0)
 
 * code 3, injection idle
 vc2 c2s 0 0
@@ -35,14 +35,14 @@ chit hit 0 5f
 .control
 set num_threads=1
 noise v(xpix.din) ihit dec 20 1k 1g
-let noise_din_uv = 1e6*noise2.onoise_total
+let noise_uv = 1e6*noise2.onoise_total
+set noise_uv = "$&noise_uv"
 tran 0.2n 1.6u
 meas tran din_base find v(xpix.din) at=0.99u
 meas tran din_peak max v(xpix.din) from=1u to=1.3u
-meas tran t_peak when v(xpix.din)=din_peak from=1u to=1.3u
-let gain_uv_per_e = 1e6*(din_peak - din_base)/qtest
-let peaking_ns = 1e9*(t_peak - 1u)
+let gain_uv_per_e = 1e6*(din_peak - din_base)/1500
+let noise_din_uv = $noise_uv
 let enc_e = noise_din_uv/gain_uv_per_e
-print noise_din_uv gain_uv_per_e peaking_ns enc_e
+print noise_din_uv gain_uv_per_e enc_e
 .endc
 .end

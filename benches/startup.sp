@@ -47,7 +47,7 @@ foreach leak 0 20n
   meas tran hit_2000 max v(hit) from=14u to=14.45u
   let fire = hit_2000 gt vdd_v/2
   echo "fire_2000_$leak = $&fire"
-  wrdata startup_$leak.dat v(xpix.din) v(xpix.sfo)
+  wrdata startup_$leak v(xpix.din) v(xpix.sfo)
 end
 .endc
 .end

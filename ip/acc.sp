@@ -16,9 +16,11 @@ xrd7 d6 d7 vss rppd w=0.5u l=655u
 xrd8 d7 vss vss rppd w=0.5u l=655u
 
 * Split decoupling, about equal to each rail once the resistor substrate capacitance is
-* counted, so dtop follows a supply ramp at once instead of after a few microseconds.
-xcdp vdd dtop cap_cmim w=24u l=24u
-xcdn dtop vss cap_cmim w=21u l=21u
+* counted, so dtop follows a supply ramp at once instead of after a few microseconds. About
+* 0.3 pF in all: din and dref both ride on dtop, so its own disturbances are common to both,
+* and a larger capacitor (1.5 pF) made din take 11 us to settle after the amplifier started.
+xcdp vdd dtop cap_cmim w=11u l=11u
+xcdn dtop vss cap_cmim w=9.5u l=9.5u
 
 * Feed to din. The divider sits behind 278 kohm, so it is this resistor with Cac and the
 * disc gate that sets the 0.17 us high-pass, and the divider can run at low current.

@@ -9,17 +9,25 @@ xrnb ibias nb vss rppd w=0.5u l=10u
 xcnb nb vss cap_cmim w=6u l=6u
 
 * pmos line: 0.5 uA into a W/L 4u/2u diode, so W/L 8u/2u gives 1 uA
-xmpgen pb nb vss vss sg13_lv_nmos w=1u l=2u
-xmpref pb pb vdd vdd sg13_lv_pmos w=4u l=2u
-xcpb vdd pb cap_cmim w=6u l=6u
+xmpgen pbd nb vss vss sg13_lv_nmos w=1u l=2u
+xmpref pbd pbd vdd vdd sg13_lv_pmos w=4u l=2u
+* The fold source copies this line seven times, so its noise was the largest at din.
+* A long pmos (about 1 Mohm) and 300 fF filter it from 500 kHz; a slower filter held every
+* pmos source off for microseconds after a supply ramp.
+xmrpb pb vss pbd vdd sg13_lv_pmos w=0.15u l=3.3u
+xcpb vdd pb cap_cmim w=14u l=14u
 
 * cascode gate for the folded branch: weak diode leaves about 0.2 V on the csa source
-xmcgen pcas nb vss vss sg13_lv_nmos w=0.2u l=2u
-xmcref pcas pcas vdd vdd sg13_lv_pmos w=0.2u l=6u
+xmcgen pcd nb vss vss sg13_lv_nmos w=0.2u l=2u
+xmcref pcd pcd vdd vdd sg13_lv_pmos w=0.2u l=6u
+xmrpc pcas vss pcd vdd sg13_lv_pmos w=0.15u l=3.3u
+xcpc vdd pcas cap_cmim w=14u l=14u
 
 * cascode gate for the csa load: 0.1 uA into a weak diode, about 0.2 V above the load's vgs
-xmngen ncas pb vdd vdd sg13_lv_pmos w=0.8u l=2u
-xmnref ncas ncas vss vss sg13_lv_nmos w=0.2u l=4u
+xmngen ncd pb vdd vdd sg13_lv_pmos w=0.8u l=2u
+xmnref ncd ncd vss vss sg13_lv_nmos w=0.2u l=4u
+xmrnc ncas vdd ncd vss sg13_lv_nmos w=0.15u l=3.3u
+xcnc ncas vss cap_cmim w=14u l=14u
 
 * feedback reference sets the follower output: 0.4 uA into 500 kohm gives 0.2 V, so the
 * follower sink keeps its headroom at ff and hot, where an nmos vgs would fall to 80 mV.

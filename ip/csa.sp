@@ -17,9 +17,10 @@ xmload y nb vss vss sg13_lv_nmos w=2u l=2u
 * The core ties cf to in; it is a port of its own so the loop bench can open the Cf loop.
 xcf out cf cap_cmim w=1.78u l=1.78u
 
-* follower, 1 uA
+* follower, 1.5 uA: it drives the 0.5 pF coupling capacitor, and its output pole sits inside
+* the feedback loop, whose margin at ff came to 56 degrees with 1 uA
 xmsf vdd out sfo vss sg13_lv_nmos w=4u l=0.5u
-xmsfb sfo nb vss vss sg13_lv_nmos w=2u l=2u
+xmsfb sfo nb vss vss sg13_lv_nmos w=3u l=2u
 
 * wire estimates
 cwin in vss 10f

@@ -34,11 +34,11 @@ xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u
 
 * start-up: while the input sits far below its working point (supply ramp, leakage), a
 * scaled copy of the input device starves, nh falls and a limited source charges the input.
-* The copy runs at 1/53 of the input device's density against 2 nA, so it trips about
-* 80 mV below the working point; a hit moves the input by under 20 mV. ny idles at 0,
-* so the inverter draws nothing.
+* The copy runs at 1/53 of the input device's density (about 110 nA) against 9 nA, so it
+* trips about 80 mV below the working point; a hit moves the input by under 20 mV. ny idles
+* at 0, so the inverter draws nothing.
 xmcmp ny in vss vss sg13_lv_nmos w=0.6u l=1u
-xmcmpl ny pb vdd vdd sg13_lv_pmos w=0.15u l=20u
+xmcmpl ny pb vdd vdd sg13_lv_pmos w=0.15u l=4u
 xminvn nh ny vss vss sg13_lv_nmos w=0.15u l=0.5u
 xminvp nh ny vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xmhelp in nh vdd vdd sg13_lv_pmos w=0.15u l=20u

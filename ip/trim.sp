@@ -2,8 +2,8 @@
 
 .subckt trim vdd vss dtop code2 code1 code0 dref nb
 
-* Trim current, 62 nA. A stack of sixteen 2u/2u units holds its ratio to nb within about
-* 5 % over the corners, where a single long or narrow device here moves by 20 %.
+* Trim current, near 60 nA. A stack of sixteen 2u/2u units holds its ratio to nb within
+* about 5 % over the corners, where a single long or narrow device here moves by 20 %.
 xra1 ref nb ra1 vss sg13_lv_nmos w=2u l=2u
 xra2 ra1 nb ra2 vss sg13_lv_nmos w=2u l=2u
 xra3 ra2 nb ra3 vss sg13_lv_nmos w=2u l=2u
@@ -34,9 +34,9 @@ xs5 t4 sg t5 t0 sg13_lv_pmos w=54u l=2u ng=27
 xs6 t5 sg t6 t0 sg13_lv_pmos w=54u l=2u ng=27
 xs7 t6 sg t7 t0 sg13_lv_pmos w=54u l=2u ng=27
 
-* Step gate bias. One 2u finger at 62 nA on dtop sets the vsg of the 27-finger steps, so a
-* step is Itr over a fixed multiple of that finger's conductance and the supply does not
-* enter. The diode also takes back from dtop the current the string puts in.
+* Step gate bias. One 2u finger on dtop at the same current sets the vsg of the 27-finger
+* steps, so a step is Itr over a fixed multiple of that finger's conductance and the supply
+* does not enter. The diode also takes back from dtop the current the string puts in.
 xsr sg sg dtop t0 sg13_lv_pmos w=2u l=2u
 xrb1 sg nb rb1 vss sg13_lv_nmos w=2u l=2u
 xrb2 rb1 nb rb2 vss sg13_lv_nmos w=2u l=2u
@@ -55,8 +55,8 @@ xrb14 rb13 nb rb14 vss sg13_lv_nmos w=2u l=2u
 xrb15 rb14 nb rb15 vss sg13_lv_nmos w=2u l=2u
 xrb16 rb15 nb vss vss sg13_lv_nmos w=2u l=2u
 
-* coarse offset, Itr x 260 kohm
-xrc t7 dtop vss rppd w=0.5u l=506u
+* coarse offset, Itr x 229 kohm; set from the transient thresholds so codes 3 and 4 straddle 1500 e at tt
+xrc t7 dtop vss rppd w=0.5u l=447u
 
 * code complements
 xc2p c2n code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -126,7 +126,7 @@ xw5 dref s5 t5 vdd sg13_lv_pmos w=0.3u l=0.2u
 xw6 dref s6 t6 vdd sg13_lv_pmos w=0.3u l=0.2u
 xw7 dref s7 t7 vdd sg13_lv_pmos w=0.3u l=0.2u
 
-* dref held to dtop: keeps the disc pair from kicking it and its kT/C near 0.06 mV
-xcdr dref dtop cap_cmim w=26u l=26u
+* dref held to dtop against the pair's kick, kT/C near 0.1 mV, code steps settle in 0.5 us
+xcdr dref dtop cap_cmim w=16u l=16u
 
 .ends trim

@@ -17,7 +17,7 @@ set fired [meas::read_values [file join $dir run.log] {fire_2000_0 fire_2000_20n
 
 set worst {}
 foreach leak {0 20n} {
-    lassign [meas::read_wrdata [file join $dir startup_$leak.dat]] times din sfo
+    lassign [meas::read_wrdata [file join $dir startup_$leak]] times din sfo
     set span {}
     foreach t $times {
         if {$t >= $ramp_end && $t <= $window_end} {

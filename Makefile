@@ -7,7 +7,7 @@ CHANNEL := signoff/channel.toml
 BENCHES := calibrate noise leakage pileup loop startup threshold
 VVP := build/rtl/calib.vvp
 
-.PHONY: all rtl typ corners mc test test-tcl test-rtl signoff core logic tot-sweep clean
+.PHONY: all rtl typ corners mc test test-tcl test-rtl signoff pileup-sweep core logic tot-sweep clean
 
 all: rtl
 
@@ -42,6 +42,10 @@ signoff: rtl
 	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 	@echo "== open items (signoff/pending)"; cat signoff/pending
+
+# closed-form pile-up sweep over tau_HP and the return current (generated doc)
+pileup-sweep:
+	tclsh scripts/pileup_sweep.tcl > doc/pileup_sweep.md
 
 core logic tot-sweep:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1

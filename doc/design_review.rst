@@ -26,9 +26,9 @@ now covers it. Row names are ours; the first six follow the plan review's order.
      - With tau_HP of 0.5 us and a 5 nA return, the undershoot 1 us after 20000 e is about
        2800 e and a 3500 e hit cannot cross the code-0 threshold.
      - high
-     - tau_HP is set at or below 0.2 us and the return current is about 12 nA. The
-       closed-form sweep of tau_HP and the return current is not written yet.
-     - pileup bench at code 0, every corner; the sweep is on the open list
+     - tau_HP is about 0.17 us and a hit returns at about 12 nA at tt. The closed-form sweep
+       (doc/pileup_sweep.md) gives about 150 e of undershoot there, against 860 e at 5 nA.
+     - pileup bench at code 0, every corner; make pileup-sweep
    * - R3
      - Electron leakage flows out of the input like the signal, so the feedback must source
        it. A sinking feedback, or a bench source of the wrong sign, passes at 0 nA and rails
@@ -36,8 +36,9 @@ now covers it. Row names are ours; the first six follow the plan review's order.
      - high
      - The feedback sources 0 to 50 nA through its integrator and leakage source. Every
        bench draws leakage and hit current out of the pad.
-     - leakage bench at 0 and 20 nA, which also prints hit_moves_sfo_up; the 50 nA run is
-       a make target that is not written yet
+     - leakage bench at 0 and 20 nA, which also prints hit_moves_sfo_up. A 50 nA case in the
+       bench voided its ss_cold run: the pixel's operating point does not converge there, so
+       that case is out of CI and still open.
    * - R4
      - The startup row cannot fail on din alone: the divider holds din at its baseline even
        with the amplifier stuck at a rail.
@@ -50,9 +51,10 @@ now covers it. Row names are ours; the first six follow the plan review's order.
        overruns CI.
      - medium
      - One code is bisected per sample and the others follow from the reference offsets at
-       one operating point, scaled by that sample's gain. The comparison with full bisection
-       at typical is an option of the threshold script; its make target is not written yet.
-     - threshold bench; the recorded comparison is on the open list
+       one operating point, scaled by that sample's gain. A sample still takes 24 to 45 s of
+       CPU at tt, above the 20 s aimed at. The comparison with full bisection is an option of
+       the threshold script (-all); its make target and record are not written yet.
+     - threshold bench (prints cpu_s); the recorded comparison is open
    * - R6
      - Three search steps never try code 7 alone, so "only code 7 fires" and "nothing fires"
        both end at 7 with the same range flag.
@@ -84,3 +86,32 @@ now covers it. Row names are ours; the first six follow the plan review's order.
      - Not built yet. The model is to be fed from a bisection at one code, and model_match
        to bisect the whole pixel at its calibrated code in a separate run.
      - open list (model)
+   * - N1
+     - An injection pair (electrons, then the reverse edge) leaves din about 1.7 mV (about
+       100 e) closer to dref for the rest of a search step, so the first of four injections
+       sees a higher threshold than the next three. The chain alone (acc, trim, disc driven
+       through 25 kohm) shows no such memory, so the cause lies in how the core answers the
+       pair; it is not found yet.
+     - medium
+     - The code sweep uses the search's own slot timing, so the two see the same history.
+       The cause is still open.
+     - calibrate bench (the sweep prints fires per code)
+   * - N2
+     - A supply ramp leaves the amplifier saturated until the input reaches its working
+       point on nA currents, and the leakage integrator is slow by design.
+     - high
+     - A start-up flag (a scaled copy of the input device) charges the input and speeds the
+       integrator while the input sits 80 mV low. Settling is still 12.7 to 12.9 us.
+     - startup bench; row open
+   * - N3
+     - The feedback loop's margin falls to 57 degrees at ff_hot with 20 nA, where the pair
+       current is 40 % above typical and the follower drives 0.52 pF.
+     - medium
+     - Follower raised to 1.5 uA. The pair tail still follows the PMOS line over corners.
+     - loop bench; row open
+   * - N4
+     - The AC coupling and divider take about 3100 um^2 of rppd and 560 um^2 of MIM, far
+       more than a pixel-pitch budget would allow.
+     - medium
+     - None yet; the acc block is not drawn in this revision.
+     - none yet

@@ -2,7 +2,8 @@
 
 Each entry is a failure met in simulation while the first cut was built, with its cause and
 the fix that went in. Figures are from scratch runs of the core with the bias block, a 200 fF
-detector and a stand-in load at sfo, unless the entry names a bench.
+detector and a stand-in load at sfo, unless the entry names a bench; bench figures are from
+signoff runs of the channel configuration at the revision that fixed them.
 
 ## Follower collapsed at ff and 70 C
 The feedback reference vfr was one NMOS gate-source voltage (0.25 uA into W/L 8u/1u). At ff and
@@ -35,6 +36,44 @@ charge amplifier's gain, and the Cf loop's return ratio was only 4.5. The load i
 from a new bias line ncas, which raised the return ratio to about 20 and the peak at din for
 1500 e from 26 mV to 29 mV.
 
+## Integrator latched the input high under mismatch
+The first integrator compared a copy of the sense current, taken from the minimum-size mirror,
+with a reference of 0.8 Ifb. In weak inversion those devices mismatch by about 37 % (one sigma),
+so a low copy asked for more sense current than the tail gives. On mismatch seeds the loop
+settled with the input 0.2 V high and the amplifier at its lower rail. The integrator is now a
+1 nA transconductor that holds sfo at vlk, a tap 47 mV under vfr on the same resistor, with
+2u/4u input devices; its offset only shifts the pair's split.
+
+## Integrator moved during large hits
+With a 5.6 nA tail the integrator node rose 26 mV during a 20000 e hit, the leakage source
+gained 75 % and sfo sagged below its baseline for microseconds, so the 3500 e hit 1 us later did
+not fire (pileup bench, tt). The tail is now 1 nA (2 mV per such hit), and a start-up flag adds
+20 nA only while the input sits far below its working point.
+
+## Bias line noise dominated the ENC
+The first noise run gave 238 e rms at tt. The largest terms at din were the PMOS reference diode
+and its NMOS feed: the fold source copies that line seven times. Long-PMOS resistors with 300 fF
+now filter pb, pcas and ncas (about 1 Mohm each, near 500 kHz); ENC is 186 e at tt. A first
+filter of 3 Mohm held every PMOS source off for microseconds after a supply ramp.
+
+## Operating point failed at ss with leakage
+At ss_cold with 20 nA the pixel's operating point first failed, and ngspice's transient fallback
+left the integrator far from home, so the leakage bench read 1182 e of shift. The option
+noopiter lets the operating point converge at 20 nA. At 50 nA it still fails at ss_cold, so that
+case is kept out of the leakage bench.
+
+## Code sweep disagreed with the search
+The first sweep ran its injections 1 us apart on a fixed grid that drifted against the code
+windows, and later used a different slot timing from the logic. Because an injection pair
+leaves din about 1.7 mV closer to dref for a while (design review, N1), the first injection of
+a step sees a higher threshold than the others, and the sweep and the search disagreed by one
+code. The sweep now uses the search's own timing; the memory itself is open.
+
+## Follower pole in the feedback loop
+With the 0.52 pF coupling capacitor, the 1 uA follower put a pole near 8 MHz inside the
+feedback loop and the margin at ff_hot fell to 56 degrees. The follower now runs at 1.5 uA
+(57 degrees); the row stays open.
+
 ## Start-up slower than 10 us at ss and with leakage
 The leakage integrator starts from zero and can only move at nA into 150 fF, and the input node
 charges at nA into 200 fF. Three attempts are recorded:
@@ -44,6 +83,10 @@ charges at nA into 200 fF. Three attempts are recorded:
    the input sits 80 mV or more below its working point. This brought the input up within about
    1 us, but the integrator then wound up while the amplifier was still saturated, so the input
    overshot and the slow discharge of the input node set the settling time.
-3. The same flag pre-charging the integrator node at 15 nA. At tt without leakage the channel
-   settles in 4.4 us; at ss it takes 14 us without leakage and 20 us with 20 nA.
-The limit of 10 us is not met at ss; the row stays open with the startup bench's figure.
+3. The same flag pre-charging the integrator node at 15 nA. At tt without leakage the core
+   settled in 4.4 us; at ss it took 14 us without leakage and 20 us with 20 nA.
+4. The flag adding 20 nA to the integrator's tail instead (the present circuit), and the
+   divider's decoupling cut from 1.5 pF to 0.3 pF, which had kept din moving for 11 us after
+   the amplifier started. The startup bench gives 12.9 us at tt and 12.7 us at ff_hot; at
+   ss_cold with 20 nA the closing 2000 e injection does not fire.
+The limit of 10 us is not met; the row stays open with the startup bench's figure.

@@ -87,14 +87,15 @@ now covers it. Row names are ours; the first six follow the plan review's order.
        to bisect the whole pixel at its calibrated code in a separate run.
      - open list (model)
    * - N1
-     - An injection pair (electrons, then the reverse edge) leaves din about 1.7 mV (about
-       100 e) closer to dref for the rest of a search step, so the first of four injections
-       sees a higher threshold than the next three. The chain alone (acc, trim, disc driven
-       through 25 kohm) shows no such memory, so the cause lies in how the core answers the
-       pair; it is not found yet.
+     - The reverse edge of an injection slot puts 1500 e of holes on the input. With the pair
+       idling at 4:1, the feedback returns that side at only about 2 Ib (3 nA), so sfo comes
+       back slowly and, through the coupling, din still sits 0.6 to 1.4 mV (40 to 90 e) above
+       its baseline when the next slot injects 0.6 us later. The first slot of a search step
+       comes 1 us after the last reverse edge and sees a higher threshold than the other three.
      - medium
-     - The code sweep uses the search's own slot timing, so the two see the same history.
-       The cause is still open.
+     - The code sweep uses the search's own slot timing, so the two see the same history. A
+       slow reverse edge (a current-limited return of the plate to vcal) or a more symmetric
+       return is the fix to try; not done yet.
      - calibrate bench (the sweep prints fires per code)
    * - N2
      - A supply ramp leaves the amplifier saturated until the input reaches its working

@@ -2,11 +2,28 @@
 
 .subckt fbk vdd vss in sfo vfr vlk nb pb
 
-* pair tail Ifb, about 6 nA from the reference line
-xmtail cs pb vdd vdd sg13_lv_pmos w=0.3u l=20u
+* pair tail Ifb, about 5.6 nA at tt: sixteen 0.5u/2u units in series on pb. Units of the
+* reference's length keep the ratio over the corners (a single 0.3u/20u device gave 40 %
+* more at ff), and this current keeps the loop's crossing near 2 MHz even at ff.
+xmtail1 ct1 pb vdd vdd sg13_lv_pmos w=0.5u l=2u
+xmtail2 ct2 pb ct1 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail3 ct3 pb ct2 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail4 ct4 pb ct3 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail5 ct5 pb ct4 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail6 ct6 pb ct5 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail7 ct7 pb ct6 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail8 ct8 pb ct7 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail9 ct9 pb ct8 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail10 ct10 pb ct9 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail11 ct11 pb ct10 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail12 ct12 pb ct11 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail13 ct13 pb ct12 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail14 ct14 pb ct13 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail15 ct15 pb ct14 vdd sg13_lv_pmos w=0.5u l=2u
+xmtail16 cs pb ct15 vdd sg13_lv_pmos w=0.5u l=2u
 * pair in its own well; the sfo side feeds the mirror, the vfr side feeds the input
-xmsense na sfo cs cs sg13_lv_pmos w=1u l=2u
-xmret in vfr cs cs sg13_lv_pmos w=1u l=2u
+xmsense na sfo cs cs sg13_lv_pmos w=0.5u l=1u
+xmret in vfr cs cs sg13_lv_pmos w=0.5u l=1u
 
 * fast mirror takes the sense current back out of the input. Minimum gates keep its pole
 * near 8 MHz at 5 nA, well above the loop's crossing.

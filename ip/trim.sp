@@ -55,8 +55,8 @@ xrb14 rb13 nb rb14 vss sg13_lv_nmos w=2u l=2u
 xrb15 rb14 nb rb15 vss sg13_lv_nmos w=2u l=2u
 xrb16 rb15 nb vss vss sg13_lv_nmos w=2u l=2u
 
-* coarse offset, Itr x 229 kohm; set from the transient thresholds so codes 3 and 4 straddle 1500 e at tt
-xrc t7 dtop vss rppd w=0.5u l=447u
+* coarse offset, Itr x 225 kohm; set from the transient thresholds so codes 3 and 4 straddle 1500 e at tt
+xrc t7 dtop vss rppd w=0.5u l=438u
 
 * code complements
 xc2p c2n code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u

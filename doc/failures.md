@@ -67,7 +67,9 @@ The first sweep ran its injections 1 us apart on a fixed grid that drifted again
 windows, and later used a different slot timing from the logic. Because an injection pair
 leaves din about 1.7 mV closer to dref for a while (design review, N1), the first injection of
 a step sees a higher threshold than the others, and the sweep and the search disagreed by one
-code. The sweep now uses the search's own timing; the memory itself is open.
+code. The sweep now uses the search's own timing. The memory comes from the reverse edge: its
+holes return at only about 3 nA, and sfo's slow recovery holds din above its baseline at the
+next slot (memtest scratch run at tt, code 2). It is open.
 
 ## Follower pole in the feedback loop
 With the 0.52 pF coupling capacitor, the 1 uA follower put a pole near 8 MHz inside the

@@ -105,11 +105,22 @@ now covers it. Row names are ours; the first six follow the plan review's order.
        integrator while the input sits 80 mV low. Settling is still 12.7 to 12.9 us.
      - startup bench; row open
    * - N3
-     - The feedback loop's margin falls to 57 degrees at ff_hot with 20 nA, where the pair
-       current is 40 % above typical and the follower drives 0.52 pF.
+     - The feedback loop's margin fell to 57 degrees at ff_hot with 20 nA, where the pair
+       current was 40 % above typical, the follower drove 0.52 pF and the pair's drain added
+       capacitance to the mirror node.
      - medium
-     - Follower raised to 1.5 uA. The pair tail still follows the PMOS line over corners.
-     - loop bench; row open
+     - Follower at 1.5 uA, the pair tail from sixteen series units of the reference's length,
+       and a 0.5u/1u pair: 63 degrees at ff_hot, 77 at tt, 81 at ss_cold.
+     - loop bench
+   * - N5
+     - If the integrator node is pushed up (a kick of 0.5 us in a scratch run), the leakage
+       source overfeeds the input, the amplifier saturates low and the channel needs about
+       30 us to come back, because z falls at the 1 nA integrator tail and the input
+       discharges on nA.
+     - medium
+     - None yet. A flag for a high input was tried and dropped (its trip point moved too far
+       over the corners).
+     - none yet
    * - N4
      - The AC coupling and divider take about 3100 um^2 of rppd and 560 um^2 of MIM, far
        more than a pixel-pitch budget would allow.

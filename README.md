@@ -35,16 +35,19 @@ All figures below are from the schematic (no layout is extracted yet) and come f
 | 1000 e hit stays quiet after trim | quiet | quiet | quiet | quiet | met |
 | power after trim, clock stopped (uW) | at most 20 | 16.9 | | | met (tt only) |
 | works at typical | 1 | 1 | | | met |
-| ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 186 | 176 | 196 | met; stretch 120 missed |
-| threshold shift 0 to 20 nA (e) | at most 200 | 4 | 0 | 17 | met |
+| ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 184 | 176 | 190 | met; stretch 120 missed |
+| threshold shift 0 to 20 nA (e) | at most 200 | 4 | 0 | 13 | met |
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
-| phase margin, worst loop, 0 and 20 nA (deg) | at least 60 | 75.1 | 81.1 | 56.8 | open |
-| settling after a supply ramp (us) | at most 10 | 12.9 | no fire at 20 nA | 12.7 | open |
+| phase margin, worst loop, 0 and 20 nA (deg) | at least 60 | 77.3 | 80.6 | 63.3 | met |
+| settling after a supply ramp (us) | at most 10 | 12.9 | no fire at 20 nA | 12.8 | open |
 | trimmed spread, model match, logic, flow | | | | | not built yet |
 
-The per-code threshold bench (not a row yet) gave, at tt, 1684 e at code 0 down to 1331 e at
-code 7, a mean step of 50 e and 16.4 uV per electron at din, with codes 3 and 4 at 1538 e and
-1488 e (`signoff sim signoff/channel.toml threshold --corner tt`).
+The per-code threshold bench (not a row yet) gave, at tt, 1685 e at code 0 down to 1329 e at
+code 7, a mean step of 51 e (the plan aimed at 55 to 75 e) and 16.3 uV per electron at din,
+with codes 3 and 4 at 1538 e and 1488 e (`signoff sim signoff/channel.toml threshold --corner
+tt`). In the calibrate bench the search ends at code 3 at tt, one code lower than these
+single-injection thresholds suggest, because an injection slot shifts the next one's
+threshold by 40 to 90 e (design review, N1).
 
 ## Tools
 
@@ -85,8 +88,8 @@ when it ends at code 7.
 The input device is a 16u/0.5u NMOS at 6 uA in weak inversion, folded into a PMOS cascode with a
 cascoded NMOS load; the follower runs at 1.5 uA. In the feedback, a PMOS pair compares sfo with
 vfr. Its vfr side feeds the input and its sfo side feeds a fast mirror that sinks the same
-current from the input, so a hit returns at a constant current of about 1.6 times the 7.7 nA
-tail. A slow transconductor (1 nA tail, 150 fF) holds sfo at vlk, 47 mV under vfr, by steering a
+current from the input, so a hit returns at a constant current of about 1.6 times the 5.6 nA
+tail (about 9 nA at tt). A slow transconductor (1 nA tail, 150 fF) holds sfo at vlk, 47 mV under vfr, by steering a
 PMOS source into the input, which sources 0 to 50 nA of leakage and keeps the pair at a 4:1
 split whatever the leakage. While the input sits far below its working point (supply ramp, a
 step of leakage), a scaled copy of the input device raises a flag that charges the input and

@@ -73,8 +73,10 @@ next slot (memtest scratch run at tt, code 2). It is open.
 
 ## Follower pole in the feedback loop
 With the 0.52 pF coupling capacitor, the 1 uA follower put a pole near 8 MHz inside the
-feedback loop and the margin at ff_hot fell to 56 degrees. The follower now runs at 1.5 uA
-(57 degrees); the row stays open.
+feedback loop and the margin at ff_hot fell to 56 degrees; 1.5 uA gave only 57. The rest came
+from the pair: its tail, a single 0.3u/20u device on pb, ran 40 % above typical at ff, and its
+1u/2u devices loaded the mirror node. The tail is now sixteen 0.5u/2u units in series (5.6 nA
+at tt, 7.2 nA at ff) and the pair is 0.5u/1u; the loop bench gives 63 degrees at ff_hot.
 
 ## Start-up slower than 10 us at ss and with leakage
 The leakage integrator starts from zero and can only move at nA into 150 fF, and the input node
@@ -91,4 +93,11 @@ charges at nA into 200 fF. Three attempts are recorded:
    divider's decoupling cut from 1.5 pF to 0.3 pF, which had kept din moving for 11 us after
    the amplifier started. The startup bench gives 12.9 us at tt and 12.7 us at ff_hot; at
    ss_cold with 20 nA the closing 2000 e injection does not fire.
+5. A slow-release copy of the flag for the boost (about 1 us after each flag pulse). With
+   20 nA at ss_cold the channel then fired at the end, but without leakage the boost carried
+   z past its working point and the input went high; from there the channel needs about
+   30 us, because z falls at 1 nA and the input discharges on nA (a scratch run with z kicked
+   up for 0.5 us showed the same). A mirror flag for a high input, with a sink, was tried
+   next; its copy-to-reference ratio moved by a factor of seven over the corners, so it was
+   dropped. Both are reverted.
 The limit of 10 us is not met; the row stays open with the startup bench's figure.

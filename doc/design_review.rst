@@ -34,8 +34,10 @@ now covers it. Row names are ours; the first six follow the plan review's order.
        it. A sinking feedback, or a bench source of the wrong sign, passes at 0 nA and rails
        the amplifier at 20 nA.
      - high
-     - The feedback sources 0 to 50 nA through its integrator and leakage source. Every
-       bench draws leakage and hit current out of the pad.
+     - The feedback sources the leakage through its integrator and leakage source; dc
+       operating points of the core reach 50 nA at tt and ss_cold but only about 43 nA at
+       ff_hot, where z runs out of range (open). Every bench draws leakage and hit current out
+       of the pad.
      - leakage bench at 0 and 20 nA, which also prints hit_moves_sfo_up. A 50 nA case in the
        bench voided its ss_cold run: the pixel's operating point does not converge there, so
        that case is out of CI and still open.

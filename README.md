@@ -36,7 +36,7 @@ All figures below are from the schematic (no layout is extracted yet) and come f
 | power after trim, clock stopped (uW) | at most 20 | 16.9 | | | met (tt only) |
 | works at typical | 1 | 1 | | | met |
 | ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 184 | 176 | 190 | met; stretch 120 missed |
-| threshold shift 0 to 20 nA (e) | at most 200 | 4 | 0 | 13 | met |
+| threshold shift 0 to 20 nA (e) | at most 200 | 0 | 4 | 13 | met |
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
 | phase margin, worst loop, 0 and 20 nA (deg) | at least 60 | 77.3 | 80.6 | 63.3 | met |
 | settling after a supply ramp (us) | at most 10 | 12.9 | no fire at 20 nA | 12.8 | open |
@@ -89,9 +89,10 @@ The input device is a 16u/0.5u NMOS at 6 uA in weak inversion, folded into a PMO
 cascoded NMOS load; the follower runs at 1.5 uA. In the feedback, a PMOS pair compares sfo with
 vfr. Its vfr side feeds the input and its sfo side feeds a fast mirror that sinks the same
 current from the input, so a hit returns at a constant current of about 1.6 times the 5.6 nA
-tail (about 9 nA at tt). A slow transconductor (1 nA tail, 150 fF) holds sfo at vlk, 47 mV under vfr, by steering a
-PMOS source into the input, which sources 0 to 50 nA of leakage and keeps the pair at a 4:1
-split whatever the leakage. While the input sits far below its working point (supply ramp, a
+tail (about 9 nA at tt). A slow transconductor (1 nA tail, 150 fF) holds sfo at vlk, 47 mV
+under vfr, by steering a PMOS source into the input, which sources the leakage and keeps the
+pair near a 4:1 split whatever the leakage. In dc operating points of the core it sources
+50 nA at tt and ss_cold, but tops out near 43 nA at ff_hot (open). While the input sits far below its working point (supply ramp, a
 step of leakage), a scaled copy of the input device raises a flag that charges the input and
 speeds the integrator up.
 

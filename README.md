@@ -45,7 +45,9 @@ All figures below are from the schematic (no layout is extracted yet) and come f
 The per-code threshold bench (not a row yet) gave, at tt, 1685 e at code 0 down to 1329 e at
 code 7, a mean step of 51 e (the plan aimed at 55 to 75 e) and 16.3 uV per electron at din,
 with codes 3 and 4 at 1538 e and 1488 e (`signoff sim signoff/channel.toml threshold --corner
-tt`). In the calibrate bench the search ends at code 3 at tt, one code lower than these
+tt`). Over the corners (`signoff sim signoff/channel.toml threshold`) the point between
+codes 3 and 4 moves to 1641 e at ss_cold and 1425 e at ff_hot, and the mean step is 48 e and
+57 e. In the calibrate bench the search ends at code 3 at tt, one code lower than these
 single-injection thresholds suggest, because an injection slot shifts the next one's
 threshold by 40 to 90 e (design review, N1).
 

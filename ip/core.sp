@@ -2,5 +2,5 @@
 
 .subckt core vdd vss in sfo nb pb pcas ncas vfr vlk
 xcsa vdd vss in out sfo in nb pb pcas ncas csa
-xfbk vdd vss in sfo vfr vlk nb pb fbk
+xfbk vdd vss in sfo vfr vlk pb fbk
 .ends core

@@ -1,6 +1,6 @@
 * snowline-pix dc feedback: constant-current return and a slow loop that sources the leakage
 
-.subckt fbk vdd vss in sfo vfr vlk nb pb
+.subckt fbk vdd vss in sfo vfr vlk pb
 
 * pair tail Ifb, about 5.6 nA at tt: sixteen 0.5u/2u units in series on pb. Units of the
 * reference's length keep the ratio over the corners (a single 0.3u/20u device gave 40 %
@@ -32,9 +32,7 @@ xmsink in na vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * leakage integrator: a slow transconductor holds sfo at vlk, about 47 mV under vfr, so the
 * pair idles near 4:1 whatever the leakage and mismatch. A hit then returns at about 1.6 Ifb.
-* An earlier version compared a copy of the sense current with a reference; the minimum-size
-* mirror's mismatch (about 37 % sigma) could ask for more than Ifb and latch the input high.
-* 1 nA tail: a 20000 e hit drives the pair hard for 0.3 us and moves z only 2 mV at this slew
+* The 1 nA tail lets a 20000 e hit, which drives the pair hard for 0.3 us, move z only 2 mV.
 xmotail os pb vdd vdd sg13_lv_pmos w=0.15u l=40u
 xmoin on sfo os os sg13_lv_pmos w=2u l=4u
 xmoref z vlk os os sg13_lv_pmos w=2u l=4u

@@ -5,11 +5,8 @@ snowline-pix calibrate: whole channel from reset with the trim search acting in 
 * eight codes (four 1500 e injections each) driven by the bench through a digital mux.
 
 .param ileak=1n
-* injected charge: the inj block's MIM (1.14u x 1.145u) at this corner's capacitance
-.param cinj={cap_carea*1.14*1.145 + 80e-18*(1.14+1.145)}
-.param epv={cinj/1.602e-19}
+.include benches/charge.sp
 .param tsweep=36.5u tcode=5.2u
-.options method=gear reltol=1e-4
 
 * levels above the leaf cells
 .include ip/core.sp

@@ -1,11 +1,8 @@
 snowline-pix leakage: code-0 threshold by injection at 0 and 20 nA of detector leakage
 
 .param ileak=0 qinj=1500
-* injected charge: the inj block's MIM (1.14u x 1.145u) at this corner's capacitance
-.param cinj={cap_carea*1.14*1.145 + 80e-18*(1.14+1.145)}
-.param epv={cinj/1.602e-19}
+.include benches/charge.sp
 .param vcal={qinj/epv}
-.options method=gear reltol=1e-4
 
 * levels above the leaf cells
 .include ip/core.sp

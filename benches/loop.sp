@@ -6,7 +6,6 @@ snowline-pix loop: return ratio of the Cf loop and of the dc feedback loop, 0 an
 * ground by lbrk and cbrk, which pass its dc operating point.
 
 .param ileak=0 vac_cf=0 iac_cf=0 vac_fb=0 iac_fb=0 lbrk=1p cbrk=1e-18
-.options method=gear reltol=1e-4
 
 vsup vdd 0 {vdd}
 ib vdd ibias 1u

@@ -4,7 +4,6 @@ snowline-pix noise: ENC at din with a 200 fF detector and 1 nA of leakage
 * the peak at din per electron. The clocked parts are static here, so this is an estimate.
 
 .param ileak=1n
-.options method=gear reltol=1e-4
 
 * levels above the leaf cells
 .include ip/core.sp

@@ -101,13 +101,14 @@ adac [dinjm dc2m dc1m dc0m ddone drange] [injd c2d c1d c0d done range] dacb
 
 * the logic's drivers
 rinj injd inj 1k
+rrst rstn rst_n 1k
 rc2 c2d code2 1k
 rc1 c1d code1 1k
 rc0 c0d code0 1k
 cdone done 0 5f
 crange range 0 5f
 
-xpix vdd 0 ibias vcal pad inj code2 code1 code0 hit pixel
+xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel
 chit hit 0 5f
 
 .control

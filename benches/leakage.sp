@@ -25,8 +25,10 @@ rc1 c1s code1 1k
 rc0 c0s code0 1k
 vinj injs 0 pwl(0 0 0.5u 0 0.501u {vdd} 1.1u {vdd} 1.101u 0)
 rinj injs inj 1k
+vrst rsts 0 {vdd}
+rrst rsts rst_n 1k
 
-xpix vdd 0 ibias vcal pad inj code2 code1 code0 hit pixel
+xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel
 chit hit 0 5f
 
 * Nine bisection steps between 800 and 3000 e leave a 4 e bracket.

@@ -19,7 +19,7 @@ ileak in 0 {ileak}
 xcsa vdd 0 in out sfo cfd nb pb pcas ncas csa
 vtcf in cfd dc 0 ac {vac_cf}
 itcf 0 in dc 0 ac {iac_cf}
-xfbk vdd 0 in sfol vfr vlk pb fbk
+xfbk vdd 0 in sfol vdd vfr vlk pb fbk
 vtfb sfol sfom dc 0 ac {vac_fb}
 lbrk sfom sfo {lbrk}
 cbrk sfol 0 {cbrk}

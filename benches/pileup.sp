@@ -27,8 +27,10 @@ rc1 c1s code1 1k
 rc0 c0s code0 1k
 vinj injs 0 pwl(0 0 2u 0 2.001u {vdd} 2.6u {vdd} 2.601u 0)
 rinj injs inj 1k
+vrst rsts 0 {vdd}
+rrst rsts rst_n 1k
 
-xpix vdd 0 ibias vcal pad inj code2 code1 code0 hit pixel
+xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel
 chit hit 0 5f
 
 .control

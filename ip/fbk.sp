@@ -1,6 +1,6 @@
 * snowline-pix dc feedback: constant-current return and a slow loop that sources the leakage
 
-.subckt fbk vdd vss in sfo vfr vlk pb
+.subckt fbk vdd vss in sfo rst_n vfr vlk pb
 
 * pair tail Ifb, about 5.6 nA at tt: sixteen 0.5u/2u units in series on pb. Units of the
 * reference's length keep the ratio over the corners (a single 0.3u/20u device gave 40 %

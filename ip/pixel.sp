@@ -1,9 +1,9 @@
 * snowline-pix analog top
 
-.subckt pixel vdd vss ibias vcal pad inj code2 code1 code0 hit
+.subckt pixel vdd vss ibias vcal pad inj rst_n code2 code1 code0 hit
 
 xbias vdd vss ibias nb pb pcas ncas vfr vlk bias
-xcore vdd vss pad sfo nb pb pcas ncas vfr vlk core
+xcore vdd vss pad sfo rsti nb pb pcas ncas vfr vlk core
 xacc vdd vss sfo din dtop acc
 xtrim vdd vss dtop code2i code1i code0i dref nb trim
 xdisc vdd vss din dref hit nb disc
@@ -23,6 +23,10 @@ xbc0n code0b code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xbc0p code0b code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xbc0nn code0i code0b vss vss sg13_lv_nmos w=0.3u l=0.13u
 xbc0pp code0i code0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbrstn rstb rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbrstp rstb rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xbrstnn rsti rstb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbrstpp rsti rstb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xbinjn injb inj vss vss sg13_lv_nmos w=0.3u l=0.13u
 xbinjp injb inj vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xbinjnn inji injb vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -34,5 +38,6 @@ cwsfo sfo vss 5f
 cwdin din vss 3f
 cwdref dref vss 3f
 cwinj inji vss 3f
+cwrst rsti vss 3f
 
 .ends pixel

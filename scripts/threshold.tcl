@@ -120,8 +120,10 @@ proc threshold::netlist {setup code vcal} {
     lappend lines \
         "vinj injs 0 pwl(0 0 $t0 0 $t1 {vdd} $t2 {vdd} $t3 0)" \
         "rinj injs inj 1k" \
+        "vrst rsts 0 {vdd}" \
+        "rrst rsts rst_n 1k" \
         "" \
-        "xpix vdd 0 ibias vcal pad inj code2 code1 code0 hit pixel" \
+        "xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel" \
         "chit hit 0 5f" \
         "" \
         ".options method=gear reltol=1e-4"

@@ -242,13 +242,14 @@ test netlist-1.2 {fixture lines} -body {
         "vsup vdd 0 {vdd}" "ib vdd ibias 1u" "vcalsrc vcals 0 0.120154" "rcal vcals vcal 1k"
         "cdet pad 0 200f" "ileak pad 0 1n" "vcode0 code0s 0 {vdd}"
         "vinj injs 0 pwl(0 0 2.5e-07 0 2.51e-07 {vdd} 8.5e-07 {vdd} 8.51e-07 0)"
-        "rinj injs inj 1k" "xpix vdd 0 ibias vcal pad inj code2 code1 code0 hit pixel"
+        "rinj injs inj 1k" "vrst rsts 0 {vdd}" "rrst rsts rst_n 1k"
+        "xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel"
         "chit hit 0 5f" ".options method=gear reltol=1e-4"
     } {
         lappend found [expr {$line in [split $text \n]}]
     }
     set found
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test netlist-2.1 {code out of range} -body {
     threshold::netlist $deck_setup 9 0.1

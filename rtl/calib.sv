@@ -1,14 +1,14 @@
 `timescale 1ns/1ps
 
-// Threshold trim search for one pixel. After reset the block runs a 3-bit
-// successive approximation: each trial code gets SETTLE cycles for the
-// reference, then four injection slots, and the trial fires when at least
-// three slots return a hit. It keeps the smallest firing code, checks code 7
-// on its own when the search ends there (range is set if it stays quiet), and
-// afterwards runs one injection slot for every rising edge of strobe.
+// Threshold trim search for one pixel. After reset we wait for the amplifier to
+// settle, then search the 3-bit code by successive approximation: each trial code
+// gets four 12-cycle injection slots and fires when at least three slots return a
+// hit, and the smallest firing code is kept. Code 7 gets a check of its own when the
+// search ends there, range flags a result outside the trim span, and after done
+// every rising edge of strobe runs one more injection slot.
 module calib #(
-  // 1 to 15 cycles, since 16 would push the worst case past 256 cycles
-  parameter int SETTLE = 4
+  // at most 62, so the code-7 case still ends within 256 cycles of reset release
+  parameter int STARTUP_WAIT = 40
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -21,11 +21,12 @@ module calib #(
 );
 
   // inj falls and the hit is read on the edge that ends READ_CYCLE
-  localparam logic [3:0] READ_CYCLE = 4'd5;
-  localparam logic [3:0] LAST_CYCLE = 4'd11;
-  localparam logic [3:0] SETTLE_LAST = 4'(SETTLE - 1);
+  localparam logic [5:0] READ_CYCLE = 6'd5;
+  localparam logic [5:0] STEP_CYCLE = 6'd6;
+  localparam logic [5:0] LAST_CYCLE = 6'd11;
+  localparam logic [5:0] WAIT_LAST  = 6'(STARTUP_WAIT - 1);
 
-  typedef enum logic [2:0] {START, SETTLING, SEARCH_SLOT, IDLE, TEST_SLOT} state_t;
+  typedef enum logic [1:0] {WAITING, SEARCH_SLOT, IDLE, TEST_SLOT} state_t;
 
   state_t     state;
   logic [1:0] reset_sync;
@@ -34,7 +35,7 @@ module calib #(
   logic       captured;
   logic [1:0] hit_sync;
   logic       hit_seen;
-  logic [3:0] timer;
+  logic [5:0] timer;
   logic [1:0] slot;
   logic [2:0] fires;
   logic [1:0] bit_pos;
@@ -44,13 +45,16 @@ module calib #(
   logic       inj_q;
   logic       done_q;
   logic       range_q;
+  logic       strobe_q;
   logic       strobe_d;
+  logic       strobe_rise;
   logic       pending;
 
   logic       fire;
   logic [2:0] step;
   logic [2:0] next_result;
   logic [2:0] next_step;
+  logic [2:0] next_code;
 
   // reset release
   // Reset is asserted at once and released on the clock, so the first state
@@ -65,6 +69,9 @@ module calib #(
   // The discriminator pulse can be far shorter than a clock period, so it
   // clocks its own flop. The flop is held clear outside the first six cycles
   // of a slot, which also drops hits from the falling inj edge and recovery.
+  // Through the two-flop synchronizer the read at cycle 6 sees the flop as it
+  // stood at cycle 4, so a hit counts only when it comes within 400 ns of the
+  // inj edge.
   always_ff @(posedge hit or negedge armed)
     if (!armed) captured <= 1'b0;
     else        captured <= 1'b1;
@@ -75,41 +82,48 @@ module calib #(
 
   assign hit_seen = hit_sync[1];
 
+  // strobe edge
+  // Only strobe_q samples the asynchronous strobe, and it has a whole period
+  // to resolve before the edge reaches the state flops.
+  assign strobe_rise = strobe_q && !strobe_d;
+
   // search arithmetic
   assign fire        = fires >= 3'd3;
   assign step        = 3'd1 << bit_pos;
   assign next_result = fire ? result : result + step;
   assign next_step   = 3'd1 << (bit_pos - 2'd1);
 
+  always_comb begin
+    if (final_check)          next_code = code_q;
+    else if (bit_pos != 2'd0) next_code = next_result + next_step - 3'd1;
+    else                      next_code = next_result;
+  end
+
   // sequencer
   always_ff @(posedge clk or negedge run_n) begin
     if (!run_n) begin
-      state       <= START;
+      state       <= WAITING;
       timer       <= '0;
       slot        <= '0;
       fires       <= '0;
       bit_pos     <= 2'd2;
       final_check <= 1'b0;
       result      <= '0;
-      code_q      <= '0;
+      code_q      <= 3'd3;
       inj_q       <= 1'b0;
       armed       <= 1'b0;
       done_q      <= 1'b0;
       range_q     <= 1'b0;
+      strobe_q    <= 1'b0;
       strobe_d    <= 1'b0;
       pending     <= 1'b0;
     end else begin
-      strobe_d <= strobe;
+      strobe_q <= strobe;
+      strobe_d <= strobe_q;
 
       case (state)
-        START: begin
-          code_q <= 3'd3;
-          timer  <= '0;
-          state  <= SETTLING;
-        end
-
-        SETTLING: begin
-          if (timer == SETTLE_LAST) begin
+        WAITING: begin
+          if (timer == WAIT_LAST) begin
             timer <= '0;
             slot  <= '0;
             fires <= '0;
@@ -117,12 +131,12 @@ module calib #(
             armed <= 1'b1;
             state <= SEARCH_SLOT;
           end else begin
-            timer <= timer + 4'd1;
+            timer <= timer + 6'd1;
           end
         end
 
         SEARCH_SLOT: begin
-          timer <= timer + 4'd1;
+          timer <= timer + 6'd1;
 
           if (timer == READ_CYCLE) begin
             inj_q <= 1'b0;
@@ -130,38 +144,48 @@ module calib #(
             fires <= fires + {2'b00, hit_seen};
           end
 
+          // The next trial code goes out right after the last read of a step,
+          // which leaves the reference five cycles before the next slot.
+          if (timer == STEP_CYCLE && slot == 2'd3) code_q <= next_code;
+
           if (timer == LAST_CYCLE) begin
             timer <= '0;
             if (slot != 2'd3) begin
               slot  <= slot + 2'd1;
               inj_q <= 1'b1;
               armed <= 1'b1;
-            end else if (final_check) begin
-              range_q <= !fire;
-              done_q  <= 1'b1;
-              state   <= IDLE;
-            end else if (bit_pos != 2'd0) begin
-              result  <= next_result;
-              code_q  <= next_result + next_step - 3'd1;
-              bit_pos <= bit_pos - 2'd1;
-              state   <= SETTLING;
-            end else if (next_result == 3'd7) begin
-              // code 7 was never a trial, so it gets a step of its own
-              result      <= 3'd7;
-              code_q      <= 3'd7;
-              final_check <= 1'b1;
-              state       <= SETTLING;
             end else begin
-              result <= next_result;
-              code_q <= next_result;
-              done_q <= 1'b1;
-              state  <= IDLE;
+              slot  <= '0;
+              fires <= '0;
+
+              if (final_check) begin
+                range_q <= !fire;
+                done_q  <= 1'b1;
+                state   <= IDLE;
+              end else if (bit_pos != 2'd0) begin
+                result  <= next_result;
+                bit_pos <= bit_pos - 2'd1;
+                inj_q   <= 1'b1;
+                armed   <= 1'b1;
+              end else if (next_result == 3'd7) begin
+                // code 7 was never a trial, so it gets a step of its own
+                result      <= 3'd7;
+                final_check <= 1'b1;
+                inj_q       <= 1'b1;
+                armed       <= 1'b1;
+              end else begin
+                // code 0 firing means the threshold may lie above the trim span
+                result  <= next_result;
+                range_q <= next_result == 3'd0;
+                done_q  <= 1'b1;
+                state   <= IDLE;
+              end
             end
           end
         end
 
         IDLE: begin
-          if (pending || (strobe && !strobe_d)) begin
+          if (pending || strobe_rise) begin
             pending <= 1'b0;
             timer   <= '0;
             inj_q   <= 1'b1;
@@ -171,10 +195,10 @@ module calib #(
         end
 
         TEST_SLOT: begin
-          timer <= timer + 4'd1;
+          timer <= timer + 6'd1;
 
           // one edge during a slot is kept and runs the next slot
-          if (strobe && !strobe_d) pending <= 1'b1;
+          if (strobe_rise) pending <= 1'b1;
 
           if (timer == READ_CYCLE) begin
             inj_q <= 1'b0;
@@ -184,7 +208,7 @@ module calib #(
           if (timer == LAST_CYCLE) state <= IDLE;
         end
 
-        default: state <= START;
+        default: state <= WAITING;
       endcase
     end
   end

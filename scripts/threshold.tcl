@@ -7,7 +7,7 @@ namespace eval threshold {
     # 2 fF injection capacitor
 
     # The operating point settles the loops, so a short lead-in is enough.
-    variable inject_time 250e-9
+    variable inject_time 200e-9
     variable fire_window 400e-9
     variable baseline_time 200e-9
     variable baseline_limit 0.2e-3
@@ -15,6 +15,12 @@ namespace eval threshold {
     # Both decks must see the same mismatch sample. They share one netlist and seed,
     # so their offsets at the bisected code agree to within numerical noise.
     variable offset_agreement 0.1e-3
+
+    # trim tap that each code switches to dref
+    variable tap_node xpix.xtrim.t%d
+
+    # the search's rule: the smallest code whose threshold is below this charge
+    variable search_charge 1500.0
 
     variable run_limit_s 300
     variable cpu_s 0.0
@@ -26,7 +32,7 @@ namespace eval threshold {
 # Options and environment
 
 proc threshold::options {arguments} {
-    set options [dict create code 3 all 0 low 800 high 2600 steps 7]
+    set options [dict create code 3 all 0 low 1000 high 2200 steps 7]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments name]
         switch -- $name {
@@ -130,37 +136,58 @@ proc threshold::netlist {setup code vcal} {
     join $lines \n
 }
 
-proc threshold::trial_deck {setup code electrons data} {
+# One deck runs every search. It takes the eight offsets from one operating point, where each
+# tap of the trim string is the reference that its code switches to dref, then bisects each
+# code by transient in a control loop, so the models are read and the loops settled once per
+# trial rather than once per deck. Each trial writes its waveforms, and the script replays the
+# bisection from those files.
+proc threshold::search_deck {setup options codes} {
     variable inject_time
     variable fire_window
-    meas::numbers charge [list $electrons]
+    variable tap_node
     set stop [format %.6g [expr {$inject_time + $fire_window}]]
-    set vcal [format "{%.10g/epv}" $electrons]
-    join [list \
-        [format "threshold trial at code %d, %.1f e" $code $electrons] \
-        [netlist $setup $code $vcal] \
-        "" \
-        ".control" \
-        "set num_threads=1" \
-        "save v(xpix.din) v(xpix.dref) v(hit)" \
-        "tran 1n $stop 0 2n" \
-        "wrdata $data v(xpix.din) v(xpix.dref) v(hit)" \
-        ".endc" \
-        ".end" ""] \n
-}
+    set inject [format %.6g $inject_time]
+    set vdd [dict get $setup vdd]
+    set steps [dict get $options steps]
 
-# Code lines are altered between operating points, so all eight share one parsed
-# netlist and its mismatch draw.
-proc threshold::offset_deck {setup} {
-    set lines [list "threshold offsets at the eight codes" [netlist $setup 0 0] "" \
-        ".control" "set num_threads=1" "set numdgt=10" "save v(xpix.din) v(xpix.dref)"]
+    # ngspice's vectors belong to the plot that made them, so loop state is kept in variables
+    set lines [list "threshold searches at codes [join $codes {, }]" \
+        [netlist $setup [lindex $codes 0] 0] \
+        "vepv epv 0 {epv}" "" ".control" "set num_threads=1" "set numdgt=10" "op" \
+        "let epv_volts = v(epv)" "set epv = \"\$&epv_volts\""]
     for {set code 0} {$code < 8} {incr code} {
+        lappend lines "let voff_c$code = v([format $tap_node $code]) - v(xpix.din)" "print voff_c$code"
+    }
+    lappend lines "save v(xpix.din) v(xpix.dref) v(hit)"
+
+    foreach code $codes {
+        code_bits $code
         foreach bit {2 1 0} level [code_bits $code] {
-            lappend lines "alter vcode$bit dc = [expr {$level ? [dict get $setup vdd] : 0}]"
+            lappend lines "alter vcode$bit dc = [expr {$level ? $vdd : 0}]"
         }
-        lappend lines "op" \
-            "let voff_c$code = v(xpix.dref) - v(xpix.din)" \
-            "print voff_c$code"
+        lappend lines \
+            "set low = [dict get $options low]" \
+            "set high = [dict get $options high]" \
+            "set step = 0" \
+            "while \$step lt $steps" \
+            "  let charge = (\$low + \$high)/2" \
+            "  set charge = \"\$&charge\"" \
+            "  let vcal = \$charge/\$epv" \
+            "  alter vcalsrc dc = \$&vcal" \
+            "  tran 1n $stop 0 2n" \
+            "  meas tran hit_max max v(hit) from=$inject to=$stop" \
+            "  let fired = hit_max gt [expr {$vdd / 2.0}]" \
+            "  set fired = \"\$&fired\"" \
+            "  wrdata trial_c${code}_\$step v(xpix.din) v(xpix.dref) v(hit)" \
+            "  echo \"trial_c$code \$step \$charge \$fired\"" \
+            "  if \$fired" \
+            "    set high = \$charge" \
+            "  else" \
+            "    set low = \$charge" \
+            "  end" \
+            "  let next = \$step + 1" \
+            "  set step = \"\$&next\"" \
+            "end"
     }
     lappend lines ".endc" ".end" ""
     join $lines \n
@@ -267,16 +294,30 @@ proc threshold::trial_result {columns vdd electrons} {
         offset [expr {[lindex $dref 0] - [lindex $din 0]}]
 }
 
-proc threshold::fires {setup code electrons} {
+# Replay of one search: the next trial's file, judged from its waveforms. The charge and the
+# decision that ngspice logged must agree with the replay's.
+proc threshold::fires {setup code logged electrons} {
     variable last_fire
     variable last_trial
     variable trial_count
+    set name [format "trial_c%d_%d" $code $trial_count]
+    set entries [lmap entry $logged {
+        if {[lindex $entry 0] == $trial_count} {set entry} else continue
+    }]
     incr trial_count
-    set name [format "trial_c%d_%02d" $code $trial_count]
-    set data [file join [dict get $setup dir] $name.dat]
-    run $setup $name [trial_deck $setup $code $electrons $data] [list $data]
+    if {[llength $entries] != 1} {
+        error "$name: ngspice logged no trial [expr {$trial_count - 1}] at code $code"
+    }
+    lassign [lindex $entries 0] - charge decision
+    if {abs($charge - $electrons) > 0.02} {
+        error [format "%s: ngspice ran %.2f e where the replay expects %.2f e" $name $charge $electrons]
+    }
+    set data [file join [dict get $setup dir] $name]
     if {[catch {trial_result [meas::read_wrdata $data] [dict get $setup vdd] $electrons} result]} {
         error "$name ([format %.1f $electrons] e at code $code): $result"
+    }
+    if {[dict get $result fired] != $decision} {
+        error "$name: ngspice decided $decision, the waveforms say [dict get $result fired]"
     }
     set last_trial [dict replace $result electrons $electrons]
     if {[dict get $result fired]} {
@@ -285,35 +326,63 @@ proc threshold::fires {setup code electrons} {
     dict get $result fired
 }
 
+# Trials that the search deck logged for one code, as {step charge fired}.
+proc threshold::logged_trials {log code} {
+    set trials {}
+    foreach line [split [meas::read_file $log] \n] {
+        if {[regexp "^trial_c$code\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s*\$" $line -> step charge fired]} {
+            meas::numbers "trial_c$code" [list $step $charge $fired]
+            lappend trials [list [expr {int($step)}] $charge [expr {$fired > 0.5}]]
+        }
+    }
+    return $trials
+}
+
 # Thresholds
 
-proc threshold::by_transient {setup options code} {
+# Bound trials would cost two more operating points, so the bounds are checked from the
+# outcome instead: a search that never fired, or fired at every trial, ran against a bound.
+proc threshold::by_transient {setup options code log} {
     variable last_fire
     variable last_trial
     variable trial_count
     set last_fire {}
     set last_trial {}
     set trial_count 0
-    if {[catch {meas::bisect [dict get $options low] [dict get $options high] \
-            [dict get $options steps] [list threshold::fires $setup $code]} threshold]} {
-        if {$last_trial ne {} && [string match "bisect: *" $threshold]} {
-            append threshold [format " (last trial: %.1f e, din rose %.3f mV)" \
-                [dict get $last_trial electrons] \
-                [expr {[dict get $last_trial gain] * [dict get $last_trial electrons] * 1e3}]]
+    set logged [logged_trials $log $code]
+    set low [dict get $options low]
+    set high [dict get $options high]
+    set outcomes {}
+    for {set step 0} {$step < [dict get $options steps]} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set fired [fires $setup $code $logged $middle]
+        lappend outcomes $fired
+        if {$fired} {
+            set high $middle
+        } else {
+            set low $middle
         }
-        error "code $code: $threshold"
     }
-    dict create threshold $threshold \
+    if {$trial_count != [llength $logged]} {
+        error "code $code: ngspice logged [llength $logged] trials, the replay used $trial_count"
+    }
+    if {0 ni $outcomes || 1 ni $outcomes} {
+        set what [expr {1 in $outcomes ? "fired at every trial" : "never fired"}]
+        error [format "code %d: %s between %s and %s e (last trial: %.1f e, din rose %.3f mV)" \
+            $code $what [dict get $options low] [dict get $options high] \
+            [dict get $last_trial electrons] \
+            [expr {[dict get $last_trial gain] * [dict get $last_trial electrons] * 1e3}]]
+    }
+    dict create threshold [expr {($low + $high) / 2.0}] \
         gain [dict get $last_fire gain] \
         offset [dict get $last_fire offset]
 }
 
-proc threshold::offsets {setup} {
+proc threshold::offsets {log} {
     set names {}
     for {set code 0} {$code < 8} {incr code} {
         lappend names voff_c$code
     }
-    set log [run $setup offsets [offset_deck $setup]]
     dict values [meas::read_values $log $names]
 }
 
@@ -341,6 +410,23 @@ proc threshold::mean_step {thresholds} {
     meas::mean $steps
 }
 
+# The search keeps the smallest code whose threshold is below the injected charge, and code 7
+# when none is. Returns that code and its threshold.
+proc threshold::trimmed {thresholds} {
+    variable search_charge
+    if {[llength $thresholds] != 8} {
+        error "[llength $thresholds] thresholds, not 8"
+    }
+    meas::numbers thresholds $thresholds
+    set code 7
+    for {set other 7} {$other >= 0} {incr other -1} {
+        if {[lindex $thresholds $other] < $search_charge} {
+            set code $other
+        }
+    }
+    list $code [lindex $thresholds $code]
+}
+
 # Main
 
 proc threshold::report {name value {digits 2}} {
@@ -353,9 +439,18 @@ proc threshold::main {arguments} {
     set options [options $arguments]
     set setup [setup]
     set code [dict get $options code]
+    set codes [list $code]
+    if {[dict get $options all]} {
+        for {set other 0} {$other < 8} {incr other} {
+            if {$other != $code} {
+                lappend codes $other
+            }
+        }
+    }
 
-    set bisected [by_transient $setup $options $code]
-    set offsets [offsets $setup]
+    set log [run $setup search [search_deck $setup $options $codes]]
+    set offsets [offsets $log]
+    set bisected [by_transient $setup $options $code $log]
     set gain [dict get $bisected gain]
     set difference [expr {[lindex $offsets $code] - [dict get $bisected offset]}]
     if {abs($difference) > $offset_agreement} {
@@ -371,7 +466,7 @@ proc threshold::main {arguments} {
             if {$other == $code} {
                 set threshold [dict get $bisected threshold]
             } else {
-                set threshold [dict get [by_transient $setup $options $other] threshold]
+                set threshold [dict get [by_transient $setup $options $other $log] threshold]
             }
             lappend thresholds $threshold
             lappend errors [expr {abs([lindex $estimates $other] - $threshold)}]
@@ -388,6 +483,11 @@ proc threshold::main {arguments} {
         }
     }
 
+    # untrimmed: halfway between codes 3 and 4, the middle of the trim range
+    lassign [trimmed $thresholds] trim_code trim_threshold
+    report thr_raw_e [expr {([lindex $thresholds 3] + [lindex $thresholds 4]) / 2.0}]
+    report thr_trim_e $trim_threshold
+    report trim_code $trim_code 0
     report step_e [mean_step $thresholds]
     report gain_uv_per_e [expr {$gain * 1e6}] 4
     report bisected_code $code 0

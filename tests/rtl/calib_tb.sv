@@ -53,7 +53,8 @@ endmodule
 module calib_tb;
 
   localparam realtime PERIOD = 100.0;
-  localparam int SETTLE_ALT = 7;
+  localparam int WAIT = 40;
+  localparam int WAIT_ALT = 62;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -68,7 +69,6 @@ module calib_tb;
   int         hits_at_edge = 4;
   int         delay = 150;
   int         width = 10;
-  int         edge_codes[4] = '{0, 3, 4, 7};
   logic       late_glitch = 1'b0;
   logic       clear = 1'b0;
 
@@ -82,7 +82,7 @@ module calib_tb;
     .inj(inj), .code(code), .done(done), .range(range)
   );
 
-  calib #(.SETTLE(SETTLE_ALT)) dut_alt (
+  calib #(.STARTUP_WAIT(WAIT_ALT)) dut_alt (
     .clk(clk), .rst_n(rst_n), .hit(hit_alt), .strobe(1'b0),
     .inj(inj_alt), .code(code_alt), .done(done_alt), .range(range_alt)
   );
@@ -121,17 +121,39 @@ module calib_tb;
   // inj pulse bookkeeping
   int      inj_rises = 0;
   int      wrong_width = 0;
+  int      wrong_gap = 0;
+  int      early_code = 0;
   realtime inj_start;
+  realtime inj_end = 0;
+  realtime code_change = 0;
+  always @(code) code_change = $realtime;
   always @(posedge inj) begin
+    if (inj_rises > 0 && $realtime - inj_end != 6 * PERIOD) wrong_gap++;
     inj_rises++;
     inj_start = $realtime;
   end
   always @(negedge inj) begin
-    if (rst_n === 1'b1 && $realtime - inj_start != 6 * PERIOD) wrong_width++;
+    inj_end = $realtime;
+    if (rst_n === 1'b1 && inj_end - inj_start != 6 * PERIOD) wrong_width++;
   end
 
-  function automatic int search_cycles(input int settle, input logic four_steps);
-    return 3 + (four_steps ? 4 : 3) * (settle + 48);
+  // the code must hold from five cycles before an inj edge to the read
+  always @(negedge inj) begin
+    if (rst_n === 1'b1 && code_change > inj_start - 5 * PERIOD) early_code++;
+  end
+
+  // two cycles of reset synchronizer, the wait, then 48 cycles a step
+  function automatic int search_cycles(input int wait_cycles, input logic four_steps);
+    return 2 + wait_cycles + (four_steps ? 4 : 3) * 48;
+  endfunction
+
+  // smallest code that fires at least three of four in the pixel model
+  function automatic int model_code();
+    for (int c = 0; c < 8; c++) begin
+      if (first_code <= 7 && (c > first_code || (c == first_code && hits_at_edge >= 3)))
+        return c;
+    end
+    return 8;
   endfunction
 
   task automatic reset_pixel();
@@ -149,6 +171,8 @@ module calib_tb;
     int   count;
     int   cycles;
     int   cycles_alt;
+    int   first_inj;
+    int   first_inj_alt;
     logic four_steps;
 
     rst_n = 1'b0;
@@ -162,14 +186,22 @@ module calib_tb;
     rst_n = 1'b1;
     inj_rises = 0;
     wrong_width = 0;
+    wrong_gap = 0;
+    early_code = 0;
+    #1;
+    check({name, ": code 3 from reset release"}, code === 3'd3 && inj === 1'b0);
 
     cycles = 0;
     cycles_alt = 0;
+    first_inj = 0;
+    first_inj_alt = 0;
     count = 0;
     while ((cycles == 0 || cycles_alt == 0) && count < 400) begin
       @(posedge clk);
       count++;
       #1;
+      if (inj === 1'b1 && first_inj == 0) first_inj = count;
+      if (inj_alt === 1'b1 && first_inj_alt == 0) first_inj_alt = count;
       if (done === 1'b1 && cycles == 0) cycles = count;
       if (done_alt === 1'b1 && cycles_alt == 0) cycles_alt = count;
       if (strobe_early && count == 60) strobe = 1'b1;
@@ -179,17 +211,30 @@ module calib_tb;
     four_steps = (expect_code == 7);
     check({name, ": code"}, code === 3'(expect_code));
     check({name, ": range"}, range === expect_range);
-    check({name, ": done cycles"}, cycles == search_cycles(4, four_steps));
+    check({name, ": first injection after the wait"}, first_inj == 2 + WAIT);
+    check({name, ": done cycles"}, cycles == search_cycles(WAIT, four_steps));
     check({name, ": injections"}, inj_rises == (four_steps ? 16 : 12));
     check({name, ": inj width"}, wrong_width == 0);
+    check({name, ": slots back to back"}, wrong_gap == 0);
+    check({name, ": code settles five cycles"}, early_code == 0);
     if (code !== 3'(expect_code) || range !== expect_range ||
-        cycles != search_cycles(4, four_steps))
+        cycles != search_cycles(WAIT, four_steps))
       $display("  %s: code %0d range %0d after %0d cycles", name, code, range, cycles);
 
-    check({name, ": result with SETTLE 7"},
+    check({name, ": result with the longer wait"},
           code_alt === 3'(expect_code) && range_alt === expect_range);
-    check({name, ": done cycles with SETTLE 7"},
-          cycles_alt == search_cycles(SETTLE_ALT, four_steps));
+    check({name, ": cycles with the longer wait"},
+          first_inj_alt == 2 + WAIT_ALT && cycles_alt == search_cycles(WAIT_ALT, four_steps)
+          && cycles_alt <= 256);
+  endtask
+
+  // expectation from the pixel model
+  task automatic run_model_search(input string name);
+    int expect_code;
+
+    expect_code = model_code();
+    if (expect_code > 7) run_search(name, 7, 1'b1);
+    else                 run_search(name, expect_code, expect_code == 0);
   endtask
 
   // strobe edges after done
@@ -238,27 +283,31 @@ module calib_tb;
     for (int k = 0; k < 8; k++) begin
       first_code = k;
       hits_at_edge = 4;
-      run_search($sformatf("fires from %0d", k), k, 1'b0);
+      run_model_search($sformatf("fires from %0d", k));
     end
 
     first_code = 8;
-    run_search("never fires", 7, 1'b1);
+    run_model_search("never fires");
     check_strobe("never fires");
 
     // boundary code with three or two slots out of four
-    hits_at_edge = 3;
-    foreach (edge_codes[i]) begin
-      first_code = edge_codes[i];
-      run_search($sformatf("3 of 4 at %0d", first_code), first_code, 1'b0);
+    for (int hits = 3; hits >= 2; hits--) begin
+      hits_at_edge = hits;
+      for (int k = 0; k < 8; k++) begin
+        first_code = k;
+        run_model_search($sformatf("%0d of 4 at %0d", hits, k));
+      end
     end
 
-    hits_at_edge = 2;
-    first_code = 4;
-    run_search("2 of 4 at 4", 5, 1'b0);
+    // hand-written results for the cases with range
+    hits_at_edge = 4;
     first_code = 0;
-    run_search("2 of 4 at 0", 1, 1'b0);
+    run_search("range on code 0", 0, 1'b1);
     first_code = 7;
-    run_search("2 of 4 at 7", 7, 1'b1);
+    run_search("only code 7 fires", 7, 1'b0);
+    first_code = 8;
+    run_search("nothing fires", 7, 1'b1);
+    check_strobe("range on code 7");
 
     // hit shapes and timing
     hits_at_edge = 4;
@@ -269,7 +318,7 @@ module calib_tb;
     delay = 350;
     run_search("late hit inside the window", 5, 1'b0);
     delay = 450;
-    run_search("hit after the read", 7, 1'b1);
+    run_search("hit past cycle 4 not counted", 7, 1'b1);
     delay = 150;
 
     // a pulse in every recovery must not count

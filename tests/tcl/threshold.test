@@ -54,50 +54,60 @@ proc restore_environment {} {
     array unset ::saved_environment
 }
 
-# Synthetic trial in wrdata layout: din gets 16 uV/e from 250 to 270 ns, back to baseline
-# by 450 ns, and hit rises at 281 ns when the trial fires. A drift is the change of din
+# Synthetic trial in wrdata layout: din gets 16 uV/e from 200 to 220 ns, back to baseline
+# by 400 ns, and hit rises at 232 ns when the trial fires. A drift is the change of din
 # over 200 ns, and gain_slope makes the gain depend on the charge.
 proc write_trial {path fired electrons offset {drift 0}} {
     set gain [expr {16e-6 * (1 + $::gain_slope * ($electrons - 1500))}]
     set channel [open $path w]
-    for {set ns 0} {$ns <= 650} {incr ns 2} {
+    for {set ns 0} {$ns <= 600} {incr ns 2} {
         set t [expr {$ns * 1e-9}]
-        if {$ns <= 250} {
+        if {$ns <= 200} {
             set pulse 0.0
-        } elseif {$ns <= 270} {
-            set pulse [expr {($ns - 250) / 20.0}]
-        } elseif {$ns <= 450} {
-            set pulse [expr {(450 - $ns) / 180.0}]
+        } elseif {$ns <= 220} {
+            set pulse [expr {($ns - 200) / 20.0}]
+        } elseif {$ns <= 400} {
+            set pulse [expr {(400 - $ns) / 180.0}]
         } else {
             set pulse 0.0
         }
         set din [expr {0.6 + $drift * $ns / 200.0 + $gain * $electrons * $pulse}]
-        set hit [expr {$fired && $ns >= 282 ? 1.2 : 0.0}]
+        set hit [expr {$fired && $ns >= 232 ? 1.2 : 0.0}]
         puts $channel [format "%.10e %.10e %.10e %.10e %.10e %.10e" \
             $t $din $t [expr {0.6 + $offset}] $t $hit]
     }
     close $channel
 }
 
-# Replaces ngspice in threshold::run: reads the charge and the code from the deck it is given. The
-# pixel fires from 1500 e at code 3, 62.5 e less a code, and its offsets are in offsets.log.
+# Replaces ngspice in threshold::run for the search deck: runs its bisections against a pixel
+# that fires from 1500 e at code 3, 62.5 e less a code, writes each trial's file and logs the
+# trials after the offsets in offsets_log, as the deck's echo lines do.
 proc stub_run {setup name text {outputs {}}} {
-    if {$name eq "offsets"} {
-        return $::offsets_log
+    if {![regexp {^threshold searches at codes ([0-9, ]+)\n} $text -> codes]
+            || ![regexp {\nset low = (\S+)\n} $text -> low]
+            || ![regexp {\nset high = (\S+)\n} $text -> high]
+            || ![regexp {\nwhile \$step lt (\d+)\n} $text -> steps]} {
+        error "stub: not a search deck"
     }
-    if {![regexp {vcalsrc vcals 0 \{([0-9.eE+-]+)/epv\}} $text -> electrons]} {
-        error "stub: no vcal expression in the deck"
-    }
-    set code 0
-    foreach bit {2 1 0} {
-        if {[regexp "\nvcode$bit code${bit}s 0 \{vdd\}\n" $text]} {
-            incr code [expr {1 << $bit}]
+    set log [meas::read_file $::offsets_log]
+    foreach code [split [string map {" " ""} $codes] ,] {
+        set lower $low
+        set upper $high
+        for {set step 0} {$step < $steps} {incr step} {
+            set electrons [expr {($lower + $upper) / 2.0}]
+            set fired [expr {$electrons >= 1500 + 62.5 * (3 - $code)}]
+            lappend ::stub_calls [list $code [format %.2f $electrons]]
+            write_trial [file join [dict get $setup dir] trial_c${code}_$step] $fired \
+                $electrons [expr {0.025 - 0.001 * $code}]
+            append log [format "trial_c%d %d %.6g %d\n" $code $step $electrons $fired]
+            if {$fired} {set upper $electrons} else {set lower $electrons}
         }
     }
-    lappend ::stub_calls [list $code [format %.2f $electrons]]
-    write_trial [lindex $outputs 0] [expr {$electrons >= 1500 + 62.5 * (3 - $code)}] \
-        $electrons [expr {0.025 - 0.001 * $code}]
-    return ""
+    set path [file join [dict get $setup dir] $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel $log
+    close $channel
+    return $path
 }
 
 set gain_slope 0
@@ -151,7 +161,7 @@ proc restore_stdout {saved} {
 
 test options-1.1 {defaults} -body {
     threshold::options {}
-} -result {code 3 all 0 low 800 high 2600 steps 7}
+} -result {code 3 all 0 low 1000 high 2200 steps 7}
 
 test options-1.2 {every option} -body {
     threshold::options {-all -code 5 -low 900 -high 2400 -steps 10}
@@ -241,7 +251,7 @@ test netlist-1.2 {fixture lines} -body {
     foreach line {
         "vsup vdd 0 {vdd}" "ib vdd ibias 1u" "vcalsrc vcals 0 0.120154" "rcal vcals vcal 1k"
         "cdet pad 0 200f" "ileak pad 0 1n" "vcode0 code0s 0 {vdd}"
-        "vinj injs 0 pwl(0 0 2.5e-07 0 2.51e-07 {vdd} 8.5e-07 {vdd} 8.51e-07 0)"
+        "vinj injs 0 pwl(0 0 2e-07 0 2.01e-07 {vdd} 8e-07 {vdd} 8.01e-07 0)"
         "rinj injs inj 1k" "vrst rsts 0 {vdd}" "rrst rsts rst_n 1k"
         "xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel"
         "chit hit 0 5f" ".options method=gear reltol=1e-4"
@@ -255,34 +265,32 @@ test netlist-2.1 {code out of range} -body {
     threshold::netlist $deck_setup 9 0.1
 } -returnCodes error -result {code '9' is not 0 to 7}
 
-test trial_deck-2.1 {garbled charge} -body {
-    threshold::trial_deck $deck_setup 3 15OO /run/trial.dat
-} -returnCodes error -result {charge: '15OO' is not a number}
+test search_deck-1.1 {one operating point for the eight taps, then seven trials at code 3} -body {
+    set lines [split [threshold::search_deck $deck_setup [threshold::options {}] 3] \n]
+    list [lindex $lines 0] [llength [lsearch -all $lines op]] \
+        [lsearch -inline $lines "let voff_c5 = *"] \
+        [lsearch -all -inline $lines "alter vcode*"] \
+        [lsearch -inline $lines "set low = *"] [lsearch -inline $lines "set high = *"] \
+        [lsearch -inline $lines "while *"] [string trim [lsearch -inline $lines "*tran 1n *"]] \
+        [string trim [lsearch -inline $lines "*wrdata *"]] [lsearch -inline $lines "set num_threads=1"]
+} -result {{threshold searches at codes 3} 1 {let voff_c5 = v(xpix.xtrim.t5) - v(xpix.din)}\
+ {{alter vcode2 dc = 0} {alter vcode1 dc = 1.2} {alter vcode0 dc = 1.2}}\
+ {set low = 1000} {set high = 2200} {while $step lt 7} {tran 1n 6e-07 0 2n}\
+ {wrdata trial_c3_$step v(xpix.din) v(xpix.dref) v(hit)} {set num_threads=1}}
 
-test trial_deck-1.1 {1500 e as a vcal expression in the corner's electrons per volt, run to 400 ns after the edge} -body {
-    set lines [split [threshold::trial_deck $deck_setup 3 1500 /run/trial.dat] \n]
-    list [lindex $lines 0] [lsearch -inline $lines vcalsrc*] [lsearch -inline $lines tran*] \
-        [lsearch -inline $lines wrdata*] [lsearch -inline $lines "set num_threads=1"]
-} -result {{threshold trial at code 3, 1500.0 e} {vcalsrc vcals 0 {1500/epv}} {tran 1n 6.5e-07 0 2n}\
- {wrdata /run/trial.dat v(xpix.din) v(xpix.dref) v(hit)} {set num_threads=1}}
-
-test offset_deck-1.1 {eight operating points, code 1 raises only code0} -body {
-    set lines [split [threshold::offset_deck $deck_setup] \n]
-    set first [lsearch $lines "print voff_c0"]
-    list [llength [lsearch -all $lines op]] [lrange $lines $first+1 $first+6]
-} -result {8 {{alter vcode2 dc = 0} {alter vcode1 dc = 0} {alter vcode0 dc = 1.2} op\
- {let voff_c1 = v(xpix.dref) - v(xpix.din)} {print voff_c1}}}
-
-test offset_deck-2.1 {supply missing from the setup} -body {
-    threshold::offset_deck [dict remove $deck_setup vdd]
-} -returnCodes error -match glob -result {key "vdd" not known*}
-
-test offset_deck-1.2 {code 6 at the supply of the corner} -body {
+test search_deck-1.2 {every code in order, code 6 at the supply of the corner} -body {
     set setup [dict replace $deck_setup vdd 1.08]
-    set lines [split [threshold::offset_deck $setup] \n]
-    set first [lsearch $lines "print voff_c5"]
-    lrange $lines $first+1 $first+3
-} -result {{alter vcode2 dc = 1.08} {alter vcode1 dc = 1.08} {alter vcode0 dc = 0}}
+    set lines [split [threshold::search_deck $setup [threshold::options {-all -code 5}] {5 6 0}] \n]
+    set first [lsearch $lines "*trial_c6 *"]
+    list [lindex $lines 0] [llength [lsearch -all $lines "while *"]] \
+        [lrange [lsearch -all -inline $lines "alter vcode*"] 3 5] \
+        [string trim [lsearch -inline $lines "*fired = hit_max gt*"]]
+} -result {{threshold searches at codes 5, 6, 0} 3 {{alter vcode2 dc = 1.08} {alter vcode1 dc = 1.08} {alter vcode0 dc = 0}}\
+ {let fired = hit_max gt 0.54}}
+
+test search_deck-2.1 {code out of range} -body {
+    threshold::search_deck $deck_setup [threshold::options {}] {3 8}
+} -returnCodes error -result {code '8' is not 0 to 7}
 
 # child_cpu
 
@@ -409,16 +417,14 @@ test trial_result-2.4 {missing column} -body {
 
 # offsets, estimates, mean_step
 
-test offsets-1.1 {eight offsets in code order} -setup {use_stub [file join $cases offsets.log]} -body {
-    threshold::offsets $deck_setup
-} -cleanup drop_stub -result {2.5000000000e-02 2.4000000000e-02 2.3000000000e-02 2.2000000000e-02\
+test offsets-1.1 {eight offsets in code order} -body {
+    threshold::offsets [file join $cases offsets.log]
+} -result {2.5000000000e-02 2.4000000000e-02 2.3000000000e-02 2.2000000000e-02\
  2.1000000000e-02 2.0000000000e-02 1.9000000000e-02 1.8000000000e-02}
 
-test offsets-2.1 {a code missing from the log} -setup {
-    use_stub [makeFile "voff_c0 = 0.025\nvoff_c1 = 0.024\n" short.log]
-} -body {
-    threshold::offsets $deck_setup
-} -cleanup drop_stub -returnCodes error -match glob -result {*no value for 'voff_c2'}
+test offsets-2.1 {a code missing from the log} -body {
+    threshold::offsets [makeFile "voff_c0 = 0.025\nvoff_c1 = 0.024\n" short.log]
+} -returnCodes error -match glob -result {*no value for 'voff_c2'}
 
 set offsets {0.025 0.024 0.023 0.022 0.021 0.020 0.019 0.018}
 
@@ -476,65 +482,124 @@ test report-2.1 {garbled value} -body {
     threshold::report thr_c0 1687.5e
 } -returnCodes error -match glob -result {expected floating-point number*}
 
-# fires and by_transient against the stub
+# trimmed
 
-test fires-2.1 {data from a run that stopped early} -setup {
-    use_stub {}
-    rename stub_run real_stub_run
-    proc stub_run {setup name text outputs} {
-        set channel [open [lindex $outputs 0] w]
-        puts $channel "0 0.6 0 0.62 0"
-        close $channel
-    }
-} -body {
-    set setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp]
-    threshold::fires $setup 3 1500
-} -cleanup {
-    rename stub_run {}
-    rename real_stub_run stub_run
-    drop_stub
-} -returnCodes error -match glob -result {trial_c3_* (1500.0 e at code 3): trial data has 5 columns, not 6}
+test trimmed-1.1 {smallest code below 1500 e} -body {
+    threshold::trimmed {1687.5 1625 1562.5 1500 1437.5 1375 1312.5 1250}
+} -result {4 1437.5}
 
-test fires-2.2 {trial that cannot be judged names its deck} -setup {
-    use_stub {}
-    rename stub_run real_stub_run
-    proc stub_run {setup name text outputs} {
-        write_trial [lindex $outputs 0] 1 1500 0.022 1e-3
-    }
-} -body {
-    set setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp]
-    threshold::fires $setup 3 1500
-} -cleanup {
-    rename stub_run {}
-    rename real_stub_run stub_run
-    drop_stub
-} -returnCodes error -match glob -result {trial_c3_* (1500.0 e at code 3): din moves *}
+test trimmed-1.2 {every code below 1500 e keeps code 0} -body {
+    threshold::trimmed {1490 1480 1470 1460 1450 1440 1430 1420}
+} -result {0 1490}
 
-test fires-1.1 {fires above the threshold of the code} -setup {use_stub {}} -body {
-    set setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp]
-    list [threshold::fires $setup 3 1510] [threshold::fires $setup 3 1490] \
-        [threshold::fires $setup 0 1680] [threshold::fires $setup 0 1695] $::stub_calls
-} -cleanup drop_stub -result {1 0 0 1 {{3 1510.00} {3 1490.00} {0 1680.00} {0 1695.00}}}
+test trimmed-1.3 {no code below 1500 e ends at code 7} -body {
+    threshold::trimmed {1900 1880 1860 1840 1820 1800 1780 1760}
+} -result {7 1760}
 
-# The last trial that fires is at 1503.125 e, where the stub's gain is 16.005 uV/e.
+test trimmed-1.4 {a threshold out of order: the smallest code below wins, not the lowest threshold} -body {
+    threshold::trimmed {1600 1550 1499 1520 1440 1380 1320 1260}
+} -result {2 1499}
+
+test trimmed-2.1 {seven thresholds} -body {
+    threshold::trimmed {1600 1550 1499 1520 1440 1380 1320}
+} -returnCodes error -result {7 thresholds, not 8}
+
+test trimmed-2.2 {garbled threshold} -body {
+    threshold::trimmed {1600 1550 1499 1520 1440 1380 1320 12x0}
+} -returnCodes error -match glob -result {*'12x0' is not a number}
+
+# logged_trials and fires
+
+test logged_trials-1.1 {trial lines of one code only} -body {
+    threshold::logged_trials [makeFile "voff_c0 = 0.025\ntrial_c3 0 1600 1\ntrial_c4 0 1600 1\ntrial_c3 1 1300 0\n" \
+        logged.log] 3
+} -result {{0 1600 1} {1 1300 0}}
+
+test logged_trials-2.1 {garbled trial line} -body {
+    threshold::logged_trials [makeFile "trial_c3 0 16O0 1\n" garbled.log] 3
+} -returnCodes error -match glob -result {trial_c3: '16O0' is not a number}
+
+set fires_setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp]
+
+test fires-1.1 {the trial's file decides, and agrees with the log} -body {
+    set threshold::trial_count 0
+    write_trial [file join $work trial_c3_0] 1 1510 0.022
+    write_trial [file join $work trial_c3_1] 0 1490 0.022
+    list [threshold::fires $fires_setup 3 {{0 1510 1} {1 1490 0}} 1510] \
+        [threshold::fires $fires_setup 3 {{0 1510 1} {1 1490 0}} 1490] $threshold::trial_count
+} -result {1 0 2}
+
+test fires-2.1 {data from a run that stopped early} -body {
+    set threshold::trial_count 0
+    set channel [open [file join $work trial_c3_0] w]
+    puts $channel "0 0.6 0 0.62 0"
+    close $channel
+    threshold::fires $fires_setup 3 {{0 1500 1}} 1500
+} -returnCodes error -result {trial_c3_0 (1500.0 e at code 3): trial data has 5 columns, not 6}
+
+test fires-2.2 {trial that cannot be judged names its file} -body {
+    set threshold::trial_count 0
+    write_trial [file join $work trial_c3_0] 1 1500 0.022 1e-3
+    threshold::fires $fires_setup 3 {{0 1500 1}} 1500
+} -returnCodes error -match glob -result {trial_c3_0 (1500.0 e at code 3): din moves *}
+
+test fires-2.3 {ngspice's decision and the waveforms disagree} -body {
+    set threshold::trial_count 0
+    write_trial [file join $work trial_c3_0] 0 1500 0.022
+    threshold::fires $fires_setup 3 {{0 1500 1}} 1500
+} -returnCodes error -result {trial_c3_0: ngspice decided 1, the waveforms say 0}
+
+test fires-2.4 {ngspice ran another charge} -body {
+    set threshold::trial_count 0
+    write_trial [file join $work trial_c3_0] 1 1500 0.022
+    threshold::fires $fires_setup 3 {{0 1510 1}} 1500
+} -returnCodes error -result {trial_c3_0: ngspice ran 1510.00 e where the replay expects 1500.00 e}
+
+test fires-2.5 {a trial missing from the log} -body {
+    set threshold::trial_count 1
+    threshold::fires $fires_setup 3 {{0 1500 1}} 1500
+} -returnCodes error -result {trial_c3_1: ngspice logged no trial 1 at code 3}
+
+# by_transient against the stub
+
+# Seven steps from 1000 to 2200 e end in the bracket 1496.875 to 1506.25 e; the last trial
+# that fires is at 1506.25 e, where the stub's gain is 16.01 uV/e.
 test by_transient-1.1 {bisected threshold and the gain of the last firing trial} -setup {
-    use_stub {}
+    use_stub [file join $cases offsets.log]
     set gain_slope 1e-4
 } -body {
-    set setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp]
-    set result [threshold::by_transient $setup [threshold::options {}] 3]
-    list [dict get $result threshold] [near [dict get $result gain] 16.005e-6 1e-9] \
+    set options [threshold::options {}]
+    set log [threshold::run $fires_setup search [threshold::search_deck $fires_setup $options 3]]
+    set result [threshold::by_transient $fires_setup $options 3 $log]
+    list [dict get $result threshold] [near [dict get $result gain] 16.01e-6 1e-9] \
         [near [dict get $result offset] 0.022 1e-9] [llength $::stub_calls]
 } -cleanup {
     set gain_slope 0
     drop_stub
-} -result {1496.09375 1 1 9}
+} -result {1501.5625 1 1 7}
 
-test by_transient-2.1 {range that never fires} -setup {use_stub {}} -body {
-    set setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp]
-    threshold::by_transient $setup [threshold::options {-high 1400}] 3
-} -cleanup drop_stub -returnCodes error -result {code 3: bisect: still false at the high bound 1400\
- (last trial: 1400.0 e, din rose 22.400 mV)}
+test by_transient-2.1 {range that never fires} -setup {use_stub [file join $cases offsets.log]} -body {
+    set options [threshold::options {-high 1400}]
+    set log [threshold::run $fires_setup search [threshold::search_deck $fires_setup $options 3]]
+    threshold::by_transient $fires_setup $options 3 $log
+} -cleanup drop_stub -returnCodes error -result {code 3: never fired between 1000 and 1400 e\
+ (last trial: 1396.9 e, din rose 22.350 mV)}
+
+test by_transient-2.2 {range that fires at every trial} -setup {use_stub [file join $cases offsets.log]} -body {
+    set options [threshold::options {-low 1600}]
+    set log [threshold::run $fires_setup search [threshold::search_deck $fires_setup $options 3]]
+    threshold::by_transient $fires_setup $options 3 $log
+} -cleanup drop_stub -returnCodes error -result {code 3: fired at every trial between 1600 and 2200 e\
+ (last trial: 1604.7 e, din rose 25.675 mV)}
+
+test by_transient-2.3 {more trials logged than the replay uses} -setup {use_stub [file join $cases offsets.log]} -body {
+    set options [threshold::options {}]
+    set log [threshold::run $fires_setup search [threshold::search_deck $fires_setup $options 3]]
+    set channel [open $log a]
+    puts $channel "trial_c3 7 1500 1"
+    close $channel
+    threshold::by_transient $fires_setup $options 3 $log
+} -cleanup drop_stub -returnCodes error -result {code 3: ngspice logged 8 trials, the replay used 7}
 
 # main against the stub
 
@@ -548,8 +613,9 @@ test main-1.1 {one code bisected, the others from the offsets} -setup {
     drop_stub
     restore_environment
 } -output [join {
-    "thr_c0 = 1683.59" "thr_c1 = 1621.09" "thr_c2 = 1558.59" "thr_c3 = 1496.09"
-    "thr_c4 = 1433.59" "thr_c5 = 1371.09" "thr_c6 = 1308.59" "thr_c7 = 1246.09"
+    "thr_c0 = 1689.06" "thr_c1 = 1626.56" "thr_c2 = 1564.06" "thr_c3 = 1501.56"
+    "thr_c4 = 1439.06" "thr_c5 = 1376.56" "thr_c6 = 1314.06" "thr_c7 = 1251.56"
+    "thr_raw_e = 1470.31" "thr_trim_e = 1439.06" "trim_code = 4"
     "step_e = 62.50" "gain_uv_per_e = 16.0000" "bisected_code = 3" "cpu_s = 0.00" ""
 } \n]
 

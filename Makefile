@@ -6,8 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := signoff/channel.toml
 BENCHES := calibrate noise leakage pileup loop startup threshold
 VVP := build/rtl/calib.vvp
+JOBS ?= $(shell nproc)
 
-.PHONY: all rtl typ corners mc test test-tcl test-rtl signoff pileup-sweep core logic tot-sweep clean
+.PHONY: all rtl typ corners mc supply test test-tcl test-rtl signoff pileup-sweep core logic tot-sweep clean
 
 all: rtl
 
@@ -23,10 +24,14 @@ typ: rtl
 
 # every bench over the three corners, and the mismatch samples at typical
 corners: rtl
-	@for b in $(BENCHES); do signoff sim $(CHANNEL) $$b || exit 1; done
+	signoff sim $(CHANNEL) $(BENCHES) -j $(JOBS)
 
 mc: rtl
-	signoff sim $(CHANNEL) threshold --corner tt --samples 40
+	signoff sim $(CHANNEL) threshold --corner tt --samples 40 -j $(JOBS)
+
+# per-code thresholds and the step at 1.08, 1.2 and 1.32 V, typical process and temperature
+supply: rtl
+	signoff sim $(CHANNEL) threshold --corner tt --at vdd=1.08,1.2,1.32 -j 3
 
 test: rtl test-tcl test-rtl signoff
 

@@ -31,7 +31,8 @@ rrst rsts rst_n 1k
 xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel
 chit hit 0 5f
 
-* Nine bisection steps between 800 and 3000 e leave a 4 e bracket.
+* Nine bisection steps between 800 and 3000 e leave a 4 e bracket. A last run per leakage takes
+* a whole injection slot, so the reverse edge's charge must be returned too.
 .control
 set num_threads=1
 foreach leak 0 20n
@@ -58,6 +59,19 @@ foreach leak 0 20n
   set thr_$leak = "$&thr"
   let up = sfo_peak gt sfo_base
   set up_$leak = "$&up"
+
+  * both edges of one 1500 e injection, then din and sfo 0.6 us after the reverse edge
+  alterparam qinj=1500
+  reset
+  tran 1n 1.75u
+  meas tran din_base find v(xpix.din) at=0.49u
+  meas tran sfo_base find v(xpix.sfo) at=0.49u
+  meas tran din_after find v(xpix.din) at=1.7u
+  meas tran sfo_after find v(xpix.sfo) at=1.7u
+  let din_return = 1000*abs(din_after - din_base)
+  let sfo_return = 1000*abs(sfo_after - sfo_base)
+  set din_return_$leak = "$&din_return"
+  set sfo_return_$leak = "$&sfo_return"
 end
 echo "thr_0_e = $thr_0"
 echo "thr_20_e = $thr_20n"
@@ -65,5 +79,9 @@ let shift = abs($thr_20n - $thr_0)
 echo "thr_shift_e = $&shift"
 let hit_moves_sfo_up = $up_0 * $up_20n
 echo "hit_moves_sfo_up = $&hit_moves_sfo_up"
+echo "din_return_0_mv = $din_return_0"
+echo "din_return_20_mv = $din_return_20n"
+echo "sfo_return_0_mv = $sfo_return_0"
+echo "sfo_return_20_mv = $sfo_return_20n"
 .endc
 .end

@@ -27,11 +27,11 @@ corners: rtl
 	signoff sim $(CHANNEL) $(BENCHES) -j $(JOBS)
 
 mc: rtl
-	signoff sim $(CHANNEL) threshold --corner tt --samples 40 -j $(JOBS)
+	signoff sim $(CHANNEL) threshold --corner tt --samples 40 -j $(JOBS) --out build/mc
 
 # per-code thresholds and the step at 1.08, 1.2 and 1.32 V, typical process and temperature
 supply: rtl
-	signoff sim $(CHANNEL) threshold --corner tt --at vdd=1.08,1.2,1.32 -j 3
+	signoff sim $(CHANNEL) threshold --corner tt --at vdd=1.08,1.2,1.32 -j 3 --out build/supply
 
 test: rtl test-tcl test-rtl signoff
 

@@ -23,9 +23,11 @@ ib vdd ibias 1u
 rib vdd ibias 100meg
 cib ibias 0 2p
 
-* vcal: 1500 e for the search and the sweep, 2000 e and 1000 e for the two test hits
-vcalsrc vcals 0 pwl(0 {1500/epv} 33.0u {1500/epv} 33.1u {2000/epv} 34.9u {2000/epv}
-+ 35.0u {1000/epv} 36.9u {1000/epv} 37.0u {1500/epv})
+* vcal: 1500 e for the search and the sweep, 2000 e and 1000 e for the two test hits. A vcal
+* step moves the plate, and so injects charge itself, so every step comes after the previous
+* slot's reverse edge, about 2 us before the next slot and after the longest search (30.4 us).
+vcalsrc vcals 0 pwl(0 {1500/epv} 30.6u {1500/epv} 30.7u {2000/epv} 34.1u {2000/epv}
++ 34.2u {1000/epv} 36.9u {1000/epv} 37.0u {1500/epv})
 rcal vcals vcal 1k
 ccal vcal 0 1p
 
@@ -39,7 +41,7 @@ aosc oscctl dclkp osc10
 .model osc10 d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-10 fall_delay=1e-10)
 vrun run 0 pwl(0 0 1u {vdd} 37.2u {vdd} 37.201u 0)
 vrst rstn 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
-vstb strobe 0 pwl(0 0 33.95u 0 33.951u {vdd} 34.15u {vdd} 34.151u 0
+vstb strobe 0 pwl(0 0 32.95u 0 32.951u {vdd} 33.15u {vdd} 33.151u 0
 + 35.95u 0 35.951u {vdd} 36.15u {vdd} 36.151u 0)
 
 * Sweep. Code k holds from tsweep + k*tcode - 0.5 us, and its four slots start at
@@ -116,8 +118,9 @@ while k le 16
   let k = k + 1
 end
 
-* Baseline before every slot of the run: din 10 ns before each rising inj edge, against the
-* first one. An injection's reverse edge must be returned by then.
+* Baseline before every slot of the run: din 10 ns before each rising inj edge, against din at
+* rest in the power window. An injection's reverse edge must be returned by then.
+meas tran din_rest avg v(xpix.din) from=38u to=39u
 let all_slots = search_slots + 34
 let baseline_dev = 0
 let k = 1
@@ -125,18 +128,15 @@ while k le all_slots
   meas tran t_slot when v(inj)=$&half rise=$&k
   let t_before = t_slot - 10n
   meas tran din_before find v(xpix.din) at=$&t_before
-  if k eq 1
-    let din_first = din_before
-  end
-  if abs(din_before - din_first) gt baseline_dev
-    let baseline_dev = abs(din_before - din_first)
+  if abs(din_before - din_rest) gt baseline_dev
+    let baseline_dev = abs(din_before - din_rest)
   end
   let k = k + 1
 end
 let baseline_mv = 1000*baseline_dev
 
-meas tran hit_2000 max v(hit) from=33.95u to=34.9u
-meas tran hit_1000 max v(hit) from=35.95u to=36.9u
+meas tran hit_2000 max v(hit) from=32.95u to=33.6u
+meas tran hit_1000 max v(hit) from=35.95u to=36.6u
 let fire_2000 = hit_2000 gt half
 let fire_1000 = hit_1000 gt half
 

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work, and a second set of cases came in later. Each row
 gives the failing case, its severity, what we changed (or why nothing yet) and the run that
-now covers it. Row names are ours; the first six follow the plan review's order.
+now covers it. R1 to R15 follow the plan review's order, C1 to C3 are the second review's
+cases, and N1 to N6 are faults we found ourselves. Figures name their run; "full run" is
+``signoff run signoff/channel.toml`` of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -26,45 +28,115 @@ now covers it. Row names are ours; the first six follow the plan review's order.
      - With tau_HP of 0.5 us and a 5 nA return, the undershoot 1 us after 20000 e is about
        2800 e and a 3500 e hit cannot cross the code-0 threshold.
      - high
-     - tau_HP is about 0.17 us and a hit returns at about 12 nA at tt. The closed-form sweep
-       (doc/pileup_sweep.md) gives about 150 e of undershoot there, against 860 e at 5 nA.
+     - tau_HP is about 0.17 us and a hit returns at about 9.6 nA at tt. The closed-form sweep
+       (the pile-up sweep document) gives under 200 e of undershoot there, against 860 e at
+       5 nA.
      - pileup bench at code 0, every corner; make pileup-sweep
    * - R3
      - Electron leakage flows out of the input like the signal, so the feedback must source
        it. A sinking feedback, or a bench source of the wrong sign, passes at 0 nA and rails
        the amplifier at 20 nA.
      - high
-     - The feedback sources the leakage through its integrator and leakage source; dc
-       operating points of the core reach 50 nA at tt and ss_cold but only about 43 nA at
-       ff_hot, where z runs out of range (open). Every bench draws leakage and hit current out
-       of the pad.
-     - leakage bench at 0 and 20 nA, which also prints hit_moves_sfo_up. A 50 nA case in the
-       bench voided its ss_cold run: the pixel's operating point does not converge there, so
-       that case is out of CI and still open.
+     - The feedback sources the leakage through its integrator and leakage source, 0 to 50 nA
+       at every corner in operating points of the pixel (scratch runs; the 50 nA case is not
+       in CI). Every bench draws leakage and hit current out of the pad.
+     - leakage bench at 0 and 20 nA, which prints hit_moves_sfo_up (1 at every corner in the
+       full run)
    * - R4
      - The startup row cannot fail on din alone: the divider holds din at its baseline even
        with the amplifier stuck at a rail.
      - medium
      - The settling time is the later of din (1 mV) and sfo (5 mV), and each run ends with a
        2000 e injection that must fire, else the run counts as never settled.
-     - startup bench, at 0 and 20 nA
+     - startup bench at 0 and 20 nA; the stuck_amplifier fault (a copy with the folded
+       cascode off) must make the startup row miss, and does in the full run
    * - R5
      - Bisecting every code of 40 samples by transient is thousands of transients and
        overruns CI.
      - medium
-     - One code is bisected per sample and the others follow from the reference offsets at
-       one operating point, scaled by that sample's gain. A sample still takes 24 to 45 s of
-       CPU at tt, above the 20 s aimed at. The comparison with full bisection is an option of
-       the threshold script (-all); its make target and record are not written yet.
-     - threshold bench (prints cpu_s); the recorded comparison is open
+     - One code is bisected per sample (seven transients in one ngspice run) and the others
+       follow from the trim taps at one operating point, scaled by that sample's gain. A
+       sample still takes 31 to 43 s of CPU over the corners, against the 20 s aimed at,
+       because each transient solves its own operating point. The comparison with full
+       bisection is an option of the script (-all); its recorded run is not made yet.
+     - threshold bench (prints cpu_s); open list (threshold-cpu)
    * - R6
      - Three search steps never try code 7 alone, so "only code 7 fires" and "nothing fires"
        both end at 7 with the same range flag.
      - low
      - A fourth step at code 7 runs only when the search ends there, and sets range when it
-       stays quiet. Slots are 12 cycles; the worst case is 211 cycles with 4 settling cycles
-       a step.
-     - the logic testbench (tests/rtl), calibrate bench (cal_cycles)
+       stays quiet; range is also set when the search ends at code 0. Slots are 12 cycles
+       and the code changes in the last slot's recovery: 186 cycles, 234 for the code-7 case.
+     - logic testbench (tests/rtl); calibrate bench prints search_slots (12) and range_flag
+   * - R7
+     - The feedback only sources. The reverse edge of every injection puts 1500 e of holes on
+       the input that nothing returns, so the next hit depends on injection history.
+     - high
+     - The feedback pair is balanced, so charge of either sign returns at Ifb (9.7 and 9.5 nA
+       in a scratch run of the pair at tt); the integrator adds the leakage.
+     - leakage bench (din and sfo 0.6 us after a whole slot's reverse edge, 0 and 20 nA);
+       calibrate bench (baseline_mv before every slot). Open at ff_hot with 20 nA and at
+       ss_cold's first slots (N1, open list)
+   * - R8
+     - After the supply ramp the input sits near 0 V, and lifting 240 fF on nA takes longer
+       than 10 us, or forever with 20 nA of leakage.
+     - high
+     - While rst_n is low, a start-up pair sources up to 150 nA into the input whenever the
+       amplifier is stuck high, and boosts the integrator once it leaves the rail. rst_n
+       comes 6 us after the ramp and the logic waits 40 cycles.
+     - startup row at every corner (9.0, 10.6 and 8.9 us in the full run; open at ss_cold);
+       cal_cycles
+   * - R9
+     - A bare PMOS trim resistor moves 3x with supply and 10x over corners, so the step would
+       span 24 to 740 e.
+     - high
+     - The trim is one chain of nineteen like PMOS units at full gate drive. A loop holds the
+       whole chain at a reference drop (a copy of ibias in an rppd), so a step is that drop
+       over nineteen: 81.6, 82.0 and 82.5 e at tt, ss_cold and ff_hot.
+     - threshold bench at every corner; make supply (step at 1.08, 1.2 and 1.32 V at tt)
+   * - R10
+     - With a 55 e step and 150 e of drift a quarter of the samples find no firing code, and
+       the pair alone gives 62.5 e of raw spread.
+     - medium
+     - Step about 82 e (range 574 e), mid-code drift +84 and -57 e over the corners. The
+       untrimmed spread is 140 e rms over 40 samples (make mc), far above its 75 e budget,
+       so some samples fall outside the trim range and this row stays open.
+     - threshold bench (thr_raw_e, step_e); make mc; open list (untrimmed-spread)
+   * - R11
+     - Transients are noiseless, so every decision is 4 of 4 or 0 of 4; with noise the
+       trimmed spread grows to about half the ENC.
+     - medium
+     - The model must run the search with seeded per-injection noise at the corner's ENC. Not
+       built yet.
+     - open list (model)
+   * - R12
+     - Itr taken from dtop, a divider tap, drops 50 to 100 mV there and moves the threshold by
+       about 1350 e with supply.
+     - high
+     - The trim sources and sinks its currents itself, with a matched sink for the reference
+       current at dtop (0.5 nA of imbalance at tt, 1.3 nA at ff_hot in scratch operating
+       points). din and dref share dtop, so supply cancels.
+     - make supply; calibrate rows at every corner; open list (trim-imbalance)
+   * - R13
+     - A 1 MOhm divider and a 1 mV pair load din with 150 fF or more, so a 0.9 ratio needs
+       1.4 to 1.8 pF and tau_HP reaches 1 us.
+     - high
+     - Cac 0.52 pF into din, fed from dtop through 278 kOhm: tau_HP about 0.17 us.
+     - pileup row; power row
+   * - R14
+     - The first noise estimate left out the feedback's own current noise; expect 150 to
+       190 e at ff_hot.
+     - medium
+     - Noise is the thinnest margin: 164, 156 and 188 e in the full run. The 120 e stretch is
+       missed.
+     - noise bench at every corner
+   * - R15
+     - The calibrate bench (about 80 us) and 40 threshold samples overrun 30 minutes if run
+       one after another.
+     - low
+     - Corners and samples run side by side; the sweep and the search share one deck run. CPU
+       per bench is in the README.
+     - CI time (full run about 7 minutes on 8 cores)
    * - C1
      - Noise during the search: with 110 e of noise and a 65 e step, one 1500 e injection
        near the boundary fires with a probability between 0 and 1, so the search lands on
@@ -78,9 +150,9 @@ now covers it. Row names are ours; the first six follow the plan review's order.
      - Start-up is checked without leakage, so calibration can start while 20 nA holds the
        amplifier saturated.
      - high
-     - The startup bench runs at 0 and 20 nA and reports the later settling. The channel
-       does not meet 10 us at ss with 20 nA yet.
-     - startup bench; row open
+     - The startup bench runs at 0 and 20 nA, with reset released 6 us after the ramp, and
+       reports the later settling.
+     - startup bench; row open at ss_cold
    * - C3
      - model_match compares the model with the same dref estimate it was fed, so the error
        is zero by construction.
@@ -89,43 +161,43 @@ now covers it. Row names are ours; the first six follow the plan review's order.
        to bisect the whole pixel at its calibrated code in a separate run.
      - open list (model)
    * - N1
-     - The reverse edge of an injection slot puts 1500 e of holes on the input. With the pair
-       idling at 4:1, the feedback returns that side at only about 2 Ib (3 nA), so sfo comes
-       back slowly and, through the coupling, din still sits 0.6 to 1.4 mV (40 to 90 e) above
-       its baseline when the next slot injects 0.6 us later. The first slot of a search step
-       comes 1 us after the last reverse edge and sees a higher threshold than the other three.
+     - An injection slot leaves din off its baseline when the next slot starts 0.6 us after
+       the reverse edge. With the first cut's 4:1 pair this was 1.3 to 2 mV (40 to 90 e).
      - medium
-     - The code sweep uses the search's own slot timing, so the two see the same history. A
-       slow reverse edge (a current-limited return of the plate to vcal) or a more symmetric
-       return is the fix to try; not done yet.
-     - calibrate bench (the sweep prints fires per code)
+     - The balanced pair brought it to 0.4 to 0.6 mV at 0 nA. At ff_hot with 20 nA din is
+       still 1.2 mV off (leakage bench), and at ss_cold the first search slots come while
+       din still settles from start-up (1.5 mV, calibrate bench).
+     - leakage bench, calibrate bench (baseline_mv); open list (baseline)
    * - N2
      - A supply ramp leaves the amplifier saturated until the input reaches its working
        point on nA currents, and the leakage integrator is slow by design.
      - high
-     - A start-up flag (a scaled copy of the input device) charges the input and speeds the
-       integrator while the input sits 80 mV low. Settling is still 12.7 to 12.9 us.
-     - startup bench; row open
+     - See R8. Twelve start-up variants are recorded in the design failures document.
+     - startup bench; row open at ss_cold
    * - N3
      - The feedback loop's margin fell to 57 degrees at ff_hot with 20 nA, where the pair
-       current was 40 % above typical, the follower drove 0.52 pF and the pair's drain added
-       capacitance to the mirror node.
+       current was 40 % above typical and the follower drove 0.52 pF.
      - medium
-     - Follower at 1.5 uA, the pair tail from sixteen series units of the reference's length,
-       and a 0.5u/1u pair: 63 degrees at ff_hot, 77 at tt, 81 at ss_cold.
+     - Follower at 1.5 uA, the feedback tail copied with units of pb's own size, minimum
+       mirror devices: 71 degrees at ff_hot in the full run.
      - loop bench
-   * - N5
-     - If the integrator node is pushed up (a kick of 0.5 us in a scratch run), the leakage
-       source overfeeds the input, the amplifier saturates low and the channel needs about
-       30 us to come back, because z falls at the 1 nA integrator tail and the input
-       discharges on nA.
-     - medium
-     - None yet. A flag for a high input was tried and dropped (its trip point moved too far
-       over the corners).
-     - none yet
    * - N4
-     - The AC coupling and divider take about 3100 um^2 of rppd and 560 um^2 of MIM, far
-       more than a pixel-pitch budget would allow.
+     - The AC coupling, divider and trim take several thousand um^2 of rppd and MIM, more
+       than a pixel-pitch budget would allow.
      - medium
-     - None yet; the acc block is not drawn in this revision.
+     - None yet; these blocks are not drawn in this revision.
      - none yet
+   * - N5
+     - If the integrator node is pushed up (a kick of 0.5 us in a scratch run of the first
+       cut), the leakage source overfeeds the input and the channel needs about 30 us to
+       come back.
+     - medium
+     - None yet; not rerun on the balanced feedback.
+     - none yet
+   * - N6
+     - A code change of four steps settles within 2 mV after 0.4 us at ss_cold (scratch run
+       of the trim), and the logic changes the code 0.5 us before the next slot.
+     - medium
+     - None yet. The search and the sweep agree at every corner in the full run, with the
+       sweep's code changes in the same place as the search's.
+     - calibrate bench (code_error)

@@ -30,4 +30,8 @@ xrf2 f1 f2 vss rppd w=0.5u l=136.5u
 xrf3 f2 f3 vss rppd w=0.5u l=136.5u
 xrf4 f3 din vss rppd w=0.5u l=136.5u
 
+* wire estimates
+cwdtop dtop vss 3f
+cwdin din vss 1f
+
 .ends acc

@@ -3,31 +3,38 @@
 .subckt disc vdd vss din dref hit nb
 
 * input pair, 30 um2 each for about 1 mV offset, wide for weak inversion and less gate charge
-xtail tail nb vss vss sg13_lv_nmos w=2.4u l=2u
-xin1 o2 din tail vss sg13_lv_nmos w=10u l=3u
-xin2 o1 dref tail vss sg13_lv_nmos w=10u l=3u
+xtail tail nb vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xin1 o2 din tail vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xin2 o1 dref tail vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * mirror load
-xld1 o1 o1 vdd vdd sg13_lv_pmos w=1u l=4u
-xld2 o2 o1 vdd vdd sg13_lv_pmos w=1u l=4u
+xld1 o1 o1 vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xld2 o2 o1 vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * At rest din sits 15 to 20 mV under dref, and o2 would run up to vdd and take tens of ns
 * to come back. The clamp xclp starts to conduct about 0.1 V above o1 and holds o2 close
 * to its trip point, while near balance it carries only a few nA and leaves the gain alone.
 * xcbd is its gate reference, one vsg below o1.
-xcbd cg cg o1 vdd sg13_lv_pmos w=1u l=1u
-xcbi cg nb vss vss sg13_lv_nmos w=0.15u l=15u
-xclp vss cg o2 vdd sg13_lv_pmos w=0.5u l=1u
+xcbd cg cg o1 vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbi cg nb vss vss sg13_lv_nmos w=0.15u l=15u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xclp vss cg o2 vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Second stage, current limited. The W/L is two thirds of the load's against a 0.4 uA sink,
 * so it trips where o2 meets o1 and stays off at rest.
-xcs o3 o2 vdd vdd sg13_lv_pmos w=0.5u l=3u
-xsk o3 nb vss vss sg13_lv_nmos w=1u l=2.5u
+xcs o3 o2 vdd vdd sg13_lv_pmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsk o3 nb vss vss sg13_lv_nmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Output inverters. The first one is skewed to trip near 0.3 V, so o3 needs little swing.
-xi1p o4 o3 vdd vdd sg13_lv_pmos w=0.15u l=1u
-xi1n o4 o3 vss vss sg13_lv_nmos w=1u l=0.13u
-xi2p hit o4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xi2n hit o4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xi1p o4 o3 vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xi1n o4 o3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi2p hit o4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xi2n hit o4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wire estimates
+cwtail tail vss 1f
+cwo1 o1 vss 1f
+cwo2 o2 vss 1f
+cwo3 o3 vss 1f
+cwo4 o4 vss 1f
 
 .ends disc

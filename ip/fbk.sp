@@ -2,68 +2,81 @@
 
 .subckt fbk vdd vss in sfo rst_n vfr vlk pb
 
-* pair tail Ifb, about 5.6 nA at tt: sixteen 0.5u/2u units in series on pb. Units of the
-* reference's length keep the ratio over the corners (a single 0.3u/20u device gave 40 %
-* more at ff), and this current keeps the loop's crossing near 2 MHz even at ff.
-xmtail1 ct1 pb vdd vdd sg13_lv_pmos w=0.5u l=2u
-xmtail2 ct2 pb ct1 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail3 ct3 pb ct2 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail4 ct4 pb ct3 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail5 ct5 pb ct4 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail6 ct6 pb ct5 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail7 ct7 pb ct6 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail8 ct8 pb ct7 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail9 ct9 pb ct8 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail10 ct10 pb ct9 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail11 ct11 pb ct10 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail12 ct12 pb ct11 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail13 ct13 pb ct12 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail14 ct14 pb ct13 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail15 ct15 pb ct14 vdd sg13_lv_pmos w=0.5u l=2u
-xmtail16 cs pb ct15 vdd sg13_lv_pmos w=0.5u l=2u
-* pair in its own well; the sfo side feeds the mirror, the vfr side feeds the input
-xmsense na sfo cs cs sg13_lv_pmos w=0.5u l=1u
-xmret in vfr cs cs sg13_lv_pmos w=0.5u l=1u
+* tail reference
+* pb's diode current over 8 from a stack of its own units, then over 10 in the nmos mirror,
+* gives Ifb near 9.6 nA at tt. Most of what is left of the corner spread (7.5 to 12.4 nA) is
+* pb's own. A stack of narrow units on pb gave 40 % more at ff.
+xmtr1 tr1 pb vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr2 tr2 pb tr1 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr3 tr3 pb tr2 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr4 tr4 pb tr3 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr5 tr5 pb tr4 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr6 tr6 pb tr5 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr7 tr7 pb tr6 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtr8 tr pb tr7 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long units keep the diode in saturation at ff, where a 2u diode sat at 90 mV
+xmtdn tr tr vss vss sg13_lv_nmos w=5u l=8u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u
+xmtcp tp tr vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtdp tp tp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtail cs tp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* fast mirror takes the sense current back out of the input. Minimum gates keep its pole
-* near 8 MHz at 5 nA, well above the loop's crossing.
-xmdiode na na vss vss sg13_lv_nmos w=0.15u l=0.5u
-xmsink in na vss vss sg13_lv_nmos w=0.15u l=0.5u
+* balanced pair
+* Each side is a diode over its input device, each in its own well, so the pair needs twice
+* the swing of a plain one and its gm is Ifb/(4 n UT). The integrator holds sfo at vlk, so
+* each side idles at Ifb/2 and a hit of either sign returns at Ifb.
+xmsd ss ss cs cs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsense na sfo ss ss sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrd rs rs cs cs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmret in vlk rs rs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* leakage integrator: a slow transconductor holds sfo at vlk, about 47 mV under vfr, so the
-* pair idles near 4:1 whatever the leakage and mismatch. A hit then returns at about 1.6 Ifb.
-* The 1 nA tail lets a 20000 e hit, which drives the pair hard for 0.3 us, move z only 2 mV.
-xmotail os pb vdd vdd sg13_lv_pmos w=0.15u l=40u
-xmoin on sfo os os sg13_lv_pmos w=2u l=4u
-xmoref z vlk os os sg13_lv_pmos w=2u l=4u
-xmomd on on vss vss sg13_lv_nmos w=1u l=4u
-xmomo z on vss vss sg13_lv_nmos w=1u l=4u
+* sense mirror, minimum gates for a pole well above the loop's crossing
+xmdiode na na vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsink in na vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* leakage integrator
+* The tail is small (1.4 nA at tt), so a 20000 e hit, which drives the pair hard for 0.3 us,
+* moves z little.
+* It hangs on pb: fed from the pair's own tail line, the operating point failed at 20 nA.
+* Diodes over the inputs halve gm, so an injection slot leaves z half the step, while the
+* slew from the tail, which start-up needs, stays the same.
+xmotail os pb vdd vdd sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmoid oa oa os os sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoin on sfo oa oa sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmord ob ob os os sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmoref z vlk ob ob sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* narrow and long: a 1u/4u load leaked 2 nA at zero vgs at ff, more than the tail, and held
+* z low
+xmomd on on vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmomo z on vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * MIM: a thin-oxide gate of this size leaks nA at ff, as much as the loop's currents
 xcz z vss cap_cmim w=10u l=10u
 
-* leakage source: z sits near one nmos vgs, so it starts at 0 with the source off and
-* has little to travel at power-up
-xmgm npd z vss vss sg13_lv_nmos w=0.15u l=12u
-xmpd npd npd vdd vdd sg13_lv_pmos w=0.5u l=2u
-xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u
+* leakage source
+xmgm npd z vss vss sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpd npd npd vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* start-up: while the input sits far below its working point (supply ramp, leakage), a
-* scaled copy of the input device starves, nh falls and a limited source charges the input.
-* The copy runs at 1/53 of the input device's density (about 110 nA) against 9 nA, so it
-* trips about 80 mV below the working point; a hit moves the input by under 20 mV. ny idles
-* at 0, so the inverter draws nothing.
-xmcmp ny in vss vss sg13_lv_nmos w=0.6u l=1u
-xmcmpl ny pb vdd vdd sg13_lv_pmos w=0.15u l=4u
-xminvn nh ny vss vss sg13_lv_nmos w=0.15u l=0.5u
-xminvp nh ny vdd vdd sg13_lv_pmos w=0.15u l=0.5u
-xmhelp in nh vdd vdd sg13_lv_pmos w=0.15u l=20u
-* the same flag adds about 20 nA to the integrator's tail, so z walks to its working point
-* at about 130 mV/us while the input is held low (supply ramp, a step of leakage)
-xmobst osb pb vdd vdd sg13_lv_pmos w=0.3u l=4u
-xmobsw os nh osb vdd sg13_lv_pmos w=0.3u l=0.5u
+* start-up, held by reset
+* While rst_n is low, a second pair sources current into the input whenever sfo sits above
+* vfr, which happens only while the amplifier is stuck high with its input below the working
+* point. Its sfo side is a hundred times wider and vfr sits about 45 mV above vlk, so at the
+* working point little of its tail reaches the input.
+xmbe be rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbt bs pb be vdd sg13_lv_pmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
+xmbs bd sfo bs bs sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmbr in vfr bs bs sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* A quarter of the sfo side's current boosts the integrator, so z walks fast only once the
+* amplifier has left the rail and cannot wind up while the input is still low. The MIM on bp
+* lets the boost fade at release instead of dropping at once, which kicked z by several mV.
+xmbdn bd bd vss vss sg13_lv_nmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+xmbcn bp bd vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbpd bp bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmobst os bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcbp vdd bp cap_cmim w=5u l=5u
 
 * wire estimates
 cwz z vss 2f
 cwna na vss 1f
+cwcs cs vss 1f
 
 .ends fbk

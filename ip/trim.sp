@@ -2,131 +2,345 @@
 
 .subckt trim vdd vss dtop code2 code1 code0 dref nb
 
-* Trim current, near 60 nA. A stack of sixteen 2u/2u units holds its ratio to nb within
-* about 5 % over the corners, where a single long or narrow device here moves by 20 %.
-xra1 ref nb ra1 vss sg13_lv_nmos w=2u l=2u
-xra2 ra1 nb ra2 vss sg13_lv_nmos w=2u l=2u
-xra3 ra2 nb ra3 vss sg13_lv_nmos w=2u l=2u
-xra4 ra3 nb ra4 vss sg13_lv_nmos w=2u l=2u
-xra5 ra4 nb ra5 vss sg13_lv_nmos w=2u l=2u
-xra6 ra5 nb ra6 vss sg13_lv_nmos w=2u l=2u
-xra7 ra6 nb ra7 vss sg13_lv_nmos w=2u l=2u
-xra8 ra7 nb ra8 vss sg13_lv_nmos w=2u l=2u
-xra9 ra8 nb ra9 vss sg13_lv_nmos w=2u l=2u
-xra10 ra9 nb ra10 vss sg13_lv_nmos w=2u l=2u
-xra11 ra10 nb ra11 vss sg13_lv_nmos w=2u l=2u
-xra12 ra11 nb ra12 vss sg13_lv_nmos w=2u l=2u
-xra13 ra12 nb ra13 vss sg13_lv_nmos w=2u l=2u
-xra14 ra13 nb ra14 vss sg13_lv_nmos w=2u l=2u
-xra15 ra14 nb ra15 vss sg13_lv_nmos w=2u l=2u
-xra16 ra15 nb vss vss sg13_lv_nmos w=2u l=2u
-xpr ref ref vdd vdd sg13_lv_pmos w=1u l=4u
-xitr t0 ref vdd vdd sg13_lv_pmos w=1u l=4u
+* Reference copy, 85 nA from four stacks of twenty 1u/2u units on nb. The narrow units run
+* 13 % low at ss_cold and 14 % high at ff_hot, which offsets the rppd corner in the
+* reference drop. With 2u units (5 %) the step spanned 79 to 91 e over the corners. A
+* single stack of five had 2.7 % rms mismatch in the drop.
+xcopy1_1 pd nb cp1_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_2 cp1_1 nb cp1_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_3 cp1_2 nb cp1_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_4 cp1_3 nb cp1_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_5 cp1_4 nb cp1_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_6 cp1_5 nb cp1_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_7 cp1_6 nb cp1_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_8 cp1_7 nb cp1_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_9 cp1_8 nb cp1_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_10 cp1_9 nb cp1_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_11 cp1_10 nb cp1_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_12 cp1_11 nb cp1_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_13 cp1_12 nb cp1_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_14 cp1_13 nb cp1_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_15 cp1_14 nb cp1_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_16 cp1_15 nb cp1_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_17 cp1_16 nb cp1_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_18 cp1_17 nb cp1_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_19 cp1_18 nb cp1_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy1_20 cp1_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_1 pd nb cp2_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_2 cp2_1 nb cp2_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_3 cp2_2 nb cp2_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_4 cp2_3 nb cp2_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_5 cp2_4 nb cp2_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_6 cp2_5 nb cp2_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_7 cp2_6 nb cp2_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_8 cp2_7 nb cp2_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_9 cp2_8 nb cp2_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_10 cp2_9 nb cp2_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_11 cp2_10 nb cp2_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_12 cp2_11 nb cp2_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_13 cp2_12 nb cp2_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_14 cp2_13 nb cp2_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_15 cp2_14 nb cp2_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_16 cp2_15 nb cp2_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_17 cp2_16 nb cp2_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_18 cp2_17 nb cp2_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_19 cp2_18 nb cp2_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy2_20 cp2_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_1 pd nb cp3_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_2 cp3_1 nb cp3_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_3 cp3_2 nb cp3_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_4 cp3_3 nb cp3_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_5 cp3_4 nb cp3_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_6 cp3_5 nb cp3_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_7 cp3_6 nb cp3_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_8 cp3_7 nb cp3_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_9 cp3_8 nb cp3_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_10 cp3_9 nb cp3_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_11 cp3_10 nb cp3_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_12 cp3_11 nb cp3_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_13 cp3_12 nb cp3_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_14 cp3_13 nb cp3_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_15 cp3_14 nb cp3_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_16 cp3_15 nb cp3_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_17 cp3_16 nb cp3_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_18 cp3_17 nb cp3_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_19 cp3_18 nb cp3_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy3_20 cp3_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_1 pd nb cp4_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_2 cp4_1 nb cp4_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_3 cp4_2 nb cp4_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_4 cp4_3 nb cp4_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_5 cp4_4 nb cp4_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_6 cp4_5 nb cp4_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_7 cp4_6 nb cp4_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_8 cp4_7 nb cp4_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_9 cp4_8 nb cp4_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_10 cp4_9 nb cp4_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_11 cp4_10 nb cp4_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_12 cp4_11 nb cp4_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_13 cp4_12 nb cp4_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_14 cp4_13 nb cp4_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_15 cp4_14 nb cp4_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_16 cp4_15 nb cp4_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_17 cp4_16 nb cp4_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_18 cp4_17 nb cp4_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_19 cp4_18 nb cp4_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy4_20 cp4_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* mirror to the reference drop, long for a small drain-voltage error
+xpd pd pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpr ref pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Step string. Every tap sits on one chain that carries Itr, and dref draws no current
-* through its switch, so Voff falls with code whatever the step values are. About 0.8 mV
-* a step at tt. The string has its own well on t0 to keep the body effect out of the steps.
-xs1 t0 sg t1 t0 sg13_lv_pmos w=54u l=2u ng=27
-xs2 t1 sg t2 t0 sg13_lv_pmos w=54u l=2u ng=27
-xs3 t2 sg t3 t0 sg13_lv_pmos w=54u l=2u ng=27
-xs4 t3 sg t4 t0 sg13_lv_pmos w=54u l=2u ng=27
-xs5 t4 sg t5 t0 sg13_lv_pmos w=54u l=2u ng=27
-xs6 t5 sg t6 t0 sg13_lv_pmos w=54u l=2u ng=27
-xs7 t6 sg t7 t0 sg13_lv_pmos w=54u l=2u ng=27
+* Reference drop, 26 mV at tt. Iref then leaves through Rc into dtop, and Rc is the fine
+* part of the coarse offset: 1 um of it moves the threshold by about 5 e at tt.
+xrref ref bot vss rppd w=0.5u l=595u
+xrc bot dtop vss rppd w=0.5u l=78u
 
-* Step gate bias. One 2u finger on dtop at the same current sets the vsg of the 27-finger
-* steps, so a step is Itr over a fixed multiple of that finger's conductance and the supply
-* does not enter. The diode also takes back from dtop the current the string puts in.
-xsr sg sg dtop t0 sg13_lv_pmos w=2u l=2u
-xrb1 sg nb rb1 vss sg13_lv_nmos w=2u l=2u
-xrb2 rb1 nb rb2 vss sg13_lv_nmos w=2u l=2u
-xrb3 rb2 nb rb3 vss sg13_lv_nmos w=2u l=2u
-xrb4 rb3 nb rb4 vss sg13_lv_nmos w=2u l=2u
-xrb5 rb4 nb rb5 vss sg13_lv_nmos w=2u l=2u
-xrb6 rb5 nb rb6 vss sg13_lv_nmos w=2u l=2u
-xrb7 rb6 nb rb7 vss sg13_lv_nmos w=2u l=2u
-xrb8 rb7 nb rb8 vss sg13_lv_nmos w=2u l=2u
-xrb9 rb8 nb rb9 vss sg13_lv_nmos w=2u l=2u
-xrb10 rb9 nb rb10 vss sg13_lv_nmos w=2u l=2u
-xrb11 rb10 nb rb11 vss sg13_lv_nmos w=2u l=2u
-xrb12 rb11 nb rb12 vss sg13_lv_nmos w=2u l=2u
-xrb13 rb12 nb rb13 vss sg13_lv_nmos w=2u l=2u
-xrb14 rb13 nb rb14 vss sg13_lv_nmos w=2u l=2u
-xrb15 rb14 nb rb15 vss sg13_lv_nmos w=2u l=2u
-xrb16 rb15 nb vss vss sg13_lv_nmos w=2u l=2u
+* sink of Iref at dtop, a copy of the reference stack
+xsink1_1 dtop nb dk1_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_2 dk1_1 nb dk1_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_3 dk1_2 nb dk1_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_4 dk1_3 nb dk1_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_5 dk1_4 nb dk1_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_6 dk1_5 nb dk1_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_7 dk1_6 nb dk1_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_8 dk1_7 nb dk1_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_9 dk1_8 nb dk1_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_10 dk1_9 nb dk1_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_11 dk1_10 nb dk1_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_12 dk1_11 nb dk1_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_13 dk1_12 nb dk1_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_14 dk1_13 nb dk1_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_15 dk1_14 nb dk1_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_16 dk1_15 nb dk1_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_17 dk1_16 nb dk1_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_18 dk1_17 nb dk1_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_19 dk1_18 nb dk1_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink1_20 dk1_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_1 dtop nb dk2_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_2 dk2_1 nb dk2_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_3 dk2_2 nb dk2_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_4 dk2_3 nb dk2_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_5 dk2_4 nb dk2_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_6 dk2_5 nb dk2_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_7 dk2_6 nb dk2_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_8 dk2_7 nb dk2_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_9 dk2_8 nb dk2_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_10 dk2_9 nb dk2_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_11 dk2_10 nb dk2_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_12 dk2_11 nb dk2_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_13 dk2_12 nb dk2_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_14 dk2_13 nb dk2_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_15 dk2_14 nb dk2_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_16 dk2_15 nb dk2_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_17 dk2_16 nb dk2_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_18 dk2_17 nb dk2_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_19 dk2_18 nb dk2_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink2_20 dk2_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_1 dtop nb dk3_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_2 dk3_1 nb dk3_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_3 dk3_2 nb dk3_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_4 dk3_3 nb dk3_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_5 dk3_4 nb dk3_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_6 dk3_5 nb dk3_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_7 dk3_6 nb dk3_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_8 dk3_7 nb dk3_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_9 dk3_8 nb dk3_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_10 dk3_9 nb dk3_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_11 dk3_10 nb dk3_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_12 dk3_11 nb dk3_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_13 dk3_12 nb dk3_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_14 dk3_13 nb dk3_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_15 dk3_14 nb dk3_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_16 dk3_15 nb dk3_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_17 dk3_16 nb dk3_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_18 dk3_17 nb dk3_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_19 dk3_18 nb dk3_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink3_20 dk3_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_1 dtop nb dk4_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_2 dk4_1 nb dk4_2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_3 dk4_2 nb dk4_3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_4 dk4_3 nb dk4_4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_5 dk4_4 nb dk4_5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_6 dk4_5 nb dk4_6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_7 dk4_6 nb dk4_7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_8 dk4_7 nb dk4_8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_9 dk4_8 nb dk4_9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_10 dk4_9 nb dk4_10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_11 dk4_10 nb dk4_11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_12 dk4_11 nb dk4_12 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_13 dk4_12 nb dk4_13 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_14 dk4_13 nb dk4_14 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_15 dk4_14 nb dk4_15 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_16 dk4_15 nb dk4_16 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_17 dk4_16 nb dk4_17 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_18 dk4_17 nb dk4_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_19 dk4_18 nb dk4_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink4_20 dk4_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* coarse offset, Itr x 225 kohm; set from the transient thresholds so codes 3 and 4 straddle 1500 e at tt
-xrc t7 dtop vss rppd w=0.5u l=438u
+* PMOS chain at full gate drive, 1u/1u units in one well on bot, the lowest chain node
+* The chain is its own replica. Six units above t0 and six below t7 make 19 units centred
+* on the taps, so the replica sees the taps' gate drive. The loop holds the whole chain at
+* the reference drop, so a step is Iref Rref / 19 whatever the PMOS corner and supply.
+* The six lower units are also part of the coarse offset.
+xu1 top vss u1 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu2 u1 vss u2 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu3 u2 vss u3 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu4 u3 vss u4 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu5 u4 vss u5 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu6 u5 vss t0 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1 t0 vss t1 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 t1 vss t2 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3 t2 vss t3 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4 t3 vss t4 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5 t4 vss t5 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs6 t5 vss t6 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs7 t6 vss t7 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl1 t7 vss l1 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl2 l1 vss l2 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl3 l2 vss l3 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl4 l3 vss l4 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl5 l4 vss l5 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl6 l5 vss bot bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* chain source and its copy for the sink
+xptr top pg vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpcp sd pg vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Sink of Itr at bot. A twelve-unit stack keeps the copy within 2 % although its drain
+* sits 0.3 V above the diode's; a four-unit stack was 7 % off. What it misses flows
+* through Rc, about 2 e a nA.
+xnsd1 sd sd sd1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd2 sd1 sd sd2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd3 sd2 sd sd3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd4 sd3 sd sd4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd5 sd4 sd sd5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd6 sd5 sd sd6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd7 sd6 sd sd7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd8 sd7 sd sd8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd9 sd8 sd sd9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd10 sd9 sd sd10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd11 sd10 sd sd11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd12 sd11 sd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk1 bot sd sk1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk2 sk1 sd sk2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk3 sk2 sd sk3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk4 sk3 sd sk4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk5 sk4 sd sk5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk6 sk5 sd sk6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk7 sk6 sd sk7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk8 sk7 sd sk8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk9 sk8 sd sk9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk10 sk9 sd sk10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk11 sk10 sd sk11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsk12 sk11 sd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Replica loop, top against ref
+* The tail is a copy of Itr plus a small start current from nb, and the loads are sized
+* so pg sits on od at balance at every corner. With a fixed tail the two differed by up
+* to 19 mV, and the loads' low output resistance turned that into 0.4 mV of loop error.
+* Larger inputs and loads cut the offset but put the mirror and input poles near the
+* crossover, and the loop rang for 10 us after a supply ramp, so these stay small.
+xots oa nb vss vss sg13_lv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota1 oa sd ta1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota2 ta1 sd ta2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota3 ta2 sd ta3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota4 ta3 sd ta4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota5 ta4 sd ta5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota6 ta5 sd ta6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota7 ta6 sd ta7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota8 ta7 sd ta8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota9 ta8 sd ta9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota10 ta9 sd ta10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota11 ta10 sd ta11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xota12 ta11 sd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoi1 od top oa vss sg13_lv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xoi2 pg ref oa vss sg13_lv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xold od od vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xolo pg od vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* Dominant pole on pg, ahead of the chain's distributed pole. Tied to vdd so pg starts
+* high and the loop comes up from zero current instead of overshooting.
+xcpg vdd pg cap_cmim w=10u l=10u
 
 * code complements
-xc2p c2n code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xc2n c2n code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xc1p c1n code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xc1n c1n code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xc0p c0n code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xc0n c0n code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xc2p c2n code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc2n c2n code2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1p c1n code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc1n c1n code1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc0p c0n code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xc0n c0n code0 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * tap select, one nand3 a tap, low selects
-xd0p0 s0 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd0p1 s0 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd0p2 s0 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd0n0 s0 c2n d0a vss sg13_lv_nmos w=0.45u l=0.13u
-xd0n1 d0a c1n d0b vss sg13_lv_nmos w=0.45u l=0.13u
-xd0n2 d0b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u
-xd1p0 s1 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd1p1 s1 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd1p2 s1 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd1n0 s1 c2n d1a vss sg13_lv_nmos w=0.45u l=0.13u
-xd1n1 d1a c1n d1b vss sg13_lv_nmos w=0.45u l=0.13u
-xd1n2 d1b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u
-xd2p0 s2 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd2p1 s2 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd2p2 s2 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd2n0 s2 c2n d2a vss sg13_lv_nmos w=0.45u l=0.13u
-xd2n1 d2a code1 d2b vss sg13_lv_nmos w=0.45u l=0.13u
-xd2n2 d2b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u
-xd3p0 s3 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd3p1 s3 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd3p2 s3 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd3n0 s3 c2n d3a vss sg13_lv_nmos w=0.45u l=0.13u
-xd3n1 d3a code1 d3b vss sg13_lv_nmos w=0.45u l=0.13u
-xd3n2 d3b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u
-xd4p0 s4 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd4p1 s4 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd4p2 s4 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd4n0 s4 code2 d4a vss sg13_lv_nmos w=0.45u l=0.13u
-xd4n1 d4a c1n d4b vss sg13_lv_nmos w=0.45u l=0.13u
-xd4n2 d4b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u
-xd5p0 s5 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd5p1 s5 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd5p2 s5 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd5n0 s5 code2 d5a vss sg13_lv_nmos w=0.45u l=0.13u
-xd5n1 d5a c1n d5b vss sg13_lv_nmos w=0.45u l=0.13u
-xd5n2 d5b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u
-xd6p0 s6 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd6p1 s6 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd6p2 s6 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd6n0 s6 code2 d6a vss sg13_lv_nmos w=0.45u l=0.13u
-xd6n1 d6a code1 d6b vss sg13_lv_nmos w=0.45u l=0.13u
-xd6n2 d6b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u
-xd7p0 s7 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd7p1 s7 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd7p2 s7 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xd7n0 s7 code2 d7a vss sg13_lv_nmos w=0.45u l=0.13u
-xd7n1 d7a code1 d7b vss sg13_lv_nmos w=0.45u l=0.13u
-xd7n2 d7b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u
+xd0p0 s0 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd0p1 s0 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd0p2 s0 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd0n0 s0 c2n d0a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd0n1 d0a c1n d0b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd0n2 d0b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd1p0 s1 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd1p1 s1 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd1p2 s1 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd1n0 s1 c2n d1a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd1n1 d1a c1n d1b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd1n2 d1b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd2p0 s2 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd2p1 s2 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd2p2 s2 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd2n0 s2 c2n d2a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd2n1 d2a code1 d2b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd2n2 d2b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd3p0 s3 c2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd3p1 s3 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd3p2 s3 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd3n0 s3 c2n d3a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd3n1 d3a code1 d3b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd3n2 d3b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd4p0 s4 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd4p1 s4 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd4p2 s4 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd4n0 s4 code2 d4a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd4n1 d4a c1n d4b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd4n2 d4b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd5p0 s5 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd5p1 s5 c1n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd5p2 s5 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd5n0 s5 code2 d5a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd5n1 d5a c1n d5b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd5n2 d5b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd6p0 s6 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd6p1 s6 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd6p2 s6 c0n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd6n0 s6 code2 d6a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd6n1 d6a code1 d6b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd6n2 d6b c0n vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd7p0 s7 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd7p1 s7 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd7p2 s7 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xd7n0 s7 code2 d7a vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd7n1 d7a code1 d7b vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xd7n2 d7b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* tap switches
-xw0 dref s0 t0 vdd sg13_lv_pmos w=0.3u l=0.2u
-xw1 dref s1 t1 vdd sg13_lv_pmos w=0.3u l=0.2u
-xw2 dref s2 t2 vdd sg13_lv_pmos w=0.3u l=0.2u
-xw3 dref s3 t3 vdd sg13_lv_pmos w=0.3u l=0.2u
-xw4 dref s4 t4 vdd sg13_lv_pmos w=0.3u l=0.2u
-xw5 dref s5 t5 vdd sg13_lv_pmos w=0.3u l=0.2u
-xw6 dref s6 t6 vdd sg13_lv_pmos w=0.3u l=0.2u
-xw7 dref s7 t7 vdd sg13_lv_pmos w=0.3u l=0.2u
+* Tap switches, in the chain's well: with their wells on vdd they barely conducted at
+* ss_cold, 1.08 V.
+xw0 dref s0 t0 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw1 dref s1 t1 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw2 dref s2 t2 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw3 dref s3 t3 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw4 dref s4 t4 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw5 dref s5 t5 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw6 dref s6 t6 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw7 dref s7 t7 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* dref held to dtop against the pair's kick, kT/C near 0.1 mV, code steps settle in 0.5 us
-xcdr dref dtop cap_cmim w=16u l=16u
+* The din feed moves dtop by 2 to 5 mV during a hit. 0.86 pF keeps dref on dtop through
+* the pulse, so that part of the overdrive depends less on the chain's corner. A code
+* change of four steps is within 2 mV after 0.4 us and 0.2 mV after 1.6 us at ss_cold.
+xcdr dref dtop cap_cmim w=24u l=24u
+
+* wire estimates
+cwref ref vss 2f
+cwtop top vss 2f
+cwbot bot vss 2f
+cwpg pg vss 2f
+cwdref dref vss 1f
 
 .ends trim

@@ -209,7 +209,9 @@ proc threshold::run {setup name text {outputs {}}} {
     close $channel
 
     # ngspice as built here reports wall time only, so the shell's child times give the CPU time.
-    set script {cd "$1" && timeout "$2" ngspice -b "$3" > "$4" 2>&1; status=$?; times > "$5"; exit $status}
+    # stderr is appended after the run, so a note on it cannot split a value line of the log
+    set script {cd "$1" && timeout "$2" ngspice -b "$3" > "$4" 2> "$4.err"; status=$?; times > "$5"
+        cat "$4.err" >> "$4"; exit $status}
     if {[catch {exec sh -c $script sh $dir $run_limit_s $deck $log $times} message options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {

@@ -3,7 +3,8 @@
 Each entry is a failure met in simulation while the first cut was built, with its cause and
 the fix that went in. Figures are from scratch runs of the core with the bias block, a 200 fF
 detector and a stand-in load at sfo, unless the entry names a bench; bench figures are from
-signoff runs of the channel configuration at the revision that fixed them.
+signoff runs of the channel configuration at the revision that fixed them. A later entry can
+replace the fix of an earlier one (the feedback pair and the trim were both redesigned).
 
 ## Follower collapsed at ff and 70 C
 The feedback reference vfr was one NMOS gate-source voltage (0.25 uA into W/L 8u/1u). At ff and
@@ -101,3 +102,81 @@ charges at nA into 200 fF. Three attempts are recorded:
    next; its copy-to-reference ratio moved by a factor of seven over the corners, so it was
    dropped. Both are reverted.
 The limit of 10 us is not met; the row stays open with the startup bench's figure.
+
+## Holes returned at a quarter of the electrons' current
+With the feedback pair idling at 4:1, a hit of electrons returned at about 9 nA but the holes of
+an injection's reverse edge at only 2 to 3 nA. The AC coupling turned that slow tail into an
+offset at din, which was still 1.3 to 2 mV above its baseline 0.6 us after the reverse edge (the
+leakage bench's whole-slot run), so the next slot saw a higher threshold. The pair is now
+balanced: each side is a diode over its input device, the integrator holds sfo at vlk, and both
+gates sit on vlk, so each side idles at Ifb/2 and a hit of either sign returns at Ifb. A pair
+alone returns 9.7 and 9.5 nA at tt. A plain integrator still moved z during a slot (din 1.0 to
+1.25 mV off at 20 nA); degenerating its inputs halves its gm and brings tt and ss_cold to 0.7 mV.
+
+## Feedback tail drifted over the corners
+The first balanced tail was a narrow 0.5u copy from pb into a 2u NMOS diode. It gave 13.7, 20 and
+30 nA at ss_cold, tt and ff_hot instead of about 9 nA, because at ff_hot the diode sat at 90 mV
+and the copy's larger drain voltage added 30 %. The tail is now copied with pb's own 4u units and
+8u-long NMOS units: 7.5, 9.6 and 12.4 nA.
+
+## Leakage source topped out at 43 nA at ff
+The integrator's 1u/4u NMOS mirror leaked 2 nA at zero gate voltage at ff_hot, more than the
+integrator's 1 nA tail, so z could not rise far enough. A 0.15u/10u mirror reaches 50 nA at every
+corner in operating points of the pixel, including ss_cold, where the 50 nA point did not
+converge before.
+
+## Operating point lost at 20 nA
+Feeding the integrator's tail from the new feedback tail line made the pixel's operating point
+fail at 20 nA at tt (both gmin and source stepping), and the transient fallback left the channel
+railed. The integrator tail is back on pb.
+
+## Start-up with a reset
+The architecture's reset port now drives a start-up path. While rst_n is low, a second PMOS pair
+compares sfo with vfr and sources up to 150 nA into the input only while the amplifier is stuck
+high; a quarter of its current boosts the integrator's tail, so z moves fast only once the
+amplifier has left the rail. Seven variants were run (startup bench, tt, ss_cold and ff_hot):
+1. The old input-copy flag gated by reset, with a 15 nA integrator boost: 11.6 us at tt and no
+   fire at ss_cold, because the boost wound z up while the amplifier was still railed.
+2. A 16:1 booster pair with a fixed boost during reset: a 3 nA step at release and no fire at
+   ss_cold with 20 nA (scratch run).
+3. A 100:1 booster with the boost taken from its sfo side, 1u tail: no fire at ss_cold with
+   20 nA, because pb settles about 2 us after the ramp at ss_cold and z starts late.
+4. The same with a 1.5u tail and a quarter boost: 10.4, 11.7 and 9.1 us.
+5. A current comparator in series with the booster output latched, and nothing fired at ss_cold.
+6. A booster tail not on pb: 12.7 us at tt and no fire at ss_cold.
+7. A 1.25u tail, a quarter boost and a MIM on the boost line so the boost fades at release
+   (present circuit): 9.0, 11.4 and 8.9 us.
+The limit of 10 us is still missed at ss_cold; the row stays open with this figure. At release
+din moves a few mV for about 2 us, and at ss_cold the input overshoots by about 30 mV.
+
+## Strobe reached the sequencer unsynchronised
+The asynchronous strobe drove the edge detect and the next-state logic of several flops at once,
+so an edge close to the clock could be taken by some of them and missed by others (a lost test
+slot). Strobe is now registered once before the edge detect, which leaves one clock period for
+that flop to resolve. This was found by reading the logic; the testbench cannot show it.
+
+## Trim step from a diode-biased string
+The first trim set its step with a PMOS string biased by a diode at the trim current, and took
+Itr from a stack of NMOS units. Its step was 48 to 57 e over the corners, under the 75 to 95 e
+the range needs against drift and mismatch. The trim is now one chain of nineteen like PMOS
+units at full gate drive, held by a loop at a reference drop, so a step is that drop over
+nineteen. The problems met on the way:
+1. With a fixed tail in the replica loop's amplifier, its two load nodes differed by up to
+   19 mV over the corners, which gave 0.4 mV of loop error. The tail is now a copy of Itr
+   plus 24 nA of start current, with loads sized to match (0.22 mV at most).
+2. A four-unit stack for the Itr sink was 7 % off its diode (its drain sits 0.3 V higher), and
+   a single 1u/8u device 20 %. A twelve-unit stack is within 2 %.
+3. With 2u units for the reference copy the step spanned 79 to 91 e and the mid-code drift was
+   +221 and -166 e, because rppd moves 9.5 % over the corners. Narrow 1u units move the copy
+   the other way (-13 and +14 %): 81.6 to 82.5 e, drift +84 and -57 e.
+4. With a 6 nA tail and the loop's capacitor split to both rails, the loop overshot and took
+   11 to 13 us after a ramp. A 24 nA start current and the capacitor to vdd fixed it.
+5. Three larger loop amplifiers (for less offset) either oscillated or rang for more than
+   10 us after a ramp, and were reverted.
+6. 0.3u/0.2u tap switches with their wells on vdd barely conducted at ss_cold. They are 1u/0.13u
+   in the chain's well.
+7. With the first cut's feedback, the new trim failed the pileup bench at tt: after 20000 e
+   dtop dips 39 mV through the din feed, the chain's resistance follows its common mode, and
+   dref lags dtop by 9 mV while the loop recovers. Five changes to the trim did not help. With
+   the balanced feedback the undershoot at din is 15 mV instead of 55 mV and the 3500 e hit
+   fires at every corner.

@@ -138,9 +138,9 @@ proc threshold::netlist {setup code vcal} {
 
 # One deck runs every search. It takes the eight offsets from one operating point, where each
 # tap of the trim string is the reference that its code switches to dref, then bisects each
-# code by transient in a control loop, so the models are read and the loops settled once per
-# trial rather than once per deck. Each trial writes its waveforms, and the script replays the
-# bisection from those files.
+# code by transient in a control loop, so the models are read once rather than once a trial.
+# Each transient still solves its own operating point, which is most of a trial's CPU time.
+# Each trial writes its waveforms, and the script replays the bisection from those files.
 proc threshold::search_deck {setup options codes} {
     variable inject_time
     variable fire_window

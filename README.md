@@ -179,6 +179,6 @@ the 20 s aimed at (open list).
 | rtl/calib.sv | the calibration logic |
 | benches/ | plain ngspice decks, one a bench |
 | scripts/ | Tcl measurement scripts (meas.tcl) and command benches |
-| tests/ | tcltest tests of the scripts (tests/tcl), the logic testbench (tests/rtl), test inputs (tests/cases) |
+| tests/ | tcltest tests of the scripts (tests/tcl), the logic testbench (tests/rtl), test inputs and the stuck-amplifier patch of the startup fault (tests/cases) |
 | signoff/ | the configuration, the locked limits and the open list (pending) |
 | doc/ | design review table, design failures |

@@ -180,3 +180,13 @@ nineteen. The problems met on the way:
    dref lags dtop by 9 mV while the loop recovers. Five changes to the trim did not help. With
    the balanced feedback the undershoot at din is 15 mV instead of 55 mV and the 3500 e hit
    fires at every corner.
+
+## Start-up at ss_cold held by the trim
+With the balanced feedback and the new trim, the startup bench still gives 10.6 us at ss_cold.
+A scratch run of the startup bench with more nodes saved (0 nA) shows that sfo is within 3 mV of
+its final level by 8 us, but dtop, and din with it, is still 13 mV off and settles with a time
+constant of about 1.1 us. At the same time the trim's replica loop is still coming up (its gate
+node pg moves by 11 mV), so the imbalance between the chain's current source and its sink
+reaches dtop through the coarse resistor. Cutting the dref to dtop capacitor from 0.86 to
+0.22 pF made it worse (11.2 us at 0 nA), so that capacitor's coupling is not the cause. The fix
+to try next is a faster start of the replica loop, or a start-up path for it held by reset.

@@ -4,7 +4,7 @@ package provide meas 1.0
 
 namespace eval meas {
     namespace export read_values read_wrdata crossings count_pulses settle_time \
-        phase_margin bisect window mean sigma worst_max worst_min
+        phase_margin window mean sigma worst_max worst_min
 }
 
 # Input checks
@@ -225,42 +225,6 @@ proc meas::phase_margin {frequencies real imaginary} {
     set crossover [expr {exp($lf0 + $fraction * ($lf1 - $lf0))}]
     set phase [expr {[lindex $phases $j] + $fraction * ([lindex $phases $i] - [lindex $phases $j])}]
     return [list $crossover [expr {180.0 + $phase * 180.0 / $pi}]]
-}
-
-# Bisection
-
-proc meas::bisect {low high steps command} {
-    numbers "bisect bounds" [list $low $high]
-    if {![string is integer -strict $steps] || $steps < 0} {
-        error "bisect: step count '$steps' is not a count"
-    }
-    if {$low >= $high} {
-        error "bisect: low bound $low is not below high bound $high"
-    }
-    if {[truth $command $low]} {
-        error "bisect: already true at the low bound $low"
-    }
-    if {![truth $command $high]} {
-        error "bisect: still false at the high bound $high"
-    }
-
-    for {set i 0} {$i < $steps} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[truth $command $middle]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
-}
-
-proc meas::truth {command x} {
-    set answer [uplevel #0 [linsert $command end $x]]
-    if {![string is boolean -strict $answer]} {
-        error "bisect: '$command' gave '$answer' at $x, not a truth value"
-    }
-    return [expr {!!$answer}]
 }
 
 # Windows and statistics

@@ -78,15 +78,6 @@ test read_file-2.1 {missing file} -body {
     meas::read_file [file join $cases no_such.dat]
 } -returnCodes error -match glob -result {cannot read '*no_such.dat'}
 
-test truth-1.1 {yes and no} -body {
-    list [meas::truth {apply {x {expr {$x > 1 ? "yes" : "no"}}}} 2] \
-        [meas::truth {apply {x {expr {$x > 1 ? "yes" : "no"}}}} 0]
-} -result {1 0}
-
-test truth-2.1 {not a truth value} -body {
-    meas::truth {apply {x {return 2.5}}} 0
-} -returnCodes error -match glob -result {*gave '2.5' at 0, not a truth value}
-
 # read_values
 
 test read_values-1.1 {known values, spacing and no space around =} -body {
@@ -325,61 +316,6 @@ test phase_margin-2.4 {unequal lengths} -body {
 test phase_margin-2.5 {frequency not positive} -body {
     meas::phase_margin {0 10 100} {10 1 0.1} {0 -1 -2}
 } -returnCodes error -match glob -result {*frequency 0 is not positive}
-
-# bisect
-
-test bisect-1.1 {boundary at 0.3 in ten steps} -body {
-    set boundary [meas::bisect 0 1 10 {apply {x {expr {$x >= 0.3}}}}]
-    near $boundary 0.3 [expr {1.0 / 2048}]
-} -result 1
-
-test bisect-1.2 {boundary at 0.7, so the halves are not swapped} -body {
-    set boundary [meas::bisect 0 1 10 {apply {x {expr {$x >= 0.7}}}}]
-    near $boundary 0.7 [expr {1.0 / 2048}]
-} -result 1
-
-test bisect-1.3 {middle of the last bracket} -body {
-    set ::calls {}
-    meas::bisect 0 8 3 {apply {x {lappend ::calls $x; expr {$x >= 5}}}}
-} -result 4.5 -cleanup {
-    unset ::calls
-}
-
-test bisect-1.4 {exactly the bounds and the steps are evaluated, in order} -body {
-    set ::calls {}
-    meas::bisect 0 8 3 {apply {x {lappend ::calls $x; expr {$x >= 5}}}}
-    set ::calls
-} -result {0 8 4.0 6.0 5.0} -cleanup {
-    unset ::calls
-}
-
-test bisect-1.5 {no steps gives the middle of the bounds} -body {
-    meas::bisect 2 4 0 {apply {x {expr {$x > 3.9}}}}
-} -result 3.0
-
-test bisect-2.1 {already true at the low bound} -body {
-    meas::bisect 0 1 5 {apply {x {expr {$x >= -1}}}}
-} -returnCodes error -match glob -result {*already true at the low bound 0}
-
-test bisect-2.2 {still false at the high bound} -body {
-    meas::bisect 0 1 5 {apply {x {expr {$x >= 2}}}}
-} -returnCodes error -match glob -result {*still false at the high bound 1}
-
-test bisect-2.3 {step count not a count} -body {
-    meas::bisect 0 1 2.5 {apply {x {expr {$x >= 0.5}}}}
-} -returnCodes error -match glob -result {*not a count}
-
-test bisect-2.4 {bounds in the wrong order} -body {
-    meas::bisect 1 0 5 {apply {x {expr {$x >= 0.5}}}}
-} -returnCodes error -match glob -result {*not below high bound*}
-
-test bisect-2.5 {command answers something else} -body {
-    meas::bisect 0 1 5 {apply {x {return maybe}}}
-} -returnCodes error -match glob -result {*gave 'maybe'*}
-
-test bisect-2.6 {command fails} -body {
-    meas::bisect 0 1 5 {apply {x {error "simulation failed"}}}
-} -returnCodes error -result {simulation failed}
 
 # window
 

@@ -1,7 +1,8 @@
 snowline-pix noise: ENC at din with a 200 fF detector and 1 nA of leakage
 
 * .noise gives the rms noise at din; a true-charge transient from the detector source gives
-* the peak at din per electron. The clocked parts are static here, so this is an estimate.
+* the peak at din per electron. ENC is an estimate from .noise: the clocked parts are static
+* here, and transients are noiseless.
 
 .param ileak=1n
 

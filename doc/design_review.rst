@@ -84,7 +84,7 @@ cases, and N1 to N6 are faults we found ourselves. Figures name their run; "full
      - While rst_n is low, a start-up pair sources up to 150 nA into the input whenever the
        amplifier is stuck high, and boosts the integrator once it leaves the rail. rst_n
        comes 6 us after the ramp and the logic waits 40 cycles.
-     - startup row at every corner (9.0, 10.6 and 8.9 us in the full run; open at ss_cold);
+     - startup row at every corner (9.1, 10.6 and 9.0 us in the full run; open at ss_cold);
        cal_cycles
    * - R9
      - A bare PMOS trim resistor moves 3x with supply and 10x over corners, so the step would

@@ -24,10 +24,9 @@ logic and ngspice benches; the hard macro layout comes later.
 ## Results
 
 All figures below are from the schematic (no layout is extracted yet) and come from the
-`signoff run signoff/channel.toml` run of this revision ("full run"), corners tt (1.2 V, 27 C),
-ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C), except the calibrate figures, which come from
-`signoff sim signoff/channel.toml calibrate` of the same netlists after the bench's vcal steps
-were moved clear of the test slots (the rows are the same in both). Rows not met are listed in
+`signoff run signoff/channel.toml` run that `make test` made in a clean clone of this revision,
+corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). Power at the other
+corners is printed in brackets; its limit applies at tt. Rows not met are listed in
 signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | status |
@@ -36,7 +35,7 @@ signoff/pending.
 | search code minus sweep code | 0 | 0 (code 3) | 0 (code 4) | 0 (code 3) | met |
 | 2000 e hit fires after trim | fires | fires | fires | fires | met |
 | 1000 e hit stays quiet after trim | quiet | quiet | quiet | quiet | met |
-| power after trim, clock stopped (uW) | at most 20 | 17.4 | (13.4) | (21.7) | met; the limit is at tt only |
+| power after trim, clock stopped (uW) | at most 20 | 17.4 | (13.4) | (21.7) | met |
 | works at typical | 1 | 1 | | | met |
 | ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 164 | 156 | 188 | met; stretch 120 missed |
 | threshold shift 0 to 20 nA (e) | at most 200 | 4 | 0 | 34 | met |
@@ -155,19 +154,19 @@ group at its end.
 
 ## Run time
 
-Each bench run is one ngspice thread; the full run starts them side by side. Wall time of each
-run in the full run on 8 cores:
+Each bench run is one ngspice thread, and `signoff run` starts them side by side. Wall time of
+each run in the `make test` run on a clean clone, 8 cores:
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| calibrate | 202 | 201 | 218 |
-| leakage | 175 | 194 | 166 |
-| startup | 73 | 71 | 69 |
-| noise | 44 | 55 | 48 |
-| pileup | 38 | 29 | 33 |
-| loop | 26 | 41 | 16 |
+| calibrate | 213 | 222 | 212 |
+| leakage | 192 | 205 | 166 |
+| startup | 67 | 66 | 65 |
+| noise | 70 | 53 | 53 |
+| pileup | 35 | 38 | 31 |
+| loop | 19 | 26 | 15 |
 
-The stuck-amplifier fault reruns the startup bench at tt on a patched copy (138 s in all), and
+The stuck-amplifier fault reruns the startup bench at tt on a patched copy (136 s in all), and
 the whole `make test` took about 7 minutes. A threshold sample takes 31 to 43 s of CPU, above
 the 20 s aimed at (open list).
 

@@ -188,5 +188,7 @@ its final level by 8 us, but dtop, and din with it, is still 13 mV off and settl
 constant of about 1.1 us. At the same time the trim's replica loop is still coming up (its gate
 node pg moves by 11 mV), so the imbalance between the chain's current source and its sink
 reaches dtop through the coarse resistor. Cutting the dref to dtop capacitor from 0.86 to
-0.22 pF made it worse (11.2 us at 0 nA), so that capacitor's coupling is not the cause. The fix
-to try next is a faster start of the replica loop, or a start-up path for it held by reset.
+0.22 pF made it worse (11.2 us at 0 nA), so that capacitor's coupling is not the cause. A start
+current four times larger in the replica loop's amplifier brought the 0 nA case to 9.0 us but
+the 20 nA case to 11.2 us, and moved the threshold between codes 3 and 4 by 27 e at tt, so it
+was reverted. The fix to try next is a start-up path for the replica loop held by reset.

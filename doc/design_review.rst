@@ -172,7 +172,7 @@ cases, and N1 to N6 are faults we found ourselves. Figures name their run; "full
      - A supply ramp leaves the amplifier saturated until the input reaches its working
        point on nA currents, and the leakage integrator is slow by design.
      - high
-     - See R8. Twelve start-up variants are recorded in the design failures document. At
+     - See R8. Fourteen start-up variants are recorded in the design failures document. At
        ss_cold the last millivolts now come from dtop, which settles late while the trim's
        replica loop comes up.
      - startup bench; row open at ss_cold

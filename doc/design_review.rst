@@ -136,7 +136,7 @@ cases, and N1 to N6 are faults we found ourselves. Figures name their run; "full
      - low
      - Corners and samples run side by side; the sweep and the search share one deck run. CPU
        per bench is in the README.
-     - CI time (full run about 7 minutes on 8 cores)
+     - CI time (make test 7 to 9 minutes on 8 cores)
    * - C1
      - Noise during the search: with 110 e of noise and a 65 e step, one 1500 e injection
        near the boundary fires with a probability between 0 and 1, so the search lands on

@@ -167,7 +167,7 @@ each run in the `make test` run on a clean clone, 8 cores:
 | loop | 19 | 26 | 15 |
 
 The stuck-amplifier fault reruns the startup bench at tt on a patched copy (136 s in all), and
-the whole `make test` took about 7 minutes. A threshold sample takes 31 to 43 s of CPU, above
+the whole `make test` took 7 to 9 minutes in two runs. A threshold sample takes 31 to 43 s of CPU, above
 the 20 s aimed at (open list).
 
 ## Layout of the repository

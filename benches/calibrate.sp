@@ -106,26 +106,18 @@ meas tran rng find v(range) at=$&t_read
 let code = 4*(b2 gt 0.5) + 2*(b1 gt 0.5) + (b0 gt 0.5)
 let range_flag = rng gt 0.5
 
-* Injection slots of the search: every slot before done. The 2000 e and 1000 e hits and 32
-* sweep slots follow, so the first sixteen rising edges of inj always exist.
+* Every slot of the run: the search's slots come before done, then the 2000 e and 1000 e hits
+* and 32 sweep slots, so the loop runs to the search's count plus 34. Before each rising inj edge
+* din must be back at its rest in the power window: an injection's reverse edge is returned.
+meas tran din_rest avg v(xpix.din) from=38u to=39u
 let search_slots = 0
+let baseline_dev = 0
 let k = 1
-while k le 16
+while k le search_slots + 34
   meas tran t_slot when v(inj)=$&half rise=$&k
   if t_slot lt t_done
     let search_slots = search_slots + 1
   end
-  let k = k + 1
-end
-
-* Baseline before every slot of the run: din 10 ns before each rising inj edge, against din at
-* rest in the power window. An injection's reverse edge must be returned by then.
-meas tran din_rest avg v(xpix.din) from=38u to=39u
-let all_slots = search_slots + 34
-let baseline_dev = 0
-let k = 1
-while k le all_slots
-  meas tran t_slot when v(inj)=$&half rise=$&k
   let t_before = t_slot - 10n
   meas tran din_before find v(xpix.din) at=$&t_before
   if abs(din_before - din_rest) gt baseline_dev

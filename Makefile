@@ -4,7 +4,7 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := signoff/channel.toml
-BENCHES := calibrate noise leakage pileup loop startup threshold
+BENCHES := calibrate noise leakage pileup loop startup spread memory
 VVP := build/rtl/calib.vvp
 JOBS ?= $(shell nproc)
 
@@ -26,12 +26,14 @@ typ: rtl
 corners: rtl
 	signoff sim $(CHANNEL) $(BENCHES) -j $(JOBS)
 
+# The whole channel and the spread bench over the same 40 fixed-seed samples, so each sample's
+# search code can be set beside its sweep code and the spread bench's noiseless code.
 mc: rtl
-	signoff sim $(CHANNEL) threshold --corner tt --samples 40 -j $(JOBS) --out build/mc
+	signoff sim $(CHANNEL) calibrate spread --corner tt --samples 40 -j $(JOBS) --out build/mc
 
 # per-code thresholds and the step at 1.08, 1.2 and 1.32 V, typical process and temperature
 supply: rtl
-	signoff sim $(CHANNEL) threshold --corner tt --at vdd=1.08,1.2,1.32 -j 3 --out build/supply
+	signoff sim $(CHANNEL) spread --corner tt --at vdd=1.08,1.2,1.32 -j 3 --out build/supply
 
 test: rtl test-tcl test-rtl signoff
 

@@ -2,14 +2,15 @@ snowline-pix calibrate: whole channel from a supply ramp, with the trim search a
 
 * calib.sv runs in Icarus through d_cosim. The supply ramps from 0 and reset is released 6 us
 * later. After the search come a 2000 e and a 1000 e hit through the injection path (strobe), the
-* clock stopped for the power window, then a sweep of all eight codes (four 1500 e injections
-* each, in the search's own slot timing) driven by the bench through a digital mux.
+* clock stopped for the power window, then a sweep of all eight codes driven by the bench through
+* a digital mux, in the search's own train: 400 ns slots back to back, each code change followed
+* by one uncounted lead-in slot and four counted ones.
 
 .param ileak=1n
 .include benches/charge.sp
 
-* reset release, and the start of the sweep with its 4.8 us per code
-.param trel=7u tsweep=40u tcode=4.8u
+* reset release, and the start of the sweep with its 2 us per code
+.param trel=7u tsweep=42u tcode=2u
 
 * levels above the leaf cells
 .include ip/core.sp
@@ -25,9 +26,9 @@ cib ibias 0 2p
 
 * vcal: 1500 e for the search and the sweep, 2000 e and 1000 e for the two test hits. A vcal
 * step moves the plate, and so injects charge itself, so every step comes after the previous
-* slot's reverse edge, about 2 us before the next slot and after the longest search (30.4 us).
-vcalsrc vcals 0 pwl(0 {1500/epv} 30.6u {1500/epv} 30.7u {2000/epv} 34.1u {2000/epv}
-+ 34.2u {1000/epv} 36.9u {1000/epv} 37.0u {1500/epv})
+* slot's reverse edge, about 2 us before the next slot and after the longest search (32.0 us).
+vcalsrc vcals 0 pwl(0 {1500/epv} 32.3u {1500/epv} 32.4u {2000/epv} 35.4u {2000/epv}
++ 35.5u {1000/epv} 38.4u {1000/epv} 38.5u {1500/epv})
 rcal vcals vcal 1k
 ccal vcal 0 1p
 
@@ -35,22 +36,23 @@ cdet pad 0 200f
 ileak pad 0 {ileak}
 
 * Clock 10 MHz from a digital oscillator, so its edges do not depend on the analog time step.
-* It stops at 37.2 us for the power window. Reset follows the supply until its release.
+* It stops at 38.7 us for the power window. Reset follows the supply until its release.
 vosc oscctl 0 0.5
 aosc oscctl dclkp osc10
 .model osc10 d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-10 fall_delay=1e-10)
-vrun run 0 pwl(0 0 1u {vdd} 37.2u {vdd} 37.201u 0)
+vrun run 0 pwl(0 0 1u {vdd} 38.7u {vdd} 38.701u 0)
 vrst rstn 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
-vstb strobe 0 pwl(0 0 32.95u 0 32.951u {vdd} 33.15u {vdd} 33.151u 0
-+ 35.95u 0 35.951u {vdd} 36.15u {vdd} 36.151u 0)
+vstb strobe 0 pwl(0 0 34.45u 0 34.451u {vdd} 34.65u {vdd} 34.651u 0
++ 37.45u 0 37.451u {vdd} 37.65u {vdd} 37.651u 0)
 
-* Sweep. Code k holds from tsweep + k*tcode - 0.5 us, and its four slots start at
-* tsweep + k*tcode + j*1.2 us, so a code change falls in the last slot's recovery as in the search.
-vsel sel 0 pwl(0 0 39.5u 0 39.501u {vdd})
-vf2 f2 0 pulse(0 {vdd} {tsweep+4*tcode-0.5u} 1n 1n {4*tcode-1n} {8*tcode})
-vf1 f1 0 pulse(0 {vdd} {tsweep+2*tcode-0.5u} 1n 1n {2*tcode-1n} {4*tcode})
-vf0 f0 0 pulse(0 {vdd} {tsweep+tcode-0.5u} 1n 1n {tcode-1n} {2*tcode})
-vfinj finj 0 pulse(0 {vdd} {tsweep} 1n 1n 0.6u 1.2u)
+* Sweep. Two warm-up slots start the train at tsweep, then code k holds from its lead-in slot at
+* tsweep + 0.8 us + k*tcode, and its counted slots follow 0.4, 0.8, 1.2 and 1.6 us later, so a code
+* changes on the edge of an uncounted slot as in the search.
+vsel sel 0 pwl(0 0 41.5u 0 41.501u {vdd})
+vf2 f2 0 pulse(0 {vdd} {tsweep+0.8u+4*tcode} 1n 1n {4*tcode-1n} {8*tcode})
+vf1 f1 0 pulse(0 {vdd} {tsweep+0.8u+2*tcode} 1n 1n {2*tcode-1n} {4*tcode})
+vf0 f0 0 pulse(0 {vdd} {tsweep+0.8u+tcode} 1n 1n {tcode-1n} {2*tcode})
+vfinj finj 0 pulse(0 {vdd} {tsweep} 1n 1n 0.2u 0.4u)
 
 * logic and bench glue in the digital domain
 aadc [run rstn hit strobe sel f2 f1 f0 finj] [drun drst dhit dstb dsel df2 df1 df0 dfinj] adcb
@@ -92,7 +94,7 @@ chit hit 0 5f
 .control
 set num_threads=1
 save v(vdd) i(vsup) v(inj) v(hit) v(done) v(range) v(c2d) v(c1d) v(c0d) v(xpix.din) v(xpix.sfo)
-tran 5n 78u uic
+tran 5n 59.2u uic
 meas tran vdd_v find v(vdd) at=5u
 let half = vdd_v/2
 meas tran t_done when v(done)=0.5 rise=1
@@ -106,44 +108,58 @@ meas tran rng find v(range) at=$&t_read
 let code = 4*(b2 gt 0.5) + 2*(b1 gt 0.5) + (b0 gt 0.5)
 let range_flag = rng gt 0.5
 
-* Every slot of the run: the search's slots come before done, then the 2000 e and 1000 e hits
-* and 32 sweep slots, so the loop runs to the search's count plus 34. Before each rising inj edge
-* din must be back at its rest in the power window: an injection's reverse edge is returned.
-meas tran din_rest avg v(xpix.din) from=38u to=39u
+* Every slot of the search. The train holds din above its rest by the tail of the slots before,
+* the same for every slot once the train has run a few slots, so din before the first slot is
+* held to its rest and din before every later slot to its level before the fourth.
+meas tran din_rest avg v(xpix.din) from=39.5u to=40.5u
 let search_slots = 0
 let baseline_dev = 0
+let train_dev = 0
+let din_train = 0
 let k = 1
-while k le search_slots + 34
+let t_slot = 0
+while t_slot lt t_done
   meas tran t_slot when v(inj)=$&half rise=$&k
   if t_slot lt t_done
     let search_slots = search_slots + 1
-  end
-  let t_before = t_slot - 10n
-  meas tran din_before find v(xpix.din) at=$&t_before
-  if abs(din_before - din_rest) gt baseline_dev
-    let baseline_dev = abs(din_before - din_rest)
+    let t_before = t_slot - 10n
+    meas tran din_before find v(xpix.din) at=$&t_before
+    if k eq 1
+      let baseline_dev = abs(din_before - din_rest)
+    end
+    if k eq 4
+      let din_train = din_before
+    end
+    if k gt 4
+      if abs(din_before - din_train) gt train_dev
+        let train_dev = abs(din_before - din_train)
+      end
+    end
   end
   let k = k + 1
 end
 let baseline_mv = 1000*baseline_dev
+let train_mv = 1000*train_dev
+let train_tail_mv = 1000*(din_train - din_rest)
 
-meas tran hit_2000 max v(hit) from=32.95u to=33.6u
-meas tran hit_1000 max v(hit) from=35.95u to=36.6u
+meas tran hit_2000 max v(hit) from=34.45u to=35.2u
+meas tran hit_1000 max v(hit) from=37.45u to=38.2u
 let fire_2000 = hit_2000 gt half
 let fire_1000 = hit_1000 gt half
 
-meas tran i_idle avg i(vsup) from=38u to=39u
+meas tran i_idle avg i(vsup) from=39.5u to=40.5u
 let power_uw = -1e6*i_idle*vdd_v
 
-* sweep: smallest code with at least three of four injections firing, else 7
+* sweep: smallest code with at least three of four counted slots firing, else 7; a hit counts
+* within 200 ns of the inj edge, as the logic's capture window
 let sweep_code = 7
 let k = 7
 while k ge 0
   let fires = 0
-  let j = 0
-  while j lt 4
-    let t0 = 40u + k*4.8u + j*1.2u
-    let t1 = t0 + 0.4u
+  let j = 1
+  while j le 4
+    let t0 = 42.8u + k*2u + j*0.4u
+    let t1 = t0 + 0.2u
     meas tran hk max v(hit) from=$&t0 to=$&t1
     let fires = fires + (hk gt half)
     let j = j + 1
@@ -157,7 +173,8 @@ end
 
 let code_error = abs(code - sweep_code)
 let works = (cal_cycles le 256) and (code_error eq 0) and (fire_2000 eq 1) and (fire_1000 eq 0)
-print cal_cycles search_slots code range_flag sweep_code code_error baseline_mv
+print cal_cycles search_slots code range_flag sweep_code code_error
+print baseline_mv train_mv train_tail_mv
 print fire_2000 fire_1000 power_uw works
 .endc
 .end

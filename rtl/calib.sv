@@ -1,13 +1,15 @@
 `timescale 1ns/1ps
 
 // Threshold trim search for one pixel. After reset we wait for the amplifier to
-// settle, then search the 3-bit code by successive approximation: each trial code
-// gets four 12-cycle injection slots and fires when at least three slots return a
-// hit, and the smallest firing code is kept. Code 7 gets a check of its own when the
-// search ends there, range flags a result outside the trim span, and after done
-// every rising edge of strobe runs one more injection slot.
+// settle, then run three complete successive-approximation searches of the 3-bit
+// code in one unbroken train of 4-cycle injection slots, and apply the rounded mean
+// of their codes. A trial code fires when at least three of its four counted slots
+// return a hit; every code change is followed by one uncounted lead-in slot, so
+// each counted slot sees the same injection history and a settled reference.
+// Code 7 gets a check of its own when the mean lands there, range flags a result
+// outside the trim span, and after done every rising edge of strobe runs one slot.
 module calib #(
-  // at most 62, so the code-7 case still ends within 256 cycles of reset release
+  // at most 46, so the code-7 case still ends within 256 cycles of reset release
   parameter int STARTUP_WAIT = 40
 ) (
   input  logic       clk,
@@ -20,13 +22,14 @@ module calib #(
   output logic       range
 );
 
-  // inj falls and the hit is read on the edge that ends READ_CYCLE
-  localparam logic [5:0] READ_CYCLE = 6'd5;
-  localparam logic [5:0] STEP_CYCLE = 6'd6;
-  localparam logic [5:0] LAST_CYCLE = 6'd11;
+  // slot: inj rises on the edge that starts it, falls on the edge that ends
+  // cycle 1, and the hit is read on the edge that starts the next slot
+  localparam logic [1:0] FALL_CYCLE = 2'd1;
+  localparam logic [1:0] LAST_CYCLE = 2'd3;
+  localparam int         SEARCHES   = 3;
   localparam logic [5:0] WAIT_LAST  = 6'(STARTUP_WAIT - 1);
 
-  typedef enum logic [1:0] {WAITING, SEARCH_SLOT, IDLE, TEST_SLOT} state_t;
+  typedef enum logic [1:0] {WAITING, TRAIN, IDLE, TEST_SLOT} state_t;
 
   state_t     state;
   logic [1:0] reset_sync;
@@ -36,9 +39,12 @@ module calib #(
   logic [1:0] hit_sync;
   logic       hit_seen;
   logic [5:0] timer;
-  logic [1:0] slot;
+  logic [2:0] slot;
+  logic [1:0] warm;
   logic [2:0] fires;
   logic [1:0] bit_pos;
+  logic [1:0] search;
+  logic [4:0] code_sum;
   logic       final_check;
   logic [2:0] result;
   logic [2:0] code_q;
@@ -50,11 +56,15 @@ module calib #(
   logic       strobe_rise;
   logic       pending;
 
+  logic       counted;
+  logic [2:0] fires_now;
   logic       fire;
   logic [2:0] step;
   logic [2:0] next_result;
   logic [2:0] next_step;
   logic [2:0] next_code;
+  logic [4:0] final_sum;
+  logic [2:0] mean_code;
 
   // reset release
   // Reset is asserted at once and released on the clock, so the first state
@@ -67,11 +77,10 @@ module calib #(
 
   // hit capture
   // The discriminator pulse can be far shorter than a clock period, so it
-  // clocks its own flop. The flop is held clear outside the first six cycles
-  // of a slot, which also drops hits from the falling inj edge and recovery.
-  // Through the two-flop synchronizer the read at cycle 6 sees the flop as it
-  // stood at cycle 4, so a hit counts only when it comes within 400 ns of the
-  // inj edge.
+  // clocks its own flop. The flop is armed while inj is high. Through the
+  // two-flop synchronizer the read at the next slot's first edge sees the flop
+  // as it stood when inj fell, so a hit counts only when it comes within 200 ns
+  // of the inj edge, and the reverse edge and recovery are never counted.
   always_ff @(posedge hit or negedge armed)
     if (!armed) captured <= 1'b0;
     else        captured <= 1'b1;
@@ -88,15 +97,21 @@ module calib #(
   assign strobe_rise = strobe_q && !strobe_d;
 
   // search arithmetic
-  assign fire        = fires >= 3'd3;
+  // Slot 0 of a step is the lead-in. The read at the end of slot 4 is the
+  // step's last, so the decision includes it.
+  assign counted     = slot != 3'd0 && warm == 2'd0;
+  assign fires_now   = fires + {2'b00, hit_seen && counted};
+  assign fire        = fires_now >= 3'd3;
   assign step        = 3'd1 << bit_pos;
   assign next_result = fire ? result : result + step;
   assign next_step   = 3'd1 << (bit_pos - 2'd1);
+  assign final_sum   = code_sum + {2'b00, next_result};
+  // three codes: the fractions of a third never tie, so (sum + 1) / 3 rounds
+  assign mean_code   = 3'((final_sum + 5'd1) / 5'(SEARCHES));
 
   always_comb begin
-    if (final_check)          next_code = code_q;
-    else if (bit_pos != 2'd0) next_code = next_result + next_step - 3'd1;
-    else                      next_code = next_result;
+    if (bit_pos != 2'd0) next_code = next_result + next_step - 3'd1;
+    else                 next_code = 3'd3;
   end
 
   // sequencer
@@ -105,8 +120,11 @@ module calib #(
       state       <= WAITING;
       timer       <= '0;
       slot        <= '0;
+      warm        <= 2'd2;
       fires       <= '0;
       bit_pos     <= 2'd2;
+      search      <= '0;
+      code_sum    <= '0;
       final_check <= 1'b0;
       result      <= '0;
       code_q      <= 3'd3;
@@ -125,58 +143,62 @@ module calib #(
         WAITING: begin
           if (timer == WAIT_LAST) begin
             timer <= '0;
-            slot  <= '0;
-            fires <= '0;
             inj_q <= 1'b1;
             armed <= 1'b1;
-            state <= SEARCH_SLOT;
+            state <= TRAIN;
           end else begin
             timer <= timer + 6'd1;
           end
         end
 
-        SEARCH_SLOT: begin
+        TRAIN: begin
           timer <= timer + 6'd1;
 
-          if (timer == READ_CYCLE) begin
+          if (timer[1:0] == FALL_CYCLE) begin
             inj_q <= 1'b0;
             armed <= 1'b0;
-            fires <= fires + {2'b00, hit_seen};
           end
 
-          // The next trial code goes out right after the last read of a step,
-          // which leaves the reference five cycles before the next slot.
-          if (timer == STEP_CYCLE && slot == 2'd3) code_q <= next_code;
-
-          if (timer == LAST_CYCLE) begin
+          if (timer[1:0] == LAST_CYCLE) begin
             timer <= '0;
-            if (slot != 2'd3) begin
-              slot  <= slot + 2'd1;
-              inj_q <= 1'b1;
-              armed <= 1'b1;
+            inj_q <= 1'b1;
+            armed <= 1'b1;
+
+            if (warm != 2'd0) begin
+              warm <= warm - 2'd1;
+            end else if (slot != 3'd4) begin
+              slot  <= slot + 3'd1;
+              fires <= fires_now;
             end else begin
               slot  <= '0;
               fires <= '0;
 
               if (final_check) begin
+                inj_q   <= 1'b0;
+                armed   <= 1'b0;
                 range_q <= !fire;
                 done_q  <= 1'b1;
                 state   <= IDLE;
               end else if (bit_pos != 2'd0) begin
                 result  <= next_result;
                 bit_pos <= bit_pos - 2'd1;
-                inj_q   <= 1'b1;
-                armed   <= 1'b1;
-              end else if (next_result == 3'd7) begin
-                // code 7 was never a trial, so it gets a step of its own
-                result      <= 3'd7;
+                code_q  <= next_code;
+              end else if (search != 2'(SEARCHES - 1)) begin
+                code_sum <= final_sum;
+                search   <= search + 2'd1;
+                result   <= '0;
+                bit_pos  <= 2'd2;
+                code_q   <= next_code;
+              end else if (mean_code == 3'd7) begin
+                // code 7 is a trial of no search, so it gets a step of its own
                 final_check <= 1'b1;
-                inj_q       <= 1'b1;
-                armed       <= 1'b1;
+                code_q      <= 3'd7;
               end else begin
-                // code 0 firing means the threshold may lie above the trim span
-                result  <= next_result;
-                range_q <= next_result == 3'd0;
+                // code 0 means the threshold may lie above the trim span
+                inj_q   <= 1'b0;
+                armed   <= 1'b0;
+                code_q  <= mean_code;
+                range_q <= mean_code == 3'd0;
                 done_q  <= 1'b1;
                 state   <= IDLE;
               end
@@ -200,12 +222,12 @@ module calib #(
           // one edge during a slot is kept and runs the next slot
           if (strobe_rise) pending <= 1'b1;
 
-          if (timer == READ_CYCLE) begin
+          if (timer[1:0] == FALL_CYCLE) begin
             inj_q <= 1'b0;
             armed <= 1'b0;
           end
 
-          if (timer == LAST_CYCLE) state <= IDLE;
+          if (timer[1:0] == LAST_CYCLE) state <= IDLE;
         end
 
         default: state <= WAITING;

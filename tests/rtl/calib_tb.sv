@@ -5,46 +5,66 @@
 module pixel_model (
   input  logic       inj,
   input  logic [2:0] code,
-  input  int         first_code,    // smallest firing code, 8 for never
-  input  int         hits_at_edge,  // slots out of four that fire at first_code
+  input  int         first_code_0,  // smallest firing code in each search, 8 for never
+  input  int         first_code_1,
+  input  int         first_code_2,
+  input  int         hits_at_edge,  // counted slots out of four that fire at that code
+  input  logic       late_pattern,  // the boundary code fires in the last slots, not the first
   input  int         delay,         // ns from the inj edge
   input  int         width,         // ns
-  input  logic       late_glitch,   // extra pulse during recovery
+  input  logic       late_glitch,   // extra pulse after the reverse edge
   input  logic       clear,
   output logic       hit
 );
 
+  // A search starts at code 3 and its later trials never return there, so a
+  // change to code 3 opens the next search. Slot 0 after a code change is the
+  // lead-in, and the first step has two more ahead of it.
+  int         search;
   int         slot_count;
   logic [2:0] last_code;
   logic       fire_now;
+  int         first_code;
+  int         counted_index;
 
   initial hit = 1'b0;
 
   always @(posedge clear) begin
-    slot_count = 0;
-    last_code  = 3'bxxx;
+    search     = 0;
+    slot_count = -2;
+    last_code  = 3'd3;
   end
 
-  // the boundary code fires in the first hits_at_edge slots of each group of four
   always @(posedge inj) begin
-    if (code !== last_code) slot_count = 0;
-    last_code = code;
-    if (first_code > 7)            fire_now = 1'b0;
-    else if (code > first_code)    fire_now = 1'b1;
-    else if (code == first_code)   fire_now = (slot_count % 4) < hits_at_edge;
-    else                           fire_now = 1'b0;
-    slot_count = slot_count + 1;
-    if (fire_now) begin
-      #(delay) hit = 1'b1;
-      #(width) hit = 1'b0;
+    if (code !== last_code) begin
+      slot_count = 0;
+      if (code == 3'd3) search = search + 1;
     end
+    last_code = code;
+    first_code = search == 0 ? first_code_0 : search == 1 ? first_code_1 : first_code_2;
+    counted_index = slot_count - 1;
+    if (first_code > 7)          fire_now = 1'b0;
+    else if (code > first_code)  fire_now = 1'b1;
+    else if (code == first_code)
+      fire_now = late_pattern ? counted_index >= 4 - hits_at_edge
+                              : counted_index >= 0 && counted_index < hits_at_edge;
+    else                         fire_now = 1'b0;
+    slot_count = slot_count + 1;
+    if (fire_now) fork
+      begin
+        #(delay) hit = 1'b1;
+        #(width) hit = 1'b0;
+      end
+    join_none
   end
 
   always @(negedge inj) begin
-    if (late_glitch) begin
-      #250 hit = 1'b1;
-      #10  hit = 1'b0;
-    end
+    if (late_glitch) fork
+      begin
+        #100 hit = 1'b1;
+        #10  hit = 1'b0;
+      end
+    join_none
   end
 
 endmodule
@@ -54,7 +74,7 @@ module calib_tb;
 
   localparam realtime PERIOD = 100.0;
   localparam int WAIT = 40;
-  localparam int WAIT_ALT = 62;
+  localparam int WAIT_ALT = 46;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -65,9 +85,10 @@ module calib_tb;
   logic       done, done_alt;
   logic       range, range_alt;
 
-  int         first_code = 8;
+  int         first_codes [3] = '{8, 8, 8};
   int         hits_at_edge = 4;
-  int         delay = 150;
+  logic       late_pattern = 1'b0;
+  int         delay = 120;
   int         width = 10;
   logic       late_glitch = 1'b0;
   logic       clear = 1'b0;
@@ -88,12 +109,14 @@ module calib_tb;
   );
 
   pixel_model pixel (
-    .inj(inj), .code(code), .first_code(first_code), .hits_at_edge(hits_at_edge),
+    .inj(inj), .code(code), .first_code_0(first_codes[0]), .first_code_1(first_codes[1]),
+    .first_code_2(first_codes[2]), .hits_at_edge(hits_at_edge), .late_pattern(late_pattern),
     .delay(delay), .width(width), .late_glitch(late_glitch), .clear(clear), .hit(hit)
   );
 
   pixel_model pixel_alt (
-    .inj(inj_alt), .code(code_alt), .first_code(first_code), .hits_at_edge(hits_at_edge),
+    .inj(inj_alt), .code(code_alt), .first_code_0(first_codes[0]), .first_code_1(first_codes[1]),
+    .first_code_2(first_codes[2]), .hits_at_edge(hits_at_edge), .late_pattern(late_pattern),
     .delay(delay), .width(width), .late_glitch(late_glitch), .clear(clear), .hit(hit_alt)
   );
 
@@ -119,36 +142,38 @@ module calib_tb;
   end
 
   // inj pulse bookkeeping
+  // In the train every slot starts four cycles after the last, and a code
+  // holds through the slot ahead of each injection it is tried with.
   int      inj_rises = 0;
   int      wrong_width = 0;
   int      wrong_gap = 0;
   int      early_code = 0;
-  realtime inj_start;
-  realtime inj_end = 0;
+  realtime inj_start = 0;
   realtime code_change = 0;
   always @(code) code_change = $realtime;
   always @(posedge inj) begin
-    if (inj_rises > 0 && $realtime - inj_end != 6 * PERIOD) wrong_gap++;
+    if (inj_rises > 0 && !done && $realtime - inj_start != 4 * PERIOD) wrong_gap++;
+    if (inj_rises > 0 && !done && code_change > $realtime - 4 * PERIOD
+        && code_change != $realtime) early_code++;
     inj_rises++;
     inj_start = $realtime;
   end
   always @(negedge inj) begin
-    inj_end = $realtime;
-    if (rst_n === 1'b1 && inj_end - inj_start != 6 * PERIOD) wrong_width++;
+    if (rst_n === 1'b1 && $realtime - inj_start != 2 * PERIOD) wrong_width++;
   end
 
-  // the code must hold from five cycles before an inj edge to the read
-  always @(negedge inj) begin
-    if (rst_n === 1'b1 && code_change > inj_start - 5 * PERIOD) early_code++;
-  end
+  // two cycles of reset synchronizer, the wait, two warm-up slots, then five
+  // slots a step
+  function automatic int search_slots(input logic check_seven);
+    return 2 + 3 * 3 * 5 + (check_seven ? 5 : 0);
+  endfunction
 
-  // two cycles of reset synchronizer, the wait, then 48 cycles a step
-  function automatic int search_cycles(input int wait_cycles, input logic four_steps);
-    return 2 + wait_cycles + (four_steps ? 4 : 3) * 48;
+  function automatic int search_cycles(input int wait_cycles, input logic check_seven);
+    return 2 + wait_cycles + 4 * search_slots(check_seven);
   endfunction
 
   // smallest code that fires at least three of four in the pixel model
-  function automatic int model_code();
+  function automatic int model_code(input int first_code);
     for (int c = 0; c < 8; c++) begin
       if (first_code <= 7 && (c > first_code || (c == first_code && hits_at_edge >= 3)))
         return c;
@@ -156,12 +181,19 @@ module calib_tb;
     return 8;
   endfunction
 
+  // one search's result: a code that never fires ends the search at 7
+  function automatic int search_result(input int first_code);
+    int c;
+    c = model_code(first_code);
+    return c > 7 ? 7 : c;
+  endfunction
+
   task automatic reset_pixel();
     clear = 1'b1;
     #1 clear = 1'b0;
   endtask
 
-  // one search from reset, then the result checks
+  // three searches from reset, then the result checks
   task automatic run_search(
     input string name,
     input int    expect_code,
@@ -173,7 +205,7 @@ module calib_tb;
     int   cycles_alt;
     int   first_inj;
     int   first_inj_alt;
-    logic four_steps;
+    logic check_seven;
 
     rst_n = 1'b0;
     reset_pixel();
@@ -208,33 +240,47 @@ module calib_tb;
       if (strobe_early && count == 63) strobe = 1'b0;
     end
 
-    four_steps = (expect_code == 7);
+    // the code-7 step runs when the mean lands on 7
+    check_seven = expect_code == 7;
     check({name, ": code"}, code === 3'(expect_code));
     check({name, ": range"}, range === expect_range);
     check({name, ": first injection after the wait"}, first_inj == 2 + WAIT);
-    check({name, ": done cycles"}, cycles == search_cycles(WAIT, four_steps));
-    check({name, ": injections"}, inj_rises == (four_steps ? 16 : 12));
+    check({name, ": done cycles"}, cycles == search_cycles(WAIT, check_seven));
+    check({name, ": done within 256 cycles"}, cycles <= 256 && cycles_alt <= 256);
+    check({name, ": injections"}, inj_rises == search_slots(check_seven));
     check({name, ": inj width"}, wrong_width == 0);
     check({name, ": slots back to back"}, wrong_gap == 0);
-    check({name, ": code settles five cycles"}, early_code == 0);
+    check({name, ": code held through a slot before each trial"}, early_code == 0);
+    check({name, ": inj low after done"}, inj === 1'b0);
     if (code !== 3'(expect_code) || range !== expect_range ||
-        cycles != search_cycles(WAIT, four_steps))
+        cycles != search_cycles(WAIT, check_seven))
       $display("  %s: code %0d range %0d after %0d cycles", name, code, range, cycles);
 
     check({name, ": result with the longer wait"},
           code_alt === 3'(expect_code) && range_alt === expect_range);
     check({name, ": cycles with the longer wait"},
-          first_inj_alt == 2 + WAIT_ALT && cycles_alt == search_cycles(WAIT_ALT, four_steps)
-          && cycles_alt <= 256);
+          first_inj_alt == 2 + WAIT_ALT && cycles_alt == search_cycles(WAIT_ALT, check_seven));
   endtask
 
-  // expectation from the pixel model
+  // expectation from the pixel model: rounded mean of the three searches, with
+  // the code-7 step deciding range when the mean is 7
   task automatic run_model_search(input string name);
-    int expect_code;
+    int sum;
+    int mean;
+    logic seven_fires;
 
-    expect_code = model_code();
-    if (expect_code > 7) run_search(name, 7, 1'b1);
-    else                 run_search(name, expect_code, expect_code == 0);
+    sum = 0;
+    for (int s = 0; s < 3; s++) sum += search_result(first_codes[s]);
+    mean = (sum + 1) / 3;
+    seven_fires = model_code(first_codes[2]) <= 7;
+    if (mean == 7)      run_search(name, 7, !seven_fires);
+    else                run_search(name, mean, mean == 0);
+  endtask
+
+  task automatic set_codes(input int a, input int b, input int c);
+    first_codes[0] = a;
+    first_codes[1] = b;
+    first_codes[2] = c;
   endtask
 
   // strobe edges after done
@@ -264,7 +310,7 @@ module calib_tb;
 
     // second edge lands inside the first slot
     strobe_pulse(1);
-    repeat (3) @(posedge clk);
+    repeat (1) @(posedge clk);
     strobe_pulse(1);
     repeat (40) @(posedge clk);
     check({name, ": edge during a slot runs the next slot"}, inj_rises == 4);
@@ -279,68 +325,98 @@ module calib_tb;
     check("outputs known at time 0+",
           !$isunknown(outputs_now) && inj === 1'b0 && code === 3'd0);
 
-    // firing from each code upwards, short hits
+    // the same boundary in every search, short hits
     for (int k = 0; k < 8; k++) begin
-      first_code = k;
-      hits_at_edge = 4;
+      set_codes(k, k, k);
       run_model_search($sformatf("fires from %0d", k));
     end
 
-    first_code = 8;
+    set_codes(8, 8, 8);
     run_model_search("never fires");
     check_strobe("never fires");
 
-    // boundary code with three or two slots out of four
-    for (int hits = 3; hits >= 2; hits--) begin
-      hits_at_edge = hits;
-      for (int k = 0; k < 8; k++) begin
-        first_code = k;
-        run_model_search($sformatf("%0d of 4 at %0d", hits, k));
+    // boundary code with three or two counted slots out of four, first or last
+    for (int pattern = 0; pattern < 2; pattern++) begin
+      late_pattern = pattern[0];
+      for (int hits = 3; hits >= 2; hits--) begin
+        hits_at_edge = hits;
+        for (int k = 0; k < 8; k++) begin
+          set_codes(k, k, k);
+          run_model_search($sformatf("%0d of 4 at %0d, %s", hits, k,
+                                     late_pattern ? "last slots" : "first slots"));
+        end
+      end
+    end
+    late_pattern = 1'b0;
+    hits_at_edge = 4;
+
+    // searches that disagree: the mean rounds down at a third, up at two thirds
+    set_codes(3, 3, 4);
+    run_search("mean 3 1/3 rounds down", 3, 1'b0);
+    set_codes(4, 3, 4);
+    run_search("mean 3 2/3 rounds up", 4, 1'b0);
+    set_codes(2, 4, 3);
+    run_search("mean 3 exactly", 3, 1'b0);
+    set_codes(0, 0, 1);
+    run_search("mean 1/3 rounds to 0, range", 0, 1'b1);
+    set_codes(0, 1, 1);
+    run_search("mean 2/3 rounds to 1", 1, 1'b0);
+    set_codes(6, 7, 7);
+    run_search("mean 6 2/3 rounds to 7, code 7 fires", 7, 1'b0);
+    set_codes(7, 8, 6);
+    run_search("mean 6 2/3 rounds to 7, last search fires at 6", 7, 1'b0);
+    set_codes(7, 7, 8);
+    run_search("mean 7, code 7 quiet in the check", 7, 1'b1);
+    set_codes(6, 6, 8);
+    run_search("mean 6 1/3 rounds to 6", 6, 1'b0);
+    for (int a = 0; a < 9; a += 4) begin
+      for (int b = 1; b < 9; b += 3) begin
+        set_codes(a, b, 5);
+        run_model_search($sformatf("mixed %0d %0d 5", a, b));
       end
     end
 
     // hand-written results for the cases with range
-    hits_at_edge = 4;
-    first_code = 0;
+    set_codes(0, 0, 0);
     run_search("range on code 0", 0, 1'b1);
-    first_code = 7;
+    set_codes(7, 7, 7);
     run_search("only code 7 fires", 7, 1'b0);
-    first_code = 8;
+    set_codes(8, 8, 8);
     run_search("nothing fires", 7, 1'b1);
     check_strobe("range on code 7");
 
     // hit shapes and timing
-    hits_at_edge = 4;
-    first_code = 5;
-    width = 400;
+    set_codes(5, 5, 5);
+    // high past the read, though not into the next slot, which needs an edge
+    width = 250;
     run_search("long hit", 5, 1'b0);
     width = 10;
-    delay = 350;
+    delay = 180;
     run_search("late hit inside the window", 5, 1'b0);
-    delay = 450;
-    run_search("hit past cycle 4 not counted", 7, 1'b1);
-    delay = 150;
+    delay = 260;
+    run_search("hit after the reverse edge not counted", 7, 1'b1);
+    delay = 120;
 
-    // a pulse in every recovery must not count
+    // a pulse after every reverse edge must not count
     late_glitch = 1'b1;
-    first_code = 8;
+    set_codes(8, 8, 8);
     run_search("recovery glitch, never fires", 7, 1'b1);
-    first_code = 2;
+    set_codes(2, 2, 2);
     run_search("recovery glitch, fires from 2", 2, 1'b0);
     late_glitch = 1'b0;
 
     // strobe before done is ignored
-    first_code = 6;
+    set_codes(6, 6, 6);
     run_search("strobe during search", 6, 1'b0, 1'b1);
     check_strobe("fires from 6");
 
     // reset in the middle of a search
-    first_code = 3;
+    set_codes(3, 3, 3);
     rst_n = 1'b0;
     reset_pixel();
     repeat (3) @(posedge clk);
     #(PERIOD / 5) rst_n = 1'b1;
-    repeat (80) @(posedge clk);
+    repeat (120) @(posedge clk);
     #1 rst_n = 1'b0;
     #1 check("reset mid-search clears at once",
              inj === 1'b0 && code === 3'd0 && done === 1'b0 && range === 1'b0);

@@ -1,0 +1,686 @@
+#!/usr/bin/env tclsh
+# Per-code thresholds of the pixel in the search's slot train, and the search run against them
+
+source [file join [file dirname [file normalize [info script]]] meas.tcl]
+
+namespace eval spread {
+    # the logic's train: 400 ns slots, inj high for 200 ns, and a hit counts when it comes
+    # before inj falls
+    variable slot 400e-9
+    variable inj_high 200e-9
+    variable lead 200e-9
+
+    # Trains. A steady train holds the code from its first slot and counts its fifth, whose
+    # history is then that of any later slot of a search. A changed train starts at a code four
+    # steps away, changes on the lead-in slot and counts the first or the fourth slot after it.
+    variable steady_slots 5
+    variable change_slot 3
+    variable last_slots {first 5 fourth 8}
+
+    variable baseline_limit 0.2e-3
+
+    # The offsets at the operating point and at the start of the bisected transient come from
+    # one netlist and seed, so they agree to within numerical noise.
+    variable offset_agreement 0.1e-3
+
+    # trim tap that each code switches to dref
+    variable tap_node xpix.xtrim.t%d
+
+    # the search: three successive approximations of 1500 e injections, four counted a step,
+    # a code fires at three of four, and the rounded mean of the three codes is applied
+    variable search_charge 1500.0
+    variable searches 3
+    variable fires_needed 3
+
+    variable run_limit_s 900
+    variable cpu_s 0.0
+    variable last_fire {}
+    variable last_trial {}
+    variable trial_count 0
+}
+
+# Options and environment
+
+proc spread::options {arguments} {
+    set options [dict create code 3 all 0 memory 0 low 1000 high 2200 steps 7]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments name]
+        switch -- $name {
+            -all - -memory {
+                dict set options [string range $name 1 end] 1
+            }
+            -code - -low - -high - -steps {
+                if {[llength $arguments] == 0} {
+                    error "option $name needs a value"
+                }
+                set arguments [lassign $arguments value]
+                dict set options [string range $name 1 end] $value
+            }
+            default {
+                error "unknown option '$name' (known: -code N -all -memory -low E -high E -steps N)"
+            }
+        }
+    }
+
+    code_bits [dict get $options code]
+    meas::numbers "electron bounds" [list [dict get $options low] [dict get $options high]]
+    if {![string is integer -strict [dict get $options steps]] || [dict get $options steps] < 1} {
+        error "-steps '[dict get $options steps]' is not a positive count"
+    }
+    if {[dict get $options all] && [dict get $options memory]} {
+        error "-all and -memory are separate runs"
+    }
+    return $options
+}
+
+proc spread::setup {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    if {![meas::is_number $::env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD '$::env(SIGNOFF_VDD)' is not a number"
+    }
+
+    # A corner run has no mismatch seed; its search noise takes seed 1.
+    set seed 1
+    set sample 0
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed $::env(SIGNOFF_SEED)
+        set sample 1
+        if {![string is integer -strict $seed] || $seed < 0} {
+            error "SIGNOFF_SEED '$seed' is not a count"
+        }
+    }
+
+    set setup [dict create \
+        header [file normalize $::env(SIGNOFF_HEADER)] \
+        netlist [file normalize $::env(SIGNOFF_NETLIST)] \
+        pixel [file normalize [file join ip pixel.sp]] \
+        core [file normalize [file join ip core.sp]] \
+        dir [file normalize $::env(SIGNOFF_DIR)] \
+        vdd $::env(SIGNOFF_VDD) \
+        seed $seed \
+        sample $sample]
+    foreach key {header netlist pixel core} {
+        if {![file readable [dict get $setup $key]]} {
+            error "cannot read [dict get $setup $key]"
+        }
+    }
+    if {![file isdirectory [dict get $setup dir]]} {
+        error "run folder [dict get $setup dir] does not exist"
+    }
+    return $setup
+}
+
+proc spread::code_bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+        error "code '$code' is not 0 to 7"
+    }
+    list [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]
+}
+
+# the code four steps away, where a changed train starts
+proc spread::far_code {code} {
+    code_bits $code
+    expr {$code >= 4 ? $code - 4 : $code + 4}
+}
+
+# Trains
+
+# Slot start times of a train of the given length; the last slot is the counted one.
+proc spread::slot_times {count} {
+    variable slot
+    variable lead
+    set times {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend times [expr {$lead + $index * $slot}]
+    }
+    return $times
+}
+
+# A job is one bisection: its code, the code the train starts at and its slot count.
+proc spread::job {kind code} {
+    variable steady_slots
+    variable last_slots
+    code_bits $code
+    switch -- $kind {
+        steady {
+            return [dict create kind steady code $code from $code slots $steady_slots]
+        }
+        first - fourth {
+            return [dict create kind $kind code $code from [far_code $code] \
+                slots [dict get $last_slots $kind]]
+        }
+        default {
+            error "unknown train '$kind' (known: steady first fourth)"
+        }
+    }
+}
+
+proc spread::counted_time {job} {
+    lindex [slot_times [dict get $job slots]] end
+}
+
+# Decks
+
+# The inj line carries the longest train; a shorter one ends its transient at its counted
+# slot's window. Code lines step on the lead-in slot's edge, as the logic's outputs do.
+proc spread::netlist {setup} {
+    variable inj_high
+    variable last_slots
+    variable change_slot
+    set longest [tcl::mathfunc::max {*}[dict values $last_slots]]
+    set points {0 0}
+    foreach start [slot_times $longest] {
+        foreach {delay level} [list 0 0 1e-9 "{vdd}" $inj_high "{vdd}" [expr {$inj_high + 1e-9}] 0] {
+            lappend points [format %.6g [expr {$start + $delay}]] $level
+        }
+    }
+    set change [format %.6g [lindex [slot_times [expr {$change_slot + 1}]] end]]
+
+    set lines {}
+    foreach key {header netlist pixel core} {
+        lappend lines ".include [dict get $setup $key]"
+    }
+    lappend lines "" \
+        "vsup vdd 0 {vdd}" \
+        "ib vdd ibias 1u" \
+        "* injected charge: the inj block's MIM (1.14u x 1.145u) at this corner's capacitance" \
+        ".param cinj={cap_carea*1.14*1.145 + 80e-18*(1.14+1.145)}" \
+        ".param epv={cinj/1.602e-19}" \
+        ".param from2=0 from1=0 from0=0 to2=0 to1=0 to0=0" \
+        "vcalsrc vcals 0 0" \
+        "rcal vcals vcal 1k" \
+        "cdet pad 0 200f" \
+        "ileak pad 0 1n" \
+        "ihit pad 0 dc 0 ac 1" \
+        ""
+    foreach bit {2 1 0} {
+        lappend lines \
+            "vcode$bit code${bit}s 0 pwl(0 {from$bit*vdd} $change {from$bit*vdd} [format %.6g [expr {$change + 1e-9}]] {to$bit*vdd})" \
+            "rcode$bit code${bit}s code$bit 1k"
+    }
+    lappend lines \
+        "vinj injs 0 pwl([join $points { }])" \
+        "rinj injs inj 1k" \
+        "vrst rsts 0 {vdd}" \
+        "rrst rsts rst_n 1k" \
+        "" \
+        "xpix vdd 0 ibias vcal pad inj rst_n code2 code1 code0 hit pixel" \
+        "chit hit 0 5f"
+    join $lines \n
+}
+
+# One deck runs every bisection it is given. The operating point gives the eight offsets (each
+# tap of the trim string is the reference that its code switches to dref) and, with .noise, the
+# rms noise at din. Each bisection trial is a transient of its train, logged and written, and
+# the script replays the bisection from those files.
+proc spread::search_deck {setup options jobs {noise 1}} {
+    variable inj_high
+    variable tap_node
+    set vdd [dict get $setup vdd]
+    set steps [dict get $options steps]
+
+    # ngspice's vectors belong to the plot that made them, so loop state is kept in variables
+    set lines [list "slot-train threshold searches" [netlist $setup] \
+        "vepv epv 0 {epv}" "" ".control" "set num_threads=1" "set numdgt=10" "op" \
+        "let epv_volts = v(epv)" "set epv = \"\$&epv_volts\""]
+    for {set code 0} {$code < 8} {incr code} {
+        lappend lines "let voff_c$code = v([format $tap_node $code]) - v(xpix.din)" "print voff_c$code"
+    }
+    if {$noise} {
+        lappend lines "noise v(xpix.din) ihit dec 20 1k 1g" \
+            "let noise_din_uv = 1e6*noise2.onoise_total" "print noise_din_uv"
+    }
+    lappend lines "save v(xpix.din) v(xpix.dref) v(hit)"
+
+    foreach job $jobs {
+        set name [job_name $job]
+        set counted [counted_time $job]
+        set stop [format %.6g [expr {$counted + $inj_high}]]
+        lappend lines "alterparam from2=[lindex [code_bits [dict get $job from]] 0]" \
+            "alterparam from1=[lindex [code_bits [dict get $job from]] 1]" \
+            "alterparam from0=[lindex [code_bits [dict get $job from]] 2]" \
+            "alterparam to2=[lindex [code_bits [dict get $job code]] 0]" \
+            "alterparam to1=[lindex [code_bits [dict get $job code]] 1]" \
+            "alterparam to0=[lindex [code_bits [dict get $job code]] 2]" \
+            "reset" \
+            "set low = [dict get $options low]" \
+            "set high = [dict get $options high]" \
+            "set step = 0" \
+            "while \$step lt $steps" \
+            "  let charge = (\$low + \$high)/2" \
+            "  set charge = \"\$&charge\"" \
+            "  let vcal = \$charge/\$epv" \
+            "  alter vcalsrc dc = \$&vcal" \
+            "  tran 1n $stop 0 2n" \
+            "  meas tran hit_max max v(hit) from=[format %.6g $counted] to=$stop" \
+            "  let fired = hit_max gt [expr {$vdd / 2.0}]" \
+            "  set fired = \"\$&fired\"" \
+            "  wrdata trial_${name}_\$step v(xpix.din) v(xpix.dref) v(hit)" \
+            "  echo \"trial_$name \$step \$charge \$fired\"" \
+            "  if \$fired" \
+            "    set high = \$charge" \
+            "  else" \
+            "    set low = \$charge" \
+            "  end" \
+            "  let next = \$step + 1" \
+            "  set step = \"\$&next\"" \
+            "end"
+    }
+    lappend lines ".endc" ".end" ""
+    join $lines \n
+}
+
+proc spread::job_name {job} {
+    return "[dict get $job kind]_c[dict get $job code]"
+}
+
+# Running ngspice
+
+proc spread::run {setup name text {outputs {}}} {
+    variable run_limit_s
+    variable cpu_s
+    set dir [dict get $setup dir]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set times [file join $dir $name.cpu]
+    file delete -- $log $times {*}$outputs
+
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    # ngspice as built here reports wall time only, so the shell's child times give the CPU time.
+    # stderr is appended after the run, so a note on it cannot split a value line of the log
+    set script {cd "$1" && timeout "$2" ngspice -b "$3" > "$4" 2> "$4.err"; status=$?; times > "$5"
+        cat "$4.err" >> "$4"; exit $status}
+    if {[catch {exec sh -c $script sh $dir $run_limit_s $deck $log $times} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS" && [lindex $code 2] == 124} {
+            error "$deck: ngspice timed out after $run_limit_s s"
+        }
+        if {[file readable $log]} {
+            check_log $log
+        }
+        error "$deck: ngspice failed ($message), see $log"
+    }
+
+    set cpu_s [expr {$cpu_s + [child_cpu [meas::read_file $times]]}]
+    check_log $log
+    return $log
+}
+
+proc spread::child_cpu {text} {
+    set fields [regexp -all -inline {([0-9]+)m([0-9.]+)s} $text]
+    if {[llength $fields] != 12} {
+        error "cannot read CPU times from '$text'"
+    }
+    lassign [lrange $fields 6 end] -> user_min user_s -> system_min system_s
+    expr {60 * ($user_min + $system_min) + $user_s + $system_s}
+}
+
+proc spread::check_log {path} {
+    set patterns {
+        {^\s*error}                 "an error"
+        {fatal}                     "a fatal error"
+        {timestep too small}        "a time step too small"
+        {simulation\(s\) aborted}   "an aborted simulation"
+        {transient op started}      "an operating point that fell back to a transient one"
+    }
+    foreach line [split [meas::read_file $path] \n] {
+        foreach {pattern what} $patterns {
+            if {[regexp -nocase -- $pattern $line]} {
+                error "$path: ngspice reports $what: [string trim $line]"
+            }
+        }
+    }
+}
+
+# One trial
+
+# Columns as wrdata writes them: time din time dref time hit. The train's first slot must find
+# din quiet, the counted slot must find hit low, and din must rise after the counted edge.
+proc spread::trial_result {columns vdd electrons counted} {
+    variable lead
+    variable inj_high
+    variable baseline_limit
+    if {[llength $columns] != 6} {
+        error "trial data has [llength $columns] columns, not 6"
+    }
+    lassign $columns times din - dref - hit
+    set stop [expr {$counted + $inj_high}]
+    if {[lindex $times end] < $stop - 1e-9} {
+        error [format "trial ends at %.0f ns, before the window closes at %.0f ns" \
+            [expr {[lindex $times end] * 1e9}] [expr {$stop * 1e9}]]
+    }
+
+    set quiet [meas::window $times $din 0 $lead]
+    set drift [expr {[meas::worst_max $quiet] - [meas::worst_min $quiet]}]
+    if {$drift > $baseline_limit} {
+        error [format "din moves %.3f mV in the %.0f ns before the first slot" \
+            [expr {$drift * 1e3}] [expr {$lead * 1e9}]]
+    }
+    if {[meas::worst_max [meas::window $times $hit [expr {$counted - 20e-9}] $counted]] >= $vdd / 2.0} {
+        error "hit is high when the counted slot starts"
+    }
+
+    set before [meas::window $times $din [expr {$counted - 10e-9}] $counted]
+    set start [lindex $before end]
+    set peak [meas::worst_max [meas::window $times $din $counted $stop]]
+    if {$peak <= $start} {
+        error "din does not rise after the counted injection"
+    }
+
+    set fired 0
+    foreach t [meas::crossings $times $hit [expr {$vdd / 2.0}] rise] {
+        if {$t > $counted && $t <= $stop} {
+            set fired 1
+        }
+    }
+    dict create fired $fired \
+        gain [expr {($peak - $start) / $electrons}] \
+        offset [expr {[lindex $dref 0] - [lindex $din 0]}]
+}
+
+# Replay of one bisection: the next trial's file, judged from its waveforms. The charge and the
+# decision that ngspice logged must agree with the replay's.
+proc spread::fires {setup job logged electrons} {
+    variable last_fire
+    variable last_trial
+    variable trial_count
+    set name [format "trial_%s_%d" [job_name $job] $trial_count]
+    set entries [lmap entry $logged {
+        if {[lindex $entry 0] == $trial_count} {set entry} else continue
+    }]
+    incr trial_count
+    if {[llength $entries] != 1} {
+        error "$name: ngspice logged no trial [expr {$trial_count - 1}] of [job_name $job]"
+    }
+    lassign [lindex $entries 0] - charge decision
+    if {abs($charge - $electrons) > 0.02} {
+        error [format "%s: ngspice ran %.2f e where the replay expects %.2f e" $name $charge $electrons]
+    }
+    set data [file join [dict get $setup dir] $name]
+    if {[catch {trial_result [meas::read_wrdata $data] [dict get $setup vdd] $electrons \
+            [counted_time $job]} result]} {
+        error "$name ([format %.1f $electrons] e, [job_name $job]): $result"
+    }
+    if {[dict get $result fired] != $decision} {
+        error "$name: ngspice decided $decision, the waveforms say [dict get $result fired]"
+    }
+    set last_trial [dict replace $result electrons $electrons]
+    if {[dict get $result fired]} {
+        set last_fire $result
+    }
+    dict get $result fired
+}
+
+# Trials that a deck logged for one job, as {step charge fired}.
+proc spread::logged_trials {log job} {
+    set name [job_name $job]
+    set trials {}
+    foreach line [split [meas::read_file $log] \n] {
+        if {[regexp "^trial_$name\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s*\$" $line -> step charge fired]} {
+            meas::numbers "trial_$name" [list $step $charge $fired]
+            lappend trials [list [expr {int($step)}] $charge [expr {$fired > 0.5}]]
+        }
+    }
+    return $trials
+}
+
+# Thresholds
+
+# Bound trials would cost two more transients, so the bounds are checked from the outcome
+# instead: a bisection that never fired, or fired at every trial, ran against a bound.
+proc spread::by_transient {setup options job log} {
+    variable last_fire
+    variable last_trial
+    variable trial_count
+    set last_fire {}
+    set last_trial {}
+    set trial_count 0
+    set logged [logged_trials $log $job]
+    set low [dict get $options low]
+    set high [dict get $options high]
+    set outcomes {}
+    for {set step 0} {$step < [dict get $options steps]} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set fired [fires $setup $job $logged $middle]
+        lappend outcomes $fired
+        if {$fired} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    if {$trial_count != [llength $logged]} {
+        error "[job_name $job]: ngspice logged [llength $logged] trials, the replay used $trial_count"
+    }
+    if {0 ni $outcomes || 1 ni $outcomes} {
+        set what [expr {1 in $outcomes ? "fired at every trial" : "never fired"}]
+        error [format "%s: %s between %s and %s e (last trial: %.1f e, din rose %.3f mV)" \
+            [job_name $job] $what [dict get $options low] [dict get $options high] \
+            [dict get $last_trial electrons] \
+            [expr {[dict get $last_trial gain] * [dict get $last_trial electrons] * 1e3}]]
+    }
+    dict create threshold [expr {($low + $high) / 2.0}] \
+        gain [dict get $last_fire gain] \
+        offset [dict get $last_fire offset]
+}
+
+proc spread::offsets {log} {
+    set names {}
+    for {set code 0} {$code < 8} {incr code} {
+        lappend names voff_c$code
+    }
+    dict values [meas::read_values $log $names]
+}
+
+proc spread::estimates {threshold code offsets gain} {
+    if {[llength $offsets] != 8} {
+        error "[llength $offsets] offsets, not 8"
+    }
+    meas::numbers offsets $offsets
+    meas::numbers "threshold and gain" [list $threshold $gain]
+    if {$gain <= 0} {
+        error "gain $gain is not positive"
+    }
+    code_bits $code
+    set reference [lindex $offsets $code]
+    lmap offset $offsets {
+        expr {$threshold + ($offset - $reference) / $gain}
+    }
+}
+
+proc spread::mean_step {thresholds} {
+    set steps {}
+    foreach high [lrange $thresholds 0 end-1] low [lrange $thresholds 1 end] {
+        lappend steps [expr {$high - $low}]
+    }
+    meas::mean $steps
+}
+
+# The search
+
+# Gaussian draws from Tcl's seeded generator (Box-Muller), so a sample's noise repeats.
+proc spread::gaussian {} {
+    set u [expr {rand()}]
+    while {$u <= 0.0} {
+        set u [expr {rand()}]
+    }
+    expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}
+}
+
+# One step of the search: four injections of the search charge, each with its own noise, and a
+# fire at three of four.
+proc spread::step_fires {threshold enc} {
+    variable search_charge
+    variable fires_needed
+    set fires 0
+    for {set slot 0} {$slot < 4} {incr slot} {
+        set charge [expr {$search_charge + ($enc > 0 ? $enc * [gaussian] : 0.0)}]
+        if {$charge > $threshold} {
+            incr fires
+        }
+    }
+    expr {$fires >= $fires_needed}
+}
+
+# One successive approximation: trials at 3, then 1 or 5, then the even code between, keeping
+# the smallest code that fired (7 when none did).
+proc spread::search_once {thresholds enc} {
+    set result 0
+    foreach step {4 2 1} {
+        set trial [expr {$result + $step - 1}]
+        if {![step_fires [lindex $thresholds $trial] $enc]} {
+            set result [expr {$result + $step}]
+        }
+    }
+    return $result
+}
+
+# Rounded mean of an odd count of codes, whose fractions never tie.
+proc spread::mean_code {codes} {
+    if {[llength $codes] % 2 != 1} {
+        error "[llength $codes] codes, not an odd count"
+    }
+    foreach code $codes {
+        code_bits $code
+    }
+    set count [llength $codes]
+    expr {([tcl::mathop::+ {*}$codes] + $count / 2) / $count}
+}
+
+# Three searches and the rounded mean of their codes; code 7 gets a step of its own, and range
+# is set at code 0, or at code 7 when that step stays quiet. Returns {code range codes}.
+proc spread::search {thresholds enc seed} {
+    variable searches
+    if {[llength $thresholds] != 8} {
+        error "[llength $thresholds] thresholds, not 8"
+    }
+    meas::numbers thresholds $thresholds
+    meas::numbers "noise" [list $enc]
+    if {$enc < 0} {
+        error "noise $enc is negative"
+    }
+    expr {srand($seed)}
+    set codes {}
+    for {set index 0} {$index < $searches} {incr index} {
+        lappend codes [search_once $thresholds $enc]
+    }
+    set code [mean_code $codes]
+    set range [expr {$code == 0}]
+    if {$code == 7} {
+        set range [expr {![step_fires [lindex $thresholds 7] $enc]}]
+    }
+    list $code $range $codes
+}
+
+# Main
+
+proc spread::report {name value {digits 2}} {
+    puts [format "%s = %.${digits}f" $name $value]
+}
+
+proc spread::main {arguments} {
+    variable offset_agreement
+    variable search_charge
+    variable cpu_s
+    set options [options $arguments]
+    set setup [setup]
+    set code [dict get $options code]
+
+    if {[dict get $options memory]} {
+        set first [job first $code]
+        set fourth [job fourth $code]
+        set log [run $setup memory [search_deck $setup $options [list $first $fourth] 0]]
+        set thr_first [dict get [by_transient $setup $options $first $log] threshold]
+        set thr_fourth [dict get [by_transient $setup $options $fourth $log] threshold]
+        report thr_first_e $thr_first
+        report thr_fourth_e $thr_fourth
+        report memory_e [expr {abs($thr_first - $thr_fourth)}]
+        report memory_code $code 0
+        report cpu_s $cpu_s
+        return
+    }
+
+    set primary [job steady $code]
+    set jobs [list $primary]
+    if {[dict get $options all]} {
+        for {set other 0} {$other < 8} {incr other} {
+            if {$other != $code} {
+                lappend jobs [job steady $other]
+            }
+        }
+    }
+
+    set log [run $setup search [search_deck $setup $options $jobs]]
+    set offsets [offsets $log]
+    set noise_uv [dict get [meas::read_values $log noise_din_uv] noise_din_uv]
+    set bisected [by_transient $setup $options $primary $log]
+    set gain [dict get $bisected gain]
+    set difference [expr {[lindex $offsets $code] - [dict get $bisected offset]}]
+    if {abs($difference) > $offset_agreement} {
+        error [format "offset at code %d is %.4f mV in the operating point and %.4f mV in the transient" \
+            $code [expr {[lindex $offsets $code] * 1e3}] [expr {[dict get $bisected offset] * 1e3}]]
+    }
+    set estimates [estimates [dict get $bisected threshold] $code $offsets $gain]
+
+    if {[dict get $options all]} {
+        set errors {}
+        foreach job [lrange $jobs 1 end] {
+            set other [dict get $job code]
+            set threshold [dict get [by_transient $setup $options $job $log] threshold]
+            report thr_bisected_c$other $threshold
+            lappend errors [expr {abs([lindex $estimates $other] - $threshold)}]
+        }
+        report est_error_e [meas::worst_max $errors]
+    }
+    foreach threshold $estimates other {0 1 2 3 4 5 6 7} {
+        report thr_c$other $threshold
+    }
+
+    # untrimmed: halfway between codes 3 and 4, the middle of the trim range
+    set enc [expr {$noise_uv * 1e-6 / $gain}]
+    lassign [search $estimates 0.0 [dict get $setup seed]] quiet_code
+    lassign [search $estimates $enc [dict get $setup seed]] trim_code range codes
+    set out_of_range [expr {[lindex $estimates 0] < $search_charge || [lindex $estimates 7] > $search_charge}]
+    report thr_raw_e [expr {([lindex $estimates 3] + [lindex $estimates 4]) / 2.0}]
+    report thr_trim_e [lindex $estimates $trim_code]
+    report trim_code $trim_code 0
+    report range_flag $range 0
+    puts "search codes: [join $codes { }]"
+    report thr_quiet_e [lindex $estimates $quiet_code]
+    report quiet_code $quiet_code 0
+    report out_of_range $out_of_range 0
+    report step_e [mean_step $estimates]
+    report gain_uv_per_e [expr {$gain * 1e6}] 4
+    report noise_din_uv $noise_uv
+    report enc_e $enc
+    report bisected_code $code 0
+
+    # The whole pixel at the code the search applies, in a train of its own that arrives there
+    # from four codes away, against the estimate that the search used. Corner runs only: it
+    # would double the CPU time of every mismatch sample.
+    if {![dict get $setup sample]} {
+        set estimate [lindex $estimates $trim_code]
+        set check [job first $trim_code]
+        set window [dict replace $options low [expr {$estimate - 200}] high [expr {$estimate + 200}] steps 6]
+        set log [run $setup found [search_deck $setup $window [list $check] 0]]
+        set found [dict get [by_transient $setup $window $check $log] threshold]
+        report thr_found_e $found
+        report est_found_e $estimate
+        report found_error_e [expr {abs($found - $estimate)}]
+    }
+    report cpu_s $cpu_s
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {spread::main $::argv} message]} {
+        puts stderr "spread: $message"
+        exit 1
+    }
+}

@@ -192,3 +192,13 @@ reaches dtop through the coarse resistor. Cutting the dref to dtop capacitor fro
 current four times larger in the replica loop's amplifier brought the 0 nA case to 9.0 us but
 the 20 nA case to 11.2 us, and moved the threshold between codes 3 and 4 by 27 e at tt, so it
 was reverted. The fix to try next is a start-up path for the replica loop held by reset.
+
+## Slot memory in the new train
+The search now runs as one train of 400 ns slots, each code change followed by an uncounted
+lead-in slot. On the first-cut trim the memory bench at tt (threshold of the first counted slot
+after a four-step code change, 7 to 3, against the fourth) gave 1213 e against 1345 e, 132 e
+apart, and the calibrate bench found code 2 where the sweep found code 1 (3 of 4 fires). The
+trial waveforms show the cause: dref is still 2 mV below its final level 400 ns after the code
+change, so the first counted slot sees a threshold about 120 e low. dref also moves by 2 to
+3 mV with every slot, because the din feed pulls dtop and the 0.86 pF dref capacitor couples
+dref to it. The trim's output must settle within 0.1 mV in 400 ns.

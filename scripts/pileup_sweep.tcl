@@ -1,37 +1,121 @@
 #!/usr/bin/env tclsh
-# Closed-form undershoot at din 1 us after a 20000 e hit, over the high-pass time constant and
-# the return current. Writes a Markdown table; `make pileup-sweep` keeps it in doc/.
+# Closed-form pile-up at din: undershoot 1 us after a 20000 e hit, and what a 3500 e hit looks like there
 
 namespace eval pileup {}
 
-# The amplifier output steps by the hit and returns linearly at Ireturn/Cf, taking
-# T = Q/Ireturn; a CR high-pass of tau follows. In electrons at the amplifier output:
-#   during the return  y(t) = Q e^(-t/tau) - Q (tau/T) (1 - e^(-t/tau))
-#   after it           y(t) = y(T) e^(-(t - T)/tau)
-# The follower gain and the coupling ratio scale the signal and the threshold alike.
-proc pileup::undershoot {electrons tau current at} {
-    foreach {name value} [list electrons $electrons tau $tau current $current at $at] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "undershoot: $name '$value' is not a positive number"
+# Every argument must be a positive number, except a shaping pole, which may be 0 (none).
+proc pileup::check {caller args} {
+    foreach {name value} $args {
+        set floor [expr {$name eq "pole" ? 0 : 1e-300}]
+        if {![string is double -strict $value] || $value < $floor} {
+            error "$caller: $name '$value' is not a positive number"
         }
     }
+}
+
+# The amplifier output steps by the hit and returns linearly at Ireturn/Cf, taking T = Q/Ireturn:
+#   x(t) = Q (1 - t/T) up to T, then 0.
+# A single pole of time constant a gives
+#   L(t) = Q (1 - e^(-t/a)) - (Q/T) (t - a + a e^(-t/a))   up to T
+#   L(t) = L(T) e^(-(t - T)/a)                            after it
+proc pileup::lowpass {electrons current a t} {
     set duration [expr {$electrons * 1.602e-19 / $current}]
-    set end [expr {min($at, $duration)}]
-    set decay [expr {exp(-$end / $tau)}]
-    set y [expr {$electrons * $decay - $electrons * $tau / $duration * (1 - $decay)}]
-    if {$at > $duration} {
-        set y [expr {$y * exp(-($at - $duration) / $tau)}]
+    if {$a == 0} {
+        return [expr {$t < $duration ? $electrons * (1 - $t / $duration) : 0.0}]
+    }
+    set end [expr {min($t, $duration)}]
+    set decay [expr {exp(-$end / $a)}]
+    set y [expr {$electrons * (1 - $decay) - $electrons / $duration * ($end - $a + $a * $decay)}]
+    if {$t > $duration} {
+        set y [expr {$y * exp(-($t - $duration) / $a)}]
     }
     return $y
 }
 
-proc pileup::table {taus currents} {
-    set lines [list "| tau_HP (us) | [join [lmap i $currents {format "%g nA" [expr {$i * 1e9}]}] { | }] |"]
+# The CR high-pass tau and the shaping pole together are tau/(tau - pole) times the difference of
+# two single poles, and the high-pass alone is x - L_tau. Electrons at the amplifier output; the
+# follower gain and the coupling ratio scale signal and threshold alike.
+proc pileup::response {electrons tau current pole t} {
+    if {$pole == 0} {
+        return [expr {[lowpass $electrons $current 0 $t] - [lowpass $electrons $current $tau $t]}]
+    }
+    # equal time constants have a finite limit; a part in a million off it is close enough
+    if {abs($tau - $pole) < 1e-6 * $tau} {
+        set pole [expr {$tau * (1 - 1e-6)}]
+    }
+    set scale [expr {$tau / ($tau - $pole)}]
+    return [expr {$scale * ([lowpass $electrons $current $pole $t] - [lowpass $electrons $current $tau $t])}]
+}
+
+proc pileup::undershoot {electrons tau current at {pole 0}} {
+    check undershoot electrons $electrons tau $tau current $current at $at pole $pole
+    response $electrons $tau $current $pole $at
+}
+
+# Largest value of the sum of responses to the listed hits, each a charge and an arrival time,
+# on a grid of 0.25 ns from the last arrival.
+proc pileup::crest {tau current pole hits} {
+    set start [lindex $hits end 1]
+    set best -1e30
+    for {set step 0} {$step <= 2000} {incr step} {
+        set t [expr {$start + $step * 0.25e-9}]
+        set sum 0.0
+        foreach hit $hits {
+            lassign $hit electrons arrival
+            set sum [expr {$sum + [response $electrons $tau $current $pole [expr {$t - $arrival}]]}]
+        }
+        set best [expr {max($best, $sum)}]
+    }
+    return $best
+}
+
+proc pileup::peak {electrons tau current {pole 0}} {
+    check peak electrons $electrons tau $tau current $current pole $pole
+    crest $tau $current $pole [list [list $electrons 0]]
+}
+
+# The charge of a lone hit whose peak equals the crest of the late hit riding on the big hit's
+# undershoot, found by bisection: this is what the discriminator compares with its threshold.
+proc pileup::apparent {big tau current pole gap late} {
+    check apparent big $big tau $tau current $current pole $pole gap $gap late $late
+    set target [crest $tau $current $pole [list [list $big 0] [list $late $gap]]]
+    set low 0.0
+    set high [expr {2.0 * $late}]
+    for {set i 0} {$i < 30} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {[peak $middle $tau $current $pole] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2}
+}
+
+proc pileup::header {first currents} {
+    set lines [list "| $first | [join [lmap i $currents {format "%g nA" [expr {$i * 1e9}]}] { | }] |"]
     lappend lines "|---|[string repeat ---| [llength $currents]]"
+    return $lines
+}
+
+proc pileup::table {taus currents} {
+    set lines [header {tau_HP (us)} $currents]
     foreach tau $taus {
         set row [format "| %.2f |" [expr {$tau * 1e6}]]
         foreach current $currents {
             append row [format " %.0f |" [expr {-[undershoot 20000 $tau $current 1e-6]}]]
+        }
+        lappend lines $row
+    }
+    join $lines \n
+}
+
+proc pileup::late_table {tau poles currents} {
+    set lines [header {pole (ns)} $currents]
+    foreach pole $poles {
+        set row [format "| %.0f |" [expr {$pole * 1e9}]]
+        foreach current $currents {
+            append row [format " %.0f |" [apparent 20000 $tau $current $pole 1e-6 3500]]
         }
         lappend lines $row
     }
@@ -43,10 +127,19 @@ if {[info script] eq $::argv0} {
     puts ""
     puts "Generated by scripts/pileup_sweep.tcl (make pileup-sweep); do not edit."
     puts ""
-    puts "Undershoot at din 1 us after a 20000 e hit, in electrons (positive is below the"
-    puts "baseline), from the closed form in the script: a linear return at the feedback's"
-    puts "return current followed by a CR high-pass. A 3500 e hit clears the code-0 threshold"
-    puts "(about 1700 e) while the undershoot stays well under 1800 e."
+    puts "The closed form in the script returns the amplifier output linearly at the feedback's"
+    puts "return current, then applies the CR high-pass of the AC coupling and one shaping pole."
+    puts "All figures are in electrons at the amplifier output, so the follower gain and the"
+    puts "coupling ratio drop out."
     puts ""
-    puts [pileup::table {0.1e-6 0.15e-6 0.2e-6 0.3e-6 0.5e-6} {5e-9 7.5e-9 10e-9 12e-9 15e-9}]
+    puts "Undershoot at din 1 us after a 20000 e hit (positive is below the baseline), without a"
+    puts "shaping pole:"
+    puts ""
+    puts [pileup::table {0.1e-6 0.15e-6 0.2e-6 0.3e-6 0.5e-6} {5e-9 7.5e-9 8e-9 10e-9 12e-9}]
+    puts ""
+    puts "A 3500 e hit 1 us after the 20000 e hit, with tau_HP = 0.2 us, as the charge of a lone hit"
+    puts "with the same peak. The pole also slows the 20000 e hit's undershoot, so this is the"
+    puts "figure to hold against the code-0 threshold (about 1830 e):"
+    puts ""
+    puts [pileup::late_table 0.2e-6 {0 25e-9 50e-9 75e-9 100e-9} {5e-9 6e-9 7.5e-9 8e-9 10e-9}]
 }

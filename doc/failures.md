@@ -192,3 +192,69 @@ reaches dtop through the coarse resistor. Cutting the dref to dtop capacitor fro
 current four times larger in the replica loop's amplifier brought the 0 nA case to 9.0 us but
 the 20 nA case to 11.2 us, and moved the threshold between codes 3 and 4 by 27 e at tt, so it
 was reverted. The fix to try next is a start-up path for the replica loop held by reset.
+
+## Noise of the second revision
+The first cut gave 164, 156 and 188 e rms at tt, ss_cold and ff_hot (noise bench). Scratch
+runs at ff_hot that silenced one group of devices at a time (a copy of the kit's model card with
+its thermal and flicker coefficients at zero) put the largest terms in the fold source (95 e),
+the input device (83 e), the sense mirror (73 e), the leakage source (61 e), the pair (58 e) and
+the cascoded load (47 e). The variants below failed on the way to the present core.
+1. Fold source as a 10u/8u strong-inversion device with its cascode gate on the fold gate: the
+   fold kept only 0.26 V at ss_cold and sat in triode (4.5 uA instead of 6.7 uA), and its term
+   was still 58 e. An rppd under the fold diode now puts the cascode gate 0.12 V lower, and
+   the fold keeps 0.36 to 0.40 V.
+2. The pmos filter of the pb line, copied for the new fold line, did not conduct at ss_cold,
+   where the fold gate sits only 0.35 V above vss. The fold line's filters are nmos devices
+   with their gates on vdd.
+3. A feedback tail of ibias/125 from unit stacks gave 7.2 nA at ss_cold, because a stack of
+   five 2u/2u units carries 8 % less than a fifth of the reference there (3 % more at
+   ff_hot). The ratio is now 1/120: 7.5, 8.0 and 8.7 nA.
+4. At ff_hot every lv nmos at 4 nA sits at 20 to 60 mV, below 4 UT, so the sense mirror's
+   diode was out of saturation and its copy returned 1.40 (0.5u length), 1.58 (1u) and 1.54
+   (1.5u) times the sense current. A longer gate lowers the current density and makes it
+   worse. A 0.2u length raises the threshold enough for 1.11 at ff_hot and 0.97 at ss_cold;
+   0.13u gave 1.00 and 0.90.
+5. The leakage source has a floor at ff_hot: the long nmos on z still passes about 1 nA at
+   40 mV, so with the doubled copy the source could not fall below 4 nA and the pair sank
+   the rest. Longer gates (24u, 40u) do not remove it, because the ratio of its current at
+   ss_cold with z at 0.45 V (the integrator's ceiling) to that at ff_hot with z at 40 mV is
+   about 31 for every length, while 50 nA over 1 nA needs 50. A 20u gate with a 1:1 copy
+   leaves 1.9 nA at ff_hot with 1 nA of detector leakage and reaches 48.7 nA at ss_cold
+   when 50 nA are asked for (sfo 19 mV above vlk there).
+6. A 1 pF coupling capacitor with a 148 kohm feed (same tau_HP) raised the gain at din by
+   6 % but left ENC unchanged (137.0 against 137.2 e at tt, scratch). It is kept: with the
+   0.52 pF coupling the calibrate bench at tt found code 2 against the sweep's code 3, while
+   the 1 pF coupling gives equal codes at every corner. It costs start-up at tt, where din
+   settles in 10.7 us instead of 9.8 us (startup bench).
+7. A half-current load (two nb units in series) took the load term from 38 to 17 e at ff_hot
+   and is kept.
+
+## Shaping for ENC below 100 e
+The aim was 100 e at every corner. With the core above the noise bench gives 130, 125 and
+144 e, and its terms at ff_hot split into about 100 e of series noise and 98 e of parallel
+noise, so the shaping already sits near the series-parallel optimum. Each added pole takes
+more gain than noise. Three shaping variants were run (noise bench, scratch, tt and ff_hot):
+1. Capacitance at the amplifier output, so its own rise time shapes the band: 10 fF gave
+   127.5 and 143.3 e with 16.5 and 16.8 uV/e, 20 fF 131.7 and 148.1 e with 14.4 uV/e, 40 fF
+   132.6 and 151.2 e, 70 fF 137.0 and 158.7 e with 11.9 uV/e (the last three on the core
+   before the half-current load).
+2. A pole in the follower path, an rppd in series between the coupling capacitor and din
+   with din's own capacitance: 100 kohm gave 129.0 and 144.9 e at 12.0 uV/e, 200 kohm
+   132.3 and 148.9 e at 9.1 uV/e.
+3. More of the signal at din instead of a pole (item 6 above): no change in ENC.
+With the 1 pF coupling kept, 10 fF at the output would leave the gain at din near 16.5 uV/e
+at tt for about 2 % less ENC, so no pole is added.
+The remaining terms at ff_hot are the input device (78 e), the sense mirror (65 e), the pair
+(58 e), the fold source (52 e) and the leakage source (45 e). The mirror and the pair carry
+the return current's shot noise, about 2q times 2 Ifb, which Ifb of at least 7.5 nA at
+ss_cold fixes, and a CR-RC optimum with that current and the input device's 9.5 nV/rtHz
+on 260 fF is already near 115 e at ff_hot. ENC at most 100 e is out of reach with this
+feedback; the best figures are the noise bench's above.
+
+## Baseline after a slot with 20 nA at ff_hot
+The leakage bench's whole-slot run leaves din 1.80 mV above rest 0.6 us after the reverse edge
+at ff_hot with 20 nA (1.20 mV with the first cut, 1 mV aimed at). At that point sfo sits
+22 mV above vlk: the integrator's nmos mirror has its diode at 40 mV and its output at z near
+0.2 V, so it copies 1.3 times and the pair runs 3.7 against 4.9 nA. Shorter mirror gates
+(0.2u: 1.91 mV; 0.5u and 1u worse), a doubled leakage copy (2.13 mV) and the first cut's
+leakage source (2.98 mV) did not help (scratch runs of the whole slot). It stays open.

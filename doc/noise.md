@@ -1,0 +1,101 @@
+# Noise of the amplifier core
+
+The channel's noise is set in the core and its bias lines. The input device is a 16u/0.5u
+nmos at 6.5 uA (tt) in weak inversion. It folds into a 10u/8u pmos source (ten 1u/8u fingers)
+at 7 to 7.4 uA in strong inversion, so the fold's gm is 38 uS against the input device's
+170 uS. The fold has its own gate line pf, a quarter of ibias from four reference units in
+series into three fold units in series, and an rppd under that diode sets the cascode gate
+0.12 V lower so the fold stays in saturation at ss_cold. The cascoded load is two nb units in
+series at 0.45 uA, which halves its noise current against one unit.
+
+The feedback's tail is ibias/120 (8 nA): five reference units in series give ibias/5 into four
+pmos units in parallel (line pt), and the tail is six such units in series. The pair is the
+first cut's balanced pair. Its sense mirror has 0.15u/0.2u gates, because at ff_hot an lv
+nmos at 4 nA sits at only 20 to 60 mV and a longer gate copied 1.4 times the sense current
+there. The leakage source is a 1:1 pmos copy of a 0.15u/20u nmos on the integrator output z,
+so with 1 nA of detector leakage it carries about 1 nA at tt and ss_cold.
+
+The coupling capacitor is 1 pF with a 148 kohm feed (tau_HP about 0.17 us, as before), which
+puts 6 % more of the signal on din. No shaping pole is added: the band is shaped by the
+amplifier's own rise and the feedback's decay, as explained below.
+
+## Operating point
+
+Currents with 200 fF and 1 nA of leakage (noise bench's circuit, operating point, scratch run
+of the schematic):
+
+| current (nA) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ifb (both pair sides) | 8.05 | 7.51 | 8.66 |
+| return side into the input | 4.04 | 3.77 | 4.09 |
+| sense mirror out of the input | 4.07 | 3.63 | 5.06 |
+| leakage source | 1.03 | 0.86 | 1.96 |
+| input device (uA) | 6.52 | 6.03 | 6.97 |
+| fold source (uA) | 6.94 | 6.44 | 7.42 |
+
+The pair is balanced at tt and ss_cold. At ff_hot the mirror copies 1.11 times the sense
+current and the leakage source cannot fall below about 1.9 nA, because the long nmos on z still
+conducts with z at 40 mV. There the source carries 0.96 nA beyond the detector's leakage and
+the pair sits 0.5 nA out of balance (the first cut: 4.1 nA and 3 nA).
+
+## Noise terms
+
+Each term is the quadrature difference between the noise bench's ENC and a scratch run of the
+same deck at ff_hot in which one group of devices uses a copy of the kit's model card with its
+thermal and flicker coefficients at zero. The detector's own leakage is an ideal source in the
+bench and adds nothing. Figures are in e rms at ff_hot, schematic, gain 18.05 uV/e.
+
+| term | devices | ENC (e) | first cut (e) |
+|---|---|---|---|
+| series white, input device | xmin | 77 | 82 |
+| fold source | xmfold | 52 | 95 |
+| cascode and load | xmcas, xmlcas, xmload | 29 | 47 |
+| follower | xmsf, xmsfb | 11 | 11 |
+| feedback return shot noise | pair, sense mirror, tail | 87 | 104 |
+| leakage source | xmgm, xmpd, xmleak | 45 | 61 |
+| 1/f, every device of bias, csa and fbk | flicker coefficients only | 18 | 14 (csa only) |
+| bias lines | every device of bias | 23 | 44 |
+| slow loop | integrator | 7 | 22 |
+| start-up path | booster pair | 2 | 2 |
+| total | noise bench, ff_hot | 144 | 188 |
+
+The input device's own 1/f is 12 e of its 78 e. About 100 e of the total is series noise and
+98 e parallel noise, so the shaping sits near the optimum for these sources. The return current's
+shot noise, about 2q times 2 Ifb at the input, is fixed by the Ifb that pile-up needs.
+
+## Shaping
+
+The chosen shaping is the amplifier's own rise (no added capacitance) with the feedback's small
+signal decay and the coupling's high-pass. Scratch runs of the noise bench decided it:
+
+| variant | ENC tt (e) | ENC ff_hot (e) | gain tt (uV/e) |
+|---|---|---|---|
+| chosen | 130 | 144 | 17.6 |
+| 10 fF at the amplifier output | 127.5 | 143.3 | 16.5 |
+| 100 kohm in series with din (pole on din's capacitance) | 129.0 | 144.9 | 12.0 |
+| 200 kohm in series with din | 132.3 | 148.9 | 9.1 |
+
+A pole costs more gain than noise, and the gain sets the discriminator offset in electrons: the
+pair's 1.27 mV rms (77 e at 16.5 uV/e in the first cut's mismatch runs) is 72 e at 17.6 uV/e.
+The pileup bench fires at every corner, and the closed-form sweep (doc/pileup_sweep.md) gives a
+3500 e hit 1 us after 20000 e an apparent charge of 3164 e at 7.5 nA without a pole, against
+about 1830 e at code 0.
+
+At tt a 1500 e hit from the detector source (a 10 ns current pulse) peaks at din 26.4 mV above
+rest 36.9 ns after the pulse starts, is above half height from 15.9 to 98.3 ns (82 ns wide) and
+undershoots by 2.6 mV (noise bench's transient with waveforms, scratch). In a 400 ns slot
+(forward edge at 0, reverse edge at 200 ns, 1500 e, no leakage) din is 1.33 mV below rest at
+400 ns at tt, about 76 e.
+
+## Results
+
+Noise bench, schematic, `signoff sim` at each corner:
+
+| corner | ENC (e rms) | gain at din (uV/e) | din at rest (V) |
+|---|---|---|---|
+| tt | 130.0 | 17.59 | 0.5997 |
+| ss_cold | 125.1 | 16.79 | 0.5399 |
+| ff_hot | 144.1 | 18.05 | 0.6592 |
+
+ENC at most 100 e at every corner is not reached. The attempts are in the design failures
+document (shaping for ENC below 100 e).

@@ -193,17 +193,6 @@ current four times larger in the replica loop's amplifier brought the 0 nA case 
 the 20 nA case to 11.2 us, and moved the threshold between codes 3 and 4 by 27 e at tt, so it
 was reverted. The fix to try next is a start-up path for the replica loop held by reset.
 
-<<<<<<< HEAD
-## Slot memory in the new train
-The search now runs as one train of 400 ns slots, each code change followed by an uncounted
-lead-in slot. On the first-cut trim the memory bench at tt (threshold of the first counted slot
-after a four-step code change, 7 to 3, against the fourth) gave 1213 e against 1345 e, 132 e
-apart, and the calibrate bench found code 2 where the sweep found code 1 (3 of 4 fires). The
-trial waveforms show the cause: dref is still 2 mV below its final level 400 ns after the code
-change, so the first counted slot sees a threshold about 120 e low. dref also moves by 2 to
-3 mV with every slot, because the din feed pulls dtop and the 0.86 pF dref capacitor couples
-dref to it. The trim's output must settle within 0.1 mV in 400 ns.
-=======
 ## Noise of the second revision
 The first cut gave 164, 156 and 188 e rms at tt, ss_cold and ff_hot (noise bench). Scratch
 runs at ff_hot that silenced one group of devices at a time (a copy of the kit's model card with
@@ -269,4 +258,12 @@ at ff_hot with 20 nA (1.20 mV with the first cut, 1 mV aimed at). At that point 
 0.2 V, so it copies 1.3 times and the pair runs 3.7 against 4.9 nA. Shorter mirror gates
 (0.2u: 1.91 mV; 0.5u and 1u worse), a doubled leakage copy (2.13 mV) and the first cut's
 leakage source (2.98 mV) did not help (scratch runs of the whole slot). It stays open.
->>>>>>> h-noise
+## Slot memory in the new train
+The search now runs as one train of 400 ns slots, each code change followed by an uncounted
+lead-in slot. On the first-cut trim the memory bench at tt (threshold of the first counted slot
+after a four-step code change, 7 to 3, against the fourth) gave 1213 e against 1345 e, 132 e
+apart, and the calibrate bench found code 2 where the sweep found code 1 (3 of 4 fires). The
+trial waveforms show the cause: dref is still 2 mV below its final level 400 ns after the code
+change, so the first counted slot sees a threshold about 120 e low. dref also moves by 2 to
+3 mV with every slot, because the din feed pulls dtop and the 0.86 pF dref capacitor couples
+dref to it. The trim's output must settle within 0.1 mV in 400 ns.

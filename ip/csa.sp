@@ -22,11 +22,4 @@ xcf out cf cap_cmim w=1.78u l=1.78u
 xmsf vdd out sfo vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsfb sfo nb vss vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* wire estimates
-cwin in vss 10f
-cwx x vss 3f
-cwy y vss 1f
-cwout out vss 3f
-cwsfo sfo vss 3f
-
 .ends csa

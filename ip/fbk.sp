@@ -74,9 +74,4 @@ xmbpd bp bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmobst os bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcbp vdd bp cap_cmim w=5u l=5u
 
-* wire estimates
-cwz z vss 2f
-cwna na vss 1f
-cwcs cs vss 1f
-
 .ends fbk

@@ -1,0 +1,403 @@
+# snowline-pix amplifier core (csa with fbk), drawn from the kit's Magic generators
+
+# device table, one line a device, placed left to right in its row
+#   name     kind  w (um, all fingers)  l (um)  fingers  row  d/top  g/bottom  s  b
+# Rows: n below the wiring channel, p above it. Neighbouring p devices with the same bulk
+# share one well. Caps give their top plate first. Dummies tie every terminal to one net.
+set devices {
+    xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
+    xmload   nmos   2     2     1   n   y     nb     vss   vss
+    xcf      cmim   1.78  1.78  1   n   out   in     -     -
+    xmin     nmos   16    0.5   4   n   x     in     vss   vss
+    dn1      nmos   0.15  0.5   1   n   vss   vss    vss   vss
+    xmsink   nmos   0.15  0.5   1   n   in    na     vss   vss
+    xmdiode  nmos   0.15  0.5   1   n   na    na     vss   vss
+    dn2      nmos   0.15  0.5   1   n   vss   vss    vss   vss
+    xmsf     nmos   4     0.5   1   n   vdd   out    sfo   vss
+    xmsfb    nmos   3     2     1   n   sfo   nb     vss   vss
+    xmomd    nmos   0.15  10    1   n   on    on     vss   vss
+    xmomo    nmos   0.15  10    1   n   z     on     vss   vss
+    xmgm     nmos   0.15  12    1   n   npd   z      vss   vss
+    xmbdn    nmos   2     2     4   n   bd    bd     vss   vss
+    xmbcn    nmos   0.5   2     1   n   bp    bd     vss   vss
+    xmtcp    nmos   0.5   8     1   n   tp    tr     vss   vss
+    xmtdn    nmos   5     8     10  n   tr    tr     vss   vss
+    xcz      cmim   10    10    1   n   z     vss    -     -
+    xcbp     cmim   5     5     1   n   vdd   bp     -     -
+
+    xmfold   pmos   56    2     8   p   x     pb     vdd   vdd
+    xmcas    pmos   8     1     1   p   out   pcas   x     vdd
+    xmpd     pmos   0.5   2     1   p   npd   npd    vdd   vdd
+    xmleak   pmos   1     2     1   p   in    npd    vdd   vdd
+    xmbr     pmos   0.3   1     1   p   in    vfr    bs    bs
+    xmret    pmos   0.5   1     1   p   in    vlk    rs    rs
+    dp1      pmos   0.5   1     1   p   cs    cs     cs    cs
+    xmrd     pmos   0.5   1     1   p   rs    rs     cs    cs
+    xmsd     pmos   0.5   1     1   p   ss    ss     cs    cs
+    dp2      pmos   0.5   1     1   p   cs    cs     cs    cs
+    xmsense  pmos   0.5   1     1   p   na    sfo    ss    ss
+    xmbs     pmos   32    1     8   p   bd    sfo    bs    bs
+    xmoin    pmos   2     4     1   p   on    sfo    oa    oa
+    dp3      pmos   2     4     1   p   os    os     os    os
+    xmoid    pmos   2     4     1   p   oa    oa     os    os
+    xmord    pmos   2     4     1   p   ob    ob     os    os
+    dp4      pmos   2     4     1   p   os    os     os    os
+    xmoref   pmos   2     4     1   p   z     vlk    ob    ob
+    xmotail  pmos   0.15  40    1   p   os    pb     vdd   vdd
+    xmobst   pmos   0.5   2     1   p   os    bp     vdd   vdd
+    xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
+    xmbe     pmos   0.6   0.5   1   p   be    rst_n  vdd   vdd
+    xmbt     pmos   1.25  2     1   p   bs    pb     be    vdd
+    xmtail   pmos   0.5   2     1   p   cs    tp     vdd   vdd
+    xmtdp    pmos   0.5   2     1   p   tp    tp     vdd   vdd
+    xmtr1    pmos   4     2     1   p   tr1   pb     vdd   vdd
+    xmtr2    pmos   4     2     1   p   tr2   pb     tr1   vdd
+    xmtr3    pmos   4     2     1   p   tr3   pb     tr2   vdd
+    xmtr4    pmos   4     2     1   p   tr4   pb     tr3   vdd
+    xmtr5    pmos   4     2     1   p   tr5   pb     tr4   vdd
+    xmtr6    pmos   4     2     1   p   tr6   pb     tr5   vdd
+    xmtr7    pmos   4     2     1   p   tr7   pb     tr6   vdd
+    xmtr8    pmos   4     2     1   p   tr    pb     tr7   vdd
+}
+
+# channel tracks, bottom (n side) to top; in sits between the supplies, far from sfo and rst_n
+set tracks {vss in vdd x out y ncas nb na npd z on bd bp tr tp pb pcas vlk vfr rs cs ss
+    bs oa os ob be tr1 tr2 tr3 tr4 tr5 tr6 tr7 sfo rst_n}
+set ports {vdd vss in sfo rst_n nb pb pcas ncas vfr vlk}
+
+set output [file normalize build/layout/core.gds]
+
+# geometry (um)
+set wire 0.3
+set pitch 0.7
+set margin 1.1
+set wellgap 2.0
+
+proc ongrid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [ongrid [expr {min($x0, $x1)}]] [ongrid [expr {min($y0, $y1)}]] \
+        [ongrid [expr {max($x0, $x1)}]] [ongrid [expr {max($y0, $y1)}]]
+    paint $layer
+}
+
+# a wire of the given layer and width from (x0, y0) to (x1, y1), horizontal or vertical
+proc wire {layer x0 y0 x1 y1 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    if {$x0 == $x1} {
+        rect $layer [expr {$x0 - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {$x0 + $half}] [expr {max($y0, $y1) + $half}]
+    } else {
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {$y0 - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {$y0 + $half}]
+    }
+}
+
+# stacked vias, each with landing pads large enough for the metal area rules
+set below {via1 metal1 via2 metal2 via3 metal3 via4 metal4}
+set above {via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+proc via {layers x y} {
+    global below above
+    foreach layer $layers {
+        foreach metal [list [dict get $below $layer] [dict get $above $layer]] {
+            rect $metal [expr {$x - 0.225}] [expr {$y - 0.225}] [expr {$x + 0.225}] [expr {$y + 0.225}]
+        }
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# Read a generated cell back from its .mag file: bounding box, contacts and gate contacts.
+# The generators place every finger's contacts, but leave them unconnected.
+proc cellinfo {name} {
+    set file [open $name.mag]
+    set text [read $file]
+    close $file
+    set unit 0.01
+    regexp {magscale (\d+) (\d+)} $text -> num den
+    if {[info exists num]} {set unit [expr {0.01 * $num / $den}]}
+    set info [dict create d {} s {} g {} cy {} gy {} box {1e9 1e9 -1e9 -1e9}]
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            if {$layer in {checkpaint labels properties}} continue
+            lassign [dict get $info box] bx0 by0 bx1 by1
+            dict set info box [list [expr {min($bx0, $x0 * $unit)}] [expr {min($by0, $y0 * $unit)}] \
+                [expr {max($bx1, $x1 * $unit)}] [expr {max($by1, $y1 * $unit)}]]
+            if {[string match *diffc $layer]} {
+                dict lappend info cy [expr {$y0 * $unit}] [expr {$y1 * $unit}]
+                set contacts([expr {($x0 + $x1) / 2}]) [expr {($y0 + $y1) / 2.0 * $unit}]
+            }
+            if {$layer eq "polycont"} {
+                dict lappend info gy [expr {$y0 * $unit}] [expr {$y1 * $unit}]
+            }
+        }
+        if {[regexp {^rlabel (\S+) (\S+) (\S+) \S+ \S+ \S+ (\S+)} $line -> lay x y label]} {
+            set point [list [expr {$x * $unit}] [expr {$y * $unit}]]
+            if {[string match G* $label]} {dict lappend info g $point}
+        }
+    }
+
+    # contacts alternate drain and source from the left; the generator leaves the last
+    # contact of an even finger count without a label
+    set kind d
+    foreach x [lsort -integer [array names contacts]] {
+        dict lappend info $kind [list [expr {$x * $unit}] $contacts($x)]
+        set kind [expr {$kind eq "d" ? "s" : "d"}]
+    }
+    return $info
+}
+
+proc extent {values} {
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+# pins: list of {net x y} on metal2, facing the channel
+set pins {}
+proc pin {net x y} {
+    global pins
+    lappend pins [list $net [ongrid $x] [ongrid $y]]
+}
+
+# MOS device at origin (ox, oy): gates joined on metal1 at the channel side, drains on a
+# metal2 bar beyond them, sources on a metal1 bar on the far side. Pins: source at the left,
+# drain in the middle, gate at the right. dir is +1 when the channel lies above.
+# Each drain contact drops its via on the far side, because a via on a narrow contact
+# leaves its metal1 too close to the gate contact (M1.b).
+proc mos {info ox oy dir d g s} {
+    lassign [dict get $info box] bx0 by0 bx1 by1
+    lassign [extent [dict get $info cy]] cy0 cy1
+    lassign [extent [dict get $info gy]] gy0 gy1
+    set gx {}
+    foreach point [dict get $info g] {lappend gx [lindex $point 0]}
+    lassign [extent $gx] gx0 gx1
+    if {$dir > 0} {
+        set gy0 [expr {max($gy0, $cy1 + 0.2)}]
+        set gy1 [expr {max($gy1, $gy0 + 0.2)}]
+    } else {
+        set gy1 [expr {min($gy1, $cy0 - 0.2)}]
+        set gy0 [expr {min($gy0, $gy1 - 0.2)}]
+    }
+    set gate [expr {$oy + ($gy0 + $gy1) / 2.0}]
+    set edge [expr {$oy + ($dir > 0 ? $cy0 : $cy1)}]
+    set dvia [expr {$edge - $dir * 0.3}]
+    set far [expr {$edge - $dir * 1.05}]
+    set dbar [expr {$gate + $dir * 0.65}]
+    set left [expr {$ox + $bx0 - 0.6}]
+    set right [expr {$ox + $bx1 + 0.6}]
+
+    # gates, on a bar clear of the contacts: narrow devices have their gate contact close
+    rect metal1 [expr {$ox + $gx0 - 0.2}] [expr {$oy + $gy0}] [expr {$right + 0.15}] [expr {$oy + $gy1}]
+    via via1 $right $gate
+    pin $g $right $gate
+
+    # drains
+    set dx {}
+    foreach point [dict get $info d] {
+        set x [expr {$ox + [lindex $point 0]}]
+        lappend dx $x
+        rect metal1 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] $dvia
+        rect via1 [expr {$x - 0.15}] [expr {$dvia - 0.15}] [expr {$x + 0.15}] [expr {$dvia + 0.15}]
+        wire metal2 $x $dvia $x $dbar
+    }
+    lassign [extent $dx] dx0 dx1
+    wire metal2 $dx0 $dbar $dx1 $dbar
+    pin $d [lindex [lsort -real $dx] [expr {[llength $dx] / 2}]] $dbar
+
+    # sources
+    foreach point [dict get $info s] {
+        set x [expr {$ox + [lindex $point 0]}]
+        rect metal1 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] $far
+    }
+    wire metal1 $left $far [expr {$ox + $bx1 - 0.1}] $far
+    via via1 $left $far
+    wire metal2 $left $far $left $dbar
+    pin $s $left $dbar
+}
+
+# MIM capacitor at origin (ox, oy): the bottom plate leaves on a metal5 tab to the left, the
+# top plate on TopMetal1 to a TopVia1 pad at the right; both come down to metal2.
+proc mim {info ox oy dir top bottom} {
+    lassign [dict get $info box] bx0 by0 bx1 by1
+    set y [expr {$oy + ($dir > 0 ? $by1 + 0.6 : $by0 - 0.6)}]
+
+    set x [expr {$ox + $bx0 - 0.6}]
+    rect metal5 $x [expr {$oy - 0.4}] [expr {$ox + $bx0 + 0.1}] [expr {$oy + 0.4}]
+    via {via4 via3 via2} [expr {$x + 0.15}] $oy
+    wire metal2 [expr {$x + 0.15}] $oy [expr {$x + 0.15}] $y
+    pin $bottom [expr {$x + 0.15}] $y
+
+    set x [expr {$ox + $bx1 + 0.6}]
+    rect metal6 [expr {$ox - 0.82}] [expr {$oy - 0.82}] [expr {$x + 1.64}] [expr {$oy + 0.82}]
+    rect via5 [expr {$x + 0.25}] [expr {$oy - 0.57}] [expr {$x + 1.39}] [expr {$oy + 0.57}]
+    rect metal5 [expr {$x + 0.15}] [expr {$oy - 0.67}] [expr {$x + 1.49}] [expr {$oy + 0.67}]
+    via {via4 via3 via2} [expr {$x + 0.82}] $oy
+    wire metal2 [expr {$x + 0.82}] $oy [expr {$x + 0.82}] $y
+    pin $top [expr {$x + 0.82}] $y
+}
+
+# tap strip of the given diffusion along y, joined to its net by a pin at its left end
+proc tapstrip {diff contact x0 x1 y} {
+    rect $diff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
+    rect $contact [expr {$x0 + 0.15}] [expr {$y - 0.08}] [expr {$x1 - 0.15}] [expr {$y + 0.08}]
+    wire metal1 $x0 $y $x1 $y
+    via via1 $x0 $y
+    return $x0
+}
+
+# generate every device once and read its geometry
+file mkdir [file dirname $output]/cells
+cd [file dirname $output]/cells
+load core -silent
+snap internal
+set generator {nmos sg13g2::sg13_lv_nmos pmos sg13g2::sg13_lv_pmos cmim sg13g2::cap_cmim}
+set names {}
+foreach {name kind w l nf row net1 net2 net3 net4} $devices {
+    lappend names $name
+    set params [list w [expr {double($w) / $nf}] l $l nf $nf doports 1]
+    switch $kind {
+        nmos {lappend params topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 conn_gates 0}
+        pmos {lappend params topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 conn_gates 0}
+        cmim {set params [list w $w l $l wmin 1.14 lmin 1.14 doports 1]}
+    }
+    set cell [magic::gencell_makecell [dict get $generator $kind] {*}$params]
+    writeall force $cell
+    set device($name) [list $kind $row $cell [cellinfo $cell] $net1 $net2 $net3 $net4]
+}
+load core
+
+# place the rows: x positions, well islands on the p row
+foreach row {n p} {
+    set x 1.5
+    set previous ""
+    set islands($row) {}
+    foreach name $names {
+        lassign $device($name) kind r cell info
+        if {$r ne $row} continue
+        lassign [dict get $info box] bx0 by0 bx1 by1
+        set bulk [lindex $device($name) 7]
+        if {$row eq "p" && $bulk ne $previous} {
+            if {$previous ne ""} {set x [expr {$x + $wellgap}]}
+            lappend islands($row) [list $bulk $x {}]
+            set x [expr {$x + 0.9}]
+            set previous $bulk
+        }
+        if {$kind eq "cmim"} {
+            set x [expr {$x + 0.9}]
+            set origin($name) [expr {$x - $bx0}]
+            set x [expr {$x + $bx1 - $bx0 + 2.4 + $margin}]
+        } else {
+            set origin($name) [expr {$x + $margin - $bx0}]
+            set x [expr {$x + $bx1 - $bx0 + 2 * $margin}]
+        }
+        if {$row eq "p"} {
+            lset islands($row) end 2 [concat [lindex $islands($row) end 2] $name]
+        }
+    }
+    set width($row) $x
+}
+
+# rows in y: the n row's device centres at y = 0, the channel above it, then the p row
+set top 0
+foreach name $names {
+    lassign $device($name) kind row cell info
+    if {$row ne "n"} continue
+    lassign [dict get $info box] bx0 by0 bx1 by1
+    set top [expr {max($top, $by1 + 1.0)}]
+}
+set channel0 [expr {$top + 0.8}]
+set channel1 [expr {$channel0 + $pitch * ([llength $tracks] - 1)}]
+set bottom 0
+foreach name $names {
+    lassign $device($name) kind row cell info
+    if {$row ne "p"} continue
+    lassign [dict get $info box] bx0 by0 bx1 by1
+    set bottom [expr {max($bottom, 1.0 - $by0)}]
+}
+set prow [expr {$channel1 + 0.8 + $bottom}]
+
+# devices and their local wiring
+set nfar 0
+set pfar 0
+foreach name $names {
+    lassign $device($name) kind row cell info net1 net2 net3 net4
+    set oy [expr {$row eq "n" ? 0 : $prow}]
+    set dir [expr {$row eq "n" ? 1 : -1}]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [ongrid $origin($name)] [ongrid $oy]
+    if {$kind eq "cmim"} {
+        mim $info $origin($name) $oy $dir $net1 $net2
+    } else {
+        mos $info $origin($name) $oy $dir $net1 $net2 $net3
+        lassign [extent [dict get $info cy]] cy0 cy1
+        set nfar [expr {min($nfar, $cy0)}]
+        set pfar [expr {max($pfar, $cy1)}]
+    }
+}
+
+# substrate ties under the n row, well ties over each p island
+set y [expr {$nfar - 2.0}]
+set x [tapstrip psd psc 0.6 $width(n) $y]
+wire metal2 $x $y $x [expr {$channel0 - 0.5}]
+pin vss $x [expr {$channel0 - 0.5}]
+set y [expr {$prow + $pfar + 2.0}]
+foreach island $islands(p) {
+    lassign $island bulk x0 members
+    set x1 0
+    set wy0 1e9
+    foreach name $members {
+        lassign [dict get [lindex $device($name) 3] box] bx0 by0 bx1 by1
+        set x1 [expr {max($x1, $origin($name) + $bx1)}]
+        set wy0 [expr {min($wy0, $prow + $by0)}]
+    }
+    rect nwell [expr {$x0 - 0.4}] $wy0 [expr {$x1 + 0.4}] [expr {$y + 0.6}]
+    set x [tapstrip nsd nsc [expr {$x0 + 0.15}] [expr {$x1 - 0.15}] $y]
+    wire metal2 $x $y $x [expr {$channel1 + 0.5}]
+    pin $bulk $x [expr {$channel1 + 0.5}]
+}
+
+# channel: one metal3 track a net; n pins come down on metal2, p pins on metal4
+foreach net $tracks {
+    set span($net) {}
+}
+foreach item $pins {
+    lassign $item net x y
+    if {![info exists span($net)]} {error "net $net has no track"}
+    lappend span($net) $x
+}
+set index 0
+foreach net $tracks {
+    set ty [expr {$channel0 + $pitch * $index}]
+    incr index
+    if {[llength $span($net)] == 0} continue
+    lassign [extent $span($net)] x0 x1
+    wire metal3 [expr {$x0 - 0.15}] $ty [expr {$x1 + 0.15}] $ty
+    set trackY($net) $ty
+    if {$net in $ports} {
+        box values [ongrid [expr {$x0 - 0.15}]] [ongrid [expr {$ty - 0.15}]] \
+            [ongrid [expr {$x0 + 0.15}]] [ongrid [expr {$ty + 0.15}]]
+        label $net c metal3
+        port make
+    }
+}
+foreach item $pins {
+    lassign $item net x y
+    set ty $trackY($net)
+    if {$y < $ty} {
+        wire metal2 $x $y $x $ty
+        via via2 $x $ty
+    } else {
+        via {via2 via3} $x $y
+        wire metal4 $x $y $x $ty
+        via via3 $x $ty
+    }
+}
+
+select top cell
+puts "core: [box values]"
+gds write $output
+
+quit -noprompt

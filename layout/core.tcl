@@ -7,6 +7,8 @@
 set devices {
     xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
     xmload   nmos   2     2     1   n   y     nb     vss   vss
+    xmomd    nmos   0.15  10    1   n   on    on     vss   vss
+    xmomo    nmos   0.15  10    1   n   z     on     vss   vss
     xcf      cmim   1.78  1.78  1   n   out   in     -     -
     xmin     nmos   16    0.5   4   n   x     in     vss   vss
     dn1      nmos   0.15  0.5   1   n   vss   vss    vss   vss
@@ -15,8 +17,6 @@ set devices {
     dn2      nmos   0.15  0.5   1   n   vss   vss    vss   vss
     xmsf     nmos   4     0.5   1   n   vdd   out    sfo   vss
     xmsfb    nmos   3     2     1   n   sfo   nb     vss   vss
-    xmomd    nmos   0.15  10    1   n   on    on     vss   vss
-    xmomo    nmos   0.15  10    1   n   z     on     vss   vss
     xmgm     nmos   0.15  12    1   n   npd   z      vss   vss
     xmbdn    nmos   2     2     4   n   bd    bd     vss   vss
     xmbcn    nmos   0.5   2     1   n   bp    bd     vss   vss
@@ -60,16 +60,17 @@ set devices {
     xmtr8    pmos   4     2     1   p   tr    pb     tr7   vdd
 }
 
-# channel tracks, bottom (n side) to top; in sits between the supplies, far from sfo and rst_n
-set tracks {vss in vdd x out y ncas nb na npd z on bd bp tr tp pb pcas vlk vfr rs cs ss
-    bs oa os ob be tr1 tr2 tr3 tr4 tr5 tr6 tr7 sfo rst_n}
+# channel tracks, bottom (n side) to top, "-" left empty: in keeps two free tracks to each
+# neighbour and stays far from sfo and rst_n; out rides next to its own follower output
+set tracks {vss - - in - - vdd x ncas y nb na npd z on bd bp tr tp pb pcas vlk vfr rs cs ss
+    bs oa os ob be tr1 tr2 tr3 tr4 tr5 tr6 tr7 out sfo - rst_n}
 set ports {vdd vss in sfo rst_n nb pb pcas ncas vfr vlk}
 
 set output [file normalize build/layout/core.gds]
 
 # geometry (um)
 set wire 0.3
-set pitch 0.7
+set pitch 0.8
 set margin 1.1
 set wellgap 2.0
 
@@ -249,6 +250,7 @@ proc tapstrip {diff contact x0 x1 y} {
 }
 
 # generate every device once and read its geometry
+file delete -force [file dirname $output]/cells
 file mkdir [file dirname $output]/cells
 cd [file dirname $output]/cells
 load core -silent
@@ -264,7 +266,7 @@ foreach {name kind w l nf row net1 net2 net3 net4} $devices {
         cmim {set params [list w $w l $l wmin 1.14 lmin 1.14 doports 1]}
     }
     set cell [magic::gencell_makecell [dict get $generator $kind] {*}$params]
-    writeall force $cell
+    if {![file exists $cell.mag]} {writeall force $cell}
     set device($name) [list $kind $row $cell [cellinfo $cell] $net1 $net2 $net3 $net4]
 }
 load core
@@ -363,6 +365,7 @@ foreach island $islands(p) {
 foreach net $tracks {
     set span($net) {}
 }
+set span(-) {}
 foreach item $pins {
     lassign $item net x y
     if {![info exists span($net)]} {error "net $net has no track"}

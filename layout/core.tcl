@@ -60,17 +60,36 @@ set devices {
     xmtr8    pmos   4     2     1   p   tr    pb     tr7   vdd
 }
 
-# channel tracks, bottom (n side) to top, "-" left empty: in keeps two free tracks to each
-# neighbour and stays far from sfo and rst_n; out rides next to its own follower output
-set tracks {vss - - in - - vdd x ncas y nb na npd z on bd bp tr tp pb pcas vlk vfr rs cs ss
-    bs oa os ob be tr1 tr2 tr3 tr4 tr5 tr6 tr7 out sfo - rst_n}
+# channel tracks, bottom (n side) to top; nets on one track must not overlap. The tracks next
+# to in and out are free over their length, and in lies five tracks from out.
+set tracks {
+    vss
+    {ncas na bd tr}
+    {y nb tp}
+    bp
+    {out os}
+    {oa be}
+    on
+    z
+    {pcas ss tr1 tr2 tr3 tr4 tr5 tr6 tr7}
+    {in ob}
+    rst_n
+    {x sfo}
+    npd
+    vdd
+    pb
+    {vfr rs}
+    bs
+    vlk
+    cs
+}
 set ports {vdd vss in sfo rst_n nb pb pcas ncas vfr vlk}
 
 set output [file normalize build/layout/core.gds]
 
 # geometry (um)
 set wire 0.3
-set pitch 0.8
+set pitch 1.0
 set margin 1.1
 set wellgap 2.0
 
@@ -204,9 +223,11 @@ proc mos {info ox oy dir d g s} {
         rect via1 [expr {$x - 0.15}] [expr {$dvia - 0.15}] [expr {$x + 0.15}] [expr {$dvia + 0.15}]
         wire metal2 $x $dvia $x $dbar
     }
-    lassign [extent $dx] dx0 dx1
+    set x [lindex [lsort -real $dx] [expr {[llength $dx] / 2}]]
+    set x [expr {min(max($x, $left + 0.9), $right - 0.9)}]
+    lassign [extent [concat $dx $x]] dx0 dx1
     wire metal2 $dx0 $dbar $dx1 $dbar
-    pin $d [lindex [lsort -real $dx] [expr {[llength $dx] / 2}]] $dbar
+    pin $d $x $dbar
 
     # sources
     foreach point [dict get $info s] {
@@ -310,7 +331,7 @@ foreach name $names {
     lassign [dict get $info box] bx0 by0 bx1 by1
     set top [expr {max($top, $by1 + 1.0)}]
 }
-set channel0 [expr {$top + 0.8}]
+set channel0 [expr {$top + 1.2}]
 set channel1 [expr {$channel0 + $pitch * ([llength $tracks] - 1)}]
 set bottom 0
 foreach name $names {
@@ -319,7 +340,7 @@ foreach name $names {
     lassign [dict get $info box] bx0 by0 bx1 by1
     set bottom [expr {max($bottom, 1.0 - $by0)}]
 }
-set prow [expr {$channel1 + 0.8 + $bottom}]
+set prow [expr {$channel1 + 1.4 + $bottom}]
 
 # devices and their local wiring
 set nfar 0
@@ -343,8 +364,8 @@ foreach name $names {
 # substrate ties under the n row, well ties over each p island
 set y [expr {$nfar - 2.0}]
 set x [tapstrip psd psc 0.6 $width(n) $y]
-wire metal2 $x $y $x [expr {$channel0 - 0.5}]
-pin vss $x [expr {$channel0 - 0.5}]
+wire metal2 $x $y $x [expr {$channel0 - 1.0}]
+pin vss $x [expr {$channel0 - 1.0}]
 set y [expr {$prow + $pfar + 2.0}]
 foreach island $islands(p) {
     lassign $island bulk x0 members
@@ -357,33 +378,41 @@ foreach island $islands(p) {
     }
     rect nwell [expr {$x0 - 0.4}] $wy0 [expr {$x1 + 0.4}] [expr {$y + 0.6}]
     set x [tapstrip nsd nsc [expr {$x0 + 0.15}] [expr {$x1 - 0.15}] $y]
-    wire metal2 $x $y $x [expr {$channel1 + 0.5}]
-    pin $bulk $x [expr {$channel1 + 0.5}]
+    wire metal2 $x $y $x [expr {$channel1 + 1.0}]
+    pin $bulk $x [expr {$channel1 + 1.0}]
 }
 
-# channel: one metal3 track a net; n pins come down on metal2, p pins on metal4
-foreach net $tracks {
-    set span($net) {}
+# channel: metal3 tracks; n pins come down on metal2, p pins on metal4
+set index 0
+foreach entry $tracks {
+    foreach net $entry {
+        set span($net) {}
+        set trackY($net) [expr {$channel0 + $pitch * $index}]
+    }
+    incr index
 }
-set span(-) {}
 foreach item $pins {
     lassign $item net x y
     if {![info exists span($net)]} {error "net $net has no track"}
     lappend span($net) $x
 }
-set index 0
-foreach net $tracks {
-    set ty [expr {$channel0 + $pitch * $index}]
-    incr index
-    if {[llength $span($net)] == 0} continue
-    lassign [extent $span($net)] x0 x1
-    wire metal3 [expr {$x0 - 0.15}] $ty [expr {$x1 + 0.15}] $ty
-    set trackY($net) $ty
-    if {$net in $ports} {
-        box values [ongrid [expr {$x0 - 0.15}]] [ongrid [expr {$ty - 0.15}]] \
-            [ongrid [expr {$x0 + 0.15}]] [ongrid [expr {$ty + 0.15}]]
-        label $net c metal3
-        port make
+foreach entry $tracks {
+    set end -1e9
+    foreach net [lsort -command {apply {{a b} {
+            upvar span span
+            expr {[lindex [extent $span($a)] 0] < [lindex [extent $span($b)] 0] ? -1 : 1}}}} $entry] {
+        if {$net eq "-" || [llength $span($net)] == 0} continue
+        lassign [extent $span($net)] x0 x1
+        if {$x0 < $end + 0.8} {error "$net overlaps its neighbour on track [list $entry]"}
+        set end $x1
+        set ty $trackY($net)
+        wire metal3 [expr {$x0 - 0.15}] $ty [expr {$x1 + 0.15}] $ty
+        if {$net in $ports} {
+            box values [ongrid [expr {$x0 - 0.15}]] [ongrid [expr {$ty - 0.15}]] \
+                [ongrid [expr {$x0 + 0.15}]] [ongrid [expr {$ty + 0.15}]]
+            label $net c metal3
+            port make
+        }
     }
 }
 foreach item $pins {

@@ -9,17 +9,17 @@ snowline-pix loop: return ratio of the Cf loop and of the dc feedback loop, 0 an
 
 vsup vdd 0 {vdd}
 ib vdd ibias 1u
-xbias vdd 0 ibias nb pb pcas ncas vfr vlk bias
+xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk bias
 
 * detector
 cdet in 0 200f
 ileak in 0 {ileak}
 
 * amplifier with both loops opened at probes
-xcsa vdd 0 in out sfo cfd nb pb pcas ncas csa
+xcsa vdd 0 in out sfo cfd nb pf pcas ncas csa
 vtcf in cfd dc 0 ac {vac_cf}
 itcf 0 in dc 0 ac {iac_cf}
-xfbk vdd 0 in sfol vdd vfr vlk pb fbk
+xfbk vdd 0 in sfol vdd vfr vlk pb pt fbk
 vtfb sfol sfom dc 0 ac {vac_fb}
 lbrk sfom sfo {lbrk}
 cbrk sfol 0 {cbrk}

@@ -3,7 +3,7 @@
 .subckt acc vdd vss sfo din dtop
 
 * coupling capacitor, bottom plate on the driven side
-xcac din sfo cap_cmim w=18.6u l=18.6u
+xcac din sfo cap_cmim w=25.8u l=25.8u
 
 * baseline divider, half of vdd from eight 333 kohm units (0.45 uA)
 xrd1 vdd d1 vss rppd w=0.5u l=655u
@@ -25,10 +25,10 @@ xcdn dtop vss cap_cmim w=9.5u l=9.5u
 * Feed to din. The divider sits behind 278 kohm, so it is this resistor with Cac and the
 * disc gate that sets the 0.17 us high-pass, and the divider can run at low current.
 * Four pieces spread the resistor's substrate capacitance along the line.
-xrf1 dtop f1 vss rppd w=0.5u l=136.5u
-xrf2 f1 f2 vss rppd w=0.5u l=136.5u
-xrf3 f2 f3 vss rppd w=0.5u l=136.5u
-xrf4 f3 din vss rppd w=0.5u l=136.5u
+xrf1 dtop f1 vss rppd w=0.5u l=74u
+xrf2 f1 f2 vss rppd w=0.5u l=74u
+xrf3 f2 f3 vss rppd w=0.5u l=74u
+xrf4 f3 din vss rppd w=0.5u l=74u
 
 * wire estimates
 cwdtop dtop vss 3f

@@ -1,6 +1,6 @@
 * snowline-pix bias: every branch mirrors the bench's 1 uA
 
-.subckt bias vdd vss ibias nb pb pcas ncas vfr vlk
+.subckt bias vdd vss ibias nb pb pf pt pcas ncas vfr vlk
 
 * nmos reference, 1 uA in W/L 2u/2u
 xmref ibias ibias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -17,10 +17,32 @@ xmpref pbd pbd vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xmrpb pb vss pbd vdd sg13_lv_pmos w=0.15u l=3.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcpb vdd pb cap_cmim w=14u l=14u
 
-* cascode gate for the folded branch: weak diode leaves about 0.2 V on the csa source
-xmcgen pcd nb vss vss sg13_lv_nmos w=0.2u l=2u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xmcref pcd pcd vdd vdd sg13_lv_pmos w=0.2u l=6u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xmrpc pcas vss pcd vdd sg13_lv_pmos w=0.15u l=3.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* fold line: a quarter of ibias from four reference units in series into three fold units in
+* series, so the fold source (ten units in parallel) carries 7.5 uA at every corner. The rppd
+* below the diode puts the cascode gate 0.12 V under the fold gate, so the fold keeps 0.35 V
+* at ss_cold and stays out of triode, where its noise was 1.6 times that in saturation.
+xmfs1 fs1 nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfs2 fs2 nb fs1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfs3 fs3 nb fs2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfs4 pcd nb fs3 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfd1 fd1 pfd vdd vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfd2 fd2 pfd fd1 vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfd3 pfd pfd fd2 vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrfc pfd pcd vss rppd w=0.5u l=945u
+xmrpf pf vdd pfd vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xcpf vdd pf cap_cmim w=14u l=14u
+
+* feedback tail line: ibias over five from reference units in series, into four tail units in
+* parallel; the tail is six such units in series, so Ifb is ibias/120
+xmts1 ts1 nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmts2 ts2 nb ts1 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmts3 ts3 nb ts2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmts4 ts4 nb ts3 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmts5 pt nb ts4 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtd pt pt vdd vdd sg13_lv_pmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+
+* cascode gate for the folded branch
+xmrpc pcas vdd pcd vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcpc vdd pcas cap_cmim w=14u l=14u
 
 * cascode gate for the csa load: 0.1 uA into a weak diode, about 0.2 V above the load's vgs

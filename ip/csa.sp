@@ -1,17 +1,19 @@
 * snowline-pix charge amplifier: nmos-input folded cascode with an nmos source follower
 
-.subckt csa vdd vss in out sfo cf nb pb pcas ncas
+.subckt csa vdd vss in out sfo cf nb pf pcas ncas
 
 * input pair side: 6 uA in weak inversion for gm near I/(n*UT)
 xmin x in vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
-* fold: 7 uA source, long so its noise stays small beside the input device
-xmfold x pb vdd vdd sg13_lv_pmos w=56u l=2u ng=8 as=12.74p ad=10.64p ps=73.64u pd=59.04u
-* cascode carries the 1 uA folded branch; 1 um for output resistance
+* fold: 7.5 uA in strong inversion, so its gm is a fifth of the input device's
+xmfold x pf vdd vdd sg13_lv_pmos w=10u l=8u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+* cascode carries the 0.5 uA folded branch; 1 um for output resistance
 xmcas out pcas x vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* load: cascoded 1 uA sink; a plain one gave 1.6 Mohm and an open-loop gain near 250
+* load: cascoded 0.5 uA sink, two nb units in series, so its noise current is half that of one;
+* a plain sink gave 1.6 Mohm and an open-loop gain near 250
 xmlcas out ncas y vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmload y nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmload y nb y2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmload2 y2 nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * feedback capacitor, bottom plate towards the input where its substrate capacitance is harmless.
 * The core ties cf to in; it is a port of its own so the loop bench can open the Cf loop.

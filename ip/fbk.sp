@@ -1,24 +1,14 @@
 * snowline-pix dc feedback: constant-current return and a slow loop that sources the leakage
 
-.subckt fbk vdd vss in sfo rst_n vfr vlk pb
+.subckt fbk vdd vss in sfo rst_n vfr vlk pb pt
 
-* tail reference
-* pb's diode current over 8 from a stack of its own units, then over 10 in the nmos mirror,
-* gives Ifb near 9.6 nA at tt. Most of what is left of the corner spread (7.5 to 12.4 nA) is
-* pb's own. A stack of narrow units on pb gave 40 % more at ff.
-xmtr1 tr1 pb vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr2 tr2 pb tr1 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr3 tr3 pb tr2 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr4 tr4 pb tr3 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr5 tr5 pb tr4 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr6 tr6 pb tr5 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr7 tr7 pb tr6 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtr8 tr pb tr7 vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* long units keep the diode in saturation at ff, where a 2u diode sat at 90 mV
-xmtdn tr tr vss vss sg13_lv_nmos w=5u l=8u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u
-xmtcp tp tr vss vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtdp tp tp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtail cs tp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tail: six units in series on pt
+xmt1 t1 pt vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt2 t2 pt t1 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt3 t3 pt t2 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt4 t4 pt t3 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt5 t5 pt t4 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmt6 cs pt t5 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * balanced pair
 * Each side is a diode over its input device, each in its own well, so the pair needs twice
@@ -29,9 +19,11 @@ xmsense na sfo ss ss sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68
 xmrd rs rs cs cs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmret in vlk rs rs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sense mirror, minimum gates for a pole well above the loop's crossing
-xmdiode na na vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsink in na vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* sense mirror
+* At ff_hot the diode sits at only 40 mV, so its drain voltage sets the copy: a 0.5u length
+* returned 1.4 times the sense current there, 0.2u gives 1.11 (0.97 at ss_cold).
+xmdiode na na vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsink in na vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * leakage integrator
 * The tail is small (1.4 nA at tt), so a 20000 e hit, which drives the pair hard for 0.3 us,
@@ -52,9 +44,11 @@ xmomo z on vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.
 xcz z vss cap_cmim w=10u l=10u
 
 * leakage source
-xmgm npd z vss vss sg13_lv_nmos w=0.15u l=12u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmpd npd npd vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A 1:1 copy: at ff_hot the long nmos still passes about 1 nA with z at 40 mV, and a doubled
+* copy held the leakage source at 4 nA, which the pair then had to sink.
+xmgm npd z vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmpd npd npd vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 
 * start-up, held by reset
 * While rst_n is low, a second pair sources current into the input whenever sfo sits above

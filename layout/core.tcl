@@ -5,30 +5,29 @@
 # Rows: n below the wiring channel, p above it. Neighbouring p devices with the same bulk
 # share one well. Caps give their top plate first. Dummies tie every terminal to one net.
 set devices {
-    xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
-    xmload   nmos   2     2     1   n   y     nb     vss   vss
     xmomd    nmos   0.15  10    1   n   on    on     vss   vss
     xmomo    nmos   0.15  10    1   n   z     on     vss   vss
-    xcf      cmim   1.78  1.78  1   n   out   in     -     -
-    xmin     nmos   16    0.5   4   n   x     in     vss   vss
-    dn1      nmos   0.15  0.5   1   n   vss   vss    vss   vss
-    xmsink   nmos   0.15  0.5   1   n   in    na     vss   vss
-    xmdiode  nmos   0.15  0.5   1   n   na    na     vss   vss
-    dn2      nmos   0.15  0.5   1   n   vss   vss    vss   vss
-    xmsf     nmos   4     0.5   1   n   vdd   out    sfo   vss
-    xmsfb    nmos   3     2     1   n   sfo   nb     vss   vss
-    xmgm     nmos   0.15  12    1   n   npd   z      vss   vss
+    xmgm     nmos   0.15  20    1   n   npd   z      vss   vss
     xmbdn    nmos   2     2     4   n   bd    bd     vss   vss
     xmbcn    nmos   0.5   2     1   n   bp    bd     vss   vss
-    xmtcp    nmos   0.5   8     1   n   tp    tr     vss   vss
-    xmtdn    nmos   5     8     10  n   tr    tr     vss   vss
+    xmload2  nmos   2     2     1   n   y2    nb     vss   vss
+    xmload   nmos   2     2     1   n   y     nb     y2    vss
+    xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
+    xmin     nmos   16    0.5   4   n   x     in     vss   vss
+    xcf      cmim   1.78  1.78  1   n   out   in     -     -
+    dn1      nmos   0.15  0.2   1   n   vss   vss    vss   vss
+    xmsink   nmos   0.15  0.2   1   n   in    na     vss   vss
+    xmdiode  nmos   0.15  0.2   1   n   na    na     vss   vss
+    dn2      nmos   0.15  0.2   1   n   vss   vss    vss   vss
+    xmsf     nmos   4     0.5   1   n   vdd   out    sfo   vss
+    xmsfb    nmos   3     2     1   n   sfo   nb     vss   vss
     xcz      cmim   10    10    1   n   z     vss    -     -
     xcbp     cmim   5     5     1   n   vdd   bp     -     -
 
-    xmfold   pmos   56    2     8   p   x     pb     vdd   vdd
+    xmfold   pmos   10    8     10  p   x     pf     vdd   vdd
     xmcas    pmos   8     1     1   p   out   pcas   x     vdd
-    xmpd     pmos   0.5   2     1   p   npd   npd    vdd   vdd
-    xmleak   pmos   1     2     1   p   in    npd    vdd   vdd
+    xmpd     pmos   1     2     2   p   npd   npd    vdd   vdd
+    xmleak   pmos   1     2     2   p   in    npd    vdd   vdd
     xmbr     pmos   0.3   1     1   p   in    vfr    bs    bs
     xmret    pmos   0.5   1     1   p   in    vlk    rs    rs
     dp1      pmos   0.5   1     1   p   cs    cs     cs    cs
@@ -48,42 +47,36 @@ set devices {
     xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
     xmbe     pmos   0.6   0.5   1   p   be    rst_n  vdd   vdd
     xmbt     pmos   1.25  2     1   p   bs    pb     be    vdd
-    xmtail   pmos   0.5   2     1   p   cs    tp     vdd   vdd
-    xmtdp    pmos   0.5   2     1   p   tp    tp     vdd   vdd
-    xmtr1    pmos   4     2     1   p   tr1   pb     vdd   vdd
-    xmtr2    pmos   4     2     1   p   tr2   pb     tr1   vdd
-    xmtr3    pmos   4     2     1   p   tr3   pb     tr2   vdd
-    xmtr4    pmos   4     2     1   p   tr4   pb     tr3   vdd
-    xmtr5    pmos   4     2     1   p   tr5   pb     tr4   vdd
-    xmtr6    pmos   4     2     1   p   tr6   pb     tr5   vdd
-    xmtr7    pmos   4     2     1   p   tr7   pb     tr6   vdd
-    xmtr8    pmos   4     2     1   p   tr    pb     tr7   vdd
+    xmt1     pmos   0.5   2     1   p   t1    pt     vdd   vdd
+    xmt2     pmos   0.5   2     1   p   t2    pt     t1    vdd
+    xmt3     pmos   0.5   2     1   p   t3    pt     t2    vdd
+    xmt4     pmos   0.5   2     1   p   t4    pt     t3    vdd
+    xmt5     pmos   0.5   2     1   p   t5    pt     t4    vdd
+    xmt6     pmos   0.5   2     1   p   cs    pt     t5    vdd
 }
 
 # channel tracks, bottom (n side) to top; nets on one track must not overlap. The tracks next
 # to in and out are free over their length, and in lies five tracks from out.
 set tracks {
     vss
-    {ncas na bd tr}
-    {y nb tp}
-    bp
-    {out os}
-    {oa be}
+    {y2 y ncas na oa}
+    {nb os}
+    bd
+    {out ss ob pb}
+    {vlk be}
     on
-    z
-    {pcas ss tr1 tr2 tr3 tr4 tr5 tr6 tr7}
-    {in ob}
-    rst_n
+    {z t1 t2 t3 t4 t5}
+    cs
+    {in rst_n}
+    pt
     {x sfo}
     npd
+    bp
     vdd
-    pb
-    {vfr rs}
+    {pf pcas vfr rs}
     bs
-    vlk
-    cs
 }
-set ports {vdd vss in sfo rst_n nb pb pcas ncas vfr vlk}
+set ports {vdd vss in sfo rst_n nb pb pf pt pcas ncas vfr vlk}
 
 set output [file normalize build/layout/core.gds]
 

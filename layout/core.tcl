@@ -4,6 +4,7 @@
 #   name     kind  w (um, all fingers)  l (um)  fingers  row  d/top  g/bottom  s  b
 # Rows: n below the wiring channel, p above it. Neighbouring p devices with the same bulk
 # share one well. Caps give their top plate first. Dummies tie every terminal to one net.
+# Units named .a and .b are halves of one schematic device, which LVS merges again.
 set devices {
     xmomd    nmos   0.15  10    1   n   on    on     vss   vss
     xmomo    nmos   0.15  10    1   n   z     on     vss   vss
@@ -36,12 +37,16 @@ set devices {
     dp2      pmos   0.5   1     1   p   cs    cs     cs    cs
     xmsense  pmos   0.5   1     1   p   na    sfo    ss    ss
     xmbs     pmos   32    1     8   p   bd    sfo    bs    bs
-    xmoin    pmos   2     4     1   p   on    sfo    oa    oa
-    dp3      pmos   2     4     1   p   os    os     os    os
-    xmoid    pmos   2     4     1   p   oa    oa     os    os
-    xmord    pmos   2     4     1   p   ob    ob     os    os
-    dp4      pmos   2     4     1   p   os    os     os    os
-    xmoref   pmos   2     4     1   p   z     vlk    ob    ob
+    xmoin.a  pmos   1     4     1   p   on    sfo    oa    oa
+    xmoref.a pmos   1     4     1   p   z     vlk    ob    ob
+    dp3      pmos   1     4     1   p   os    os     os    os
+    xmoid.a  pmos   1     4     1   p   oa    oa     os    os
+    xmord.a  pmos   1     4     1   p   ob    ob     os    os
+    xmord.b  pmos   1     4     1   p   ob    ob     os    os
+    xmoid.b  pmos   1     4     1   p   oa    oa     os    os
+    dp4      pmos   1     4     1   p   os    os     os    os
+    xmoref.b pmos   1     4     1   p   z     vlk    ob    ob
+    xmoin.b  pmos   1     4     1   p   on    sfo    oa    oa
     xmotail  pmos   0.15  40    1   p   os    pb     vdd   vdd
     xmobst   pmos   0.5   2     1   p   os    bp     vdd   vdd
     xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
@@ -56,7 +61,7 @@ set devices {
 }
 
 # channel tracks, bottom (n side) to top; nets on one track must not overlap. The tracks next
-# to in and out are free over their length, and in lies five tracks from out.
+# to in and out are free over their length, in lies five tracks from out and six from sfo.
 set tracks {
     vss
     {y2 y ncas na oa}
@@ -69,11 +74,11 @@ set tracks {
     cs
     {in rst_n}
     pt
-    {x sfo}
+    {x vfr rs}
     npd
     bp
     vdd
-    {pf pcas vfr rs}
+    {pf pcas sfo}
     bs
 }
 set ports {vdd vss in sfo rst_n nb pb pf pt pcas ncas vfr vlk}

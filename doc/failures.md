@@ -192,3 +192,27 @@ reaches dtop through the coarse resistor. Cutting the dref to dtop capacitor fro
 current four times larger in the replica loop's amplifier brought the 0 nA case to 9.0 us but
 the 20 nA case to 11.2 us, and moved the threshold between codes 3 and 4 by 27 e at tt, so it
 was reverted. The fix to try next is a start-up path for the replica loop held by reset.
+
+## Layout: generator contacts too close on narrow devices
+The first drawing used the generator's drain vias and its joined gate contacts. On the
+0.15 um devices the via pad left the drain metal 0.12 um from the gate contact (M1.b needs
+0.18 um), and on single-finger devices the generator still widened the gate metal across the
+contacts, so KLayout found 26 and then 16 M1.b errors. The script now turns the generator's
+vias and gate joining off, drops every drain via on the far side of the contact, and draws its
+own gate bar at least 0.2 um clear of the contacts.
+
+## Layout: one drain left open on even finger counts
+With 4 and 10 fingers the generator labels every contact but the last, and the script placed
+its straps at the labels, so one drain each of xmbdn and the old tail diode stayed open (netgen:
+42 nets against 37). The script now reads the contacts from their geometry and alternates drain
+and source from the left.
+
+## Layout: wiring on the input and output
+With one track a net in the order of the device table, the extraction (signoff extract of the
+core) gave 26.4 fF on in, 7.0 fF of it to the vdd track next to it, and 6.1 fF from out to the nb
+bias track. The noise bench on that extraction (tt) gave 11.9 uV/e at din against 16.7 uV/e on
+the schematic. Shared tracks, free neighbour tracks for in and out, and in five tracks from out
+bring in to 15.9 fF and out to 13.1 fF on the settled netlists. Removing parasitics one net at a
+time in scratch copies of the noise bench showed that in and out each cost about 13 % of the
+gain, and the 0.6 to 0.7 fF between in and out (mostly the fringe of Cf's top plate over its
+own bottom plate, which the kit's extraction counts as wiring) about 8 %.

@@ -1,0 +1,125 @@
+# Drawn amplifier core
+
+The amplifier core (csa with fbk) is one Magic cell, `core`, drawn by `layout/core.tcl` from the
+kit's sg13_lv_nmos, sg13_lv_pmos and cap_cmim generators. The script writes
+`build/layout/core.gds`, which is never committed. `make layout` draws it, `make core` draws it,
+signs it off alone with `signoff/core.toml` and then reruns `make typ` on its extraction, and
+`make picture` renders `doc/core_layout.png` with `layout/picture.py`.
+
+![core layout](core_layout.png)
+
+## Floor plan
+
+The core has two device rows with a wiring channel between them. NMOS devices sit in the row
+below the channel on the substrate, with a substrate tie strip along its bottom edge. PMOS
+devices sit in the row above it. Neighbouring PMOS devices with the same bulk share one n-well,
+which gets its own tie strip along its top edge, and wells of different nets are 2 um apart.
+Each MIM capacitor sits in the NMOS row like a device. The cell is 323 um by 43 um, most of the
+width being the PMOS row with the fold source (ten 8 um fingers) and the 40 um integrator tail.
+
+Every device comes from the table at the top of the script: name, kind, total width, length,
+fingers, row and the nets of its terminals. Devices are placed left to right in table order,
+so a change of size is one line and a new device is one line plus its track. Each generated
+cell is read back from its `.mag` file for its contacts, and the script then joins the fingers
+itself: gates on a metal1 bar on the channel side, drains on a metal2 bar beyond it, sources on
+a metal1 bar on the far side. A device therefore has three pins facing the channel (source at
+the left, drain in the middle, gate at the right).
+
+The channel holds one metal3 track for each net, and nets whose spans do not overlap share a
+track. NMOS pins come up to their track on metal2 and PMOS pins come down on metal4, so no two
+vertical wires can meet. The track table in the script is written by hand and the script stops
+if two nets on one track overlap. Cf's bottom plate leaves on a metal5 tab and its top plate
+on TopMetal1 to a TopVia1 beside the capacitor, and both are brought down to metal2 pins.
+
+## Matching
+
+| group | arrangement |
+|---|---|
+| Cf and the input device | Cf is placed directly beside xmin, with its bottom plate (cf, tied to in) on the input side of the gate pin |
+| feedback pair | the two diodes share the cs well between two dummies; the return side (xmret, well rs) sits at the left and the sense side (xmsense, well ss) at the right, mirror-symmetric about the diodes |
+| sense mirror | dummy, xmsink, xmdiode, dummy in one row |
+| integrator input pair | the two diodes share the os well between two dummies; xmoin (well oa) and xmoref (well ob) sit on either side |
+| leakage source | xmleak is placed beside its mirror diode xmpd |
+
+Every device of a matched group has one finger today, and each input device has its bulk on
+its own source, so each needs its own well. A common centroid for the sense mirror and the
+integrator's input pair needs at least two units a device (ABBA), and for the input pair also a
+shared well. The netlists can be split into parallel units for this (LVS merges them), but a
+0.15 um mirror device cannot be split in width, so the mirror needs two units in its schematic.
+
+## Input, output and sfo routes
+
+The devices on in are grouped: Cf, xmin and xmsink in the NMOS row below xmleak, xmbr and xmret
+in the PMOS row. The in track is 36 um long, has free tracks on both sides over its length,
+and lies five tracks from out and six from sfo. sfo's devices are all to the right of the input
+group, and rst_n reaches only xmbe at the far right of the PMOS row.
+
+Wiring capacitance from `signoff extract signoff/core.toml core` on the settled netlists
+(capacitance only, every coupling counted in full):
+
+| net | total | largest parts |
+|---|---|---|
+| in | 16.1 fF | 7.0 fF to vss, 1.3 fF to npd, 1.3 fF to x, 0.66 fF to out |
+| out | 13.1 fF | 4.4 fF to vss, 1.9 fF to bd, 1.5 fF to x |
+| sfo | 30.8 fF | 9.6 fF to bs, 7.4 fF to vss, 6.7 fF to vdd |
+| whole core | 389 fF | |
+
+Most of the 0.66 fF between in and out is the fringe of Cf's top plate over its own bottom
+plate, which the kit's extraction counts as wiring. It adds to Cf.
+
+## One cell, not two leaves
+
+csa and fbk share in, sfo and a bias line, and the coupling between in and those nets is what
+the layout has to get right. Drawn as one cell, all of it is extracted together. Two drawn
+leaves in a parent would lose the wiring between them, because a listed parent hides its
+children's layout and an unlisted parent is not extracted at all.
+
+In `signoff/channel.toml`, core is therefore a listed cell with its layout and capacitance
+extraction. Every bench that reaches the core through the pixel simulates the extracted core,
+and signoff drops the copy of core that the decks include from `ip/core.sp`. csa and fbk stay
+listed as schematics for two benches that use them directly: the loop bench, which opens the
+Cf loop at csa's own cf port, and the threshold bench, which includes `ip/core.sp` itself. Those
+two benches therefore still run csa and fbk as schematics, now without wire estimates.
+
+## Sign-off of the core alone
+
+`signoff/core.toml` (kind analog) holds the core with the kit's KLayout DRC (one thread),
+netgen LVS against `ip/core.sp` with `ip/csa.sp` and `ip/fbk.sp`, capacitance extraction, and
+one row from `layout/core_bench.sp`: the core's own supply current at rest, with the bias block
+and the coupling block as schematics, a 200 fF detector and 1 nA of leakage.
+
+| check | result (signoff run signoff/core.toml) |
+|---|---|
+| drc | no errors |
+| lvs | match, shorted dummies dropped |
+| pex | 389 fF of wiring, capacitance only |
+| core_idd, tt | 8.50 uA (5 to 14 uA) |
+| core_idd, ss_cold | 7.97 uA |
+| core_idd, ff_hot | 9.00 uA |
+| cf_plates_swapped fault | caught by lvs |
+
+No locked `core.limits.toml` exists, so the corners and the row live in `signoff/core.toml`
+itself. The lock check passes with a note that the configuration's limits are its own.
+
+## Effect on the channel
+
+Runs of the channel configuration at tt with the extracted core, one bench at a time:
+
+| bench | figure | extracted core | schematic |
+|---|---|---|---|
+| noise | gain at din | 13.9 uV/e | 18.0 uV/e |
+| noise | enc | 138 e rms | 130 e rms |
+| calibrate | cal_cycles, code, power | 186 cycles, code 6 (sweep 6), 16.6 uW, works = 1 | |
+| leakage | thr_shift_e | 47 e | |
+| pileup | fire_3500, undershoot | 1, 33 mV | |
+
+The gain at din falls by about a quarter on the extraction. Removing parasitics one net at a
+time in scratch copies of the noise bench put about 13 % of the loss each on the capacitance of
+in and of out, and about 8 % on the coupling between them. The coarse threshold in the trim is
+set in electrons for the schematic's gain, so it should be set again for the extracted core's.
+
+## Layout fault
+
+`tests/cases/cf_plates_swapped.patch` swaps Cf's two nets in the device table, so the capacitor
+is drawn with its bottom plate on out. It is the [[fault]] of `signoff/core.toml`, rebuilt with
+`make layout`, and LVS must refuse it (top plate on in, bottom plate missing from in).

@@ -86,7 +86,6 @@ set ports {vdd vss in sfo rst_n nb pb pf pt pcas ncas vfr vlk}
 set output [file normalize build/layout/core.gds]
 
 # geometry (um)
-set wire 0.3
 set pitch 1.0
 set margin 1.1
 set wellgap 2.0
@@ -259,7 +258,7 @@ proc mim {info ox oy dir top bottom} {
     pin $top [expr {$x + 0.82}] $y
 }
 
-# tap strip of the given diffusion along y, joined to its net by a pin at its left end
+# tap strip of the given diffusion along y; returns the x of its pin at the left end
 proc tapstrip {diff contact x0 x1 y} {
     rect $diff $x0 [expr {$y - 0.25}] $x1 [expr {$y + 0.25}]
     rect $contact [expr {$x0 + 0.15}] [expr {$y - 0.08}] [expr {$x1 - 0.15}] [expr {$y + 0.08}]

@@ -14,8 +14,9 @@ The core has two device rows with a wiring channel between them. NMOS devices si
 below the channel on the substrate, with a substrate tie strip along its bottom edge. PMOS
 devices sit in the row above it. Neighbouring PMOS devices with the same bulk share one n-well,
 which gets its own tie strip along its top edge, and wells of different nets are 2 um apart.
-Each MIM capacitor sits in the NMOS row like a device. The cell is 323 um by 43 um, most of the
-width being the PMOS row with the fold source (ten 8 um fingers) and the 40 um integrator tail.
+Each MIM capacitor sits in the NMOS row like a device. The cell is 359 um by 43 um (15500 um2 by
+signoff's area figure), most of the width being the PMOS row with the fold source (ten 8 um
+fingers), the integrator and its 40 um tail.
 
 Every device comes from the table at the top of the script: name, kind, total width, length,
 fingers, row and the nets of its terminals. Devices are placed left to right in table order,
@@ -38,14 +39,14 @@ on TopMetal1 to a TopVia1 beside the capacitor, and both are brought down to met
 | Cf and the input device | Cf is placed directly beside xmin, with its bottom plate (cf, tied to in) on the input side of the gate pin |
 | feedback pair | the two diodes share the cs well between two dummies; the return side (xmret, well rs) sits at the left and the sense side (xmsense, well ss) at the right, mirror-symmetric about the diodes |
 | sense mirror | dummy, xmsink, xmdiode, dummy in one row |
-| integrator input pair | the two diodes share the os well between two dummies; xmoin (well oa) and xmoref (well ob) sit on either side |
+| integrator input pair | each device is drawn as two halves, common-centroid: xmoin, xmoref, then the diodes ABBA between two dummies in the os well, then xmoref, xmoin; each input half has its own well (oa or ob) |
 | leakage source | xmleak is placed beside its mirror diode xmpd |
 
-Every device of a matched group has one finger today, and each input device has its bulk on
-its own source, so each needs its own well. A common centroid for the sense mirror and the
-integrator's input pair needs at least two units a device (ABBA), and for the input pair also a
-shared well. The netlists can be split into parallel units for this (LVS merges them), but a
-0.15 um mirror device cannot be split in width, so the mirror needs two units in its schematic.
+The halves are parallel devices that LVS merges back into the schematic's 2u/4u devices. The
+sense mirror is not common-centroid: each of its devices is one 0.15 um finger, which cannot
+be split in width, so it needs two units a device in its schematic first. The feedback pair's
+0.5 um devices were kept whole, because halves of 0.25 um would simulate differently from the
+schematic's balanced pair.
 
 ## Input, output and sfo routes
 
@@ -61,8 +62,8 @@ Wiring capacitance from `signoff extract signoff/core.toml core` on the settled 
 |---|---|---|
 | in | 16.1 fF | 7.0 fF to vss, 1.3 fF to npd, 1.3 fF to x, 0.66 fF to out |
 | out | 13.1 fF | 4.4 fF to vss, 1.9 fF to bd, 1.5 fF to x |
-| sfo | 30.8 fF | 9.6 fF to bs, 7.4 fF to vss, 6.7 fF to vdd |
-| whole core | 389 fF | |
+| sfo | 43.6 fF | 14.2 fF to bs, 11.4 fF to vdd, 8.9 fF to vss |
+| whole core | 449 fF | |
 
 Most of the 0.66 fF between in and out is the fringe of Cf's top plate over its own bottom
 plate, which the kit's extraction counts as wiring. It adds to Cf.
@@ -92,7 +93,7 @@ and the coupling block as schematics, a 200 fF detector and 1 nA of leakage.
 |---|---|
 | drc | no errors |
 | lvs | match, shorted dummies dropped |
-| pex | 389 fF of wiring, capacitance only |
+| pex | 449 fF of wiring, capacitance only |
 | core_idd, tt | 8.50 uA (5 to 14 uA) |
 | core_idd, ss_cold | 7.97 uA |
 | core_idd, ff_hot | 9.00 uA |
@@ -103,20 +104,22 @@ itself. The lock check passes with a note that the configuration's limits are it
 
 ## Effect on the channel
 
-Runs of the channel configuration at tt with the extracted core, one bench at a time:
+Runs of the channel configuration with the extracted core (`signoff sim`, one bench and one
+corner at a time), against the same netlists as schematics where a schematic run was made:
 
-| bench | figure | extracted core | schematic |
-|---|---|---|---|
-| noise | gain at din | 13.9 uV/e | 18.0 uV/e |
-| noise | enc | 138 e rms | 130 e rms |
-| calibrate | cal_cycles, code, power | 186 cycles, code 6 (sweep 6), 16.6 uW, works = 1 | |
-| leakage | thr_shift_e | 47 e | |
-| pileup | fire_3500, undershoot | 1, 33 mV | |
+| bench | figure | corner | extracted core | schematic |
+|---|---|---|---|---|
+| noise | gain at din | tt | 14.4 uV/e | 18.0 uV/e |
+| noise | enc | tt | 139 e rms | 130 e rms |
+| calibrate | cal_cycles, code (sweep), power | tt | 186 cycles, 6 (6), 16.6 uW, works = 1 | |
+| leakage | thr_shift_e | tt, ss_cold | 43 e, 47 e | |
+| pileup | fire_3500 (undershoot at din) | tt, ss_cold, ff_hot | 1 (37 mV), 1 (38 mV), 1 (23 mV) | |
 
-The gain at din falls by about a quarter on the extraction. Removing parasitics one net at a
-time in scratch copies of the noise bench put about 13 % of the loss each on the capacitance of
-in and of out, and about 8 % on the coupling between them. The coarse threshold in the trim is
-set in electrons for the schematic's gain, so it should be set again for the extracted core's.
+The gain at din falls by a fifth on the extraction. Removing parasitics one net at a time in
+scratch copies of the noise bench (an earlier drawing, tt) put about 13 % of the gain each on
+the capacitance of in and of out, and about 8 % on the coupling between them. The search
+finds code 6 at tt, near the end of the trim range, because the coarse threshold is set in
+electrons for the schematic's gain, so it must be set again for the extracted core's.
 
 ## Layout fault
 

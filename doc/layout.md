@@ -112,7 +112,9 @@ corner at a time), against the same netlists as schematics where a schematic run
 | noise | gain at din | tt | 14.4 uV/e | 18.0 uV/e |
 | noise | enc | tt | 139 e rms | 130 e rms |
 | calibrate | cal_cycles, code (sweep), power | tt | 186 cycles, 6 (6), 16.6 uW, works = 1 | |
-| leakage | thr_shift_e | tt, ss_cold | 43 e, 47 e | |
+| calibrate | cal_cycles, code (sweep) | ss_cold, ff_hot | 186, 6 (6); 186, 5 (5); 2000 e fires, 1000 e quiet | |
+| leakage | thr_shift_e | tt, ss_cold, ff_hot | 43 e, 47 e, 47 e | |
+| loop | phase margin (csa and fbk as schematics) | tt | | 76 deg |
 | pileup | fire_3500 (undershoot at din) | tt, ss_cold, ff_hot | 1 (37 mV), 1 (38 mV), 1 (23 mV) | |
 
 The gain at din falls by a fifth on the extraction. Removing parasitics one net at a time in

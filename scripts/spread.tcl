@@ -108,6 +108,11 @@ proc spread::setup {} {
             error "cannot read [dict get $setup $key]"
         }
     }
+
+    # Where the core is drawn, its extraction comes in the cells' netlist and the schematic
+    # level above csa and fbk must stay out.
+    set cells [meas::read_file [dict get $setup netlist]]
+    dict set setup levels [expr {[regexp -nocase -line {^\s*\.subckt\s+core\s} $cells] ? {pixel} : {pixel core}}]
     if {![file isdirectory [dict get $setup dir]]} {
         error "run folder [dict get $setup dir] does not exist"
     }
@@ -181,7 +186,7 @@ proc spread::netlist {setup} {
     set change [format %.6g [lindex [slot_times [expr {$change_slot + 1}]] end]]
 
     set lines {}
-    foreach key {header netlist pixel core} {
+    foreach key [list header netlist {*}[dict get $setup levels]] {
         lappend lines ".include [dict get $setup $key]"
     }
     lappend lines "" \

@@ -219,6 +219,12 @@ test setup-1.2 {the sample's seed} -setup bench_environment -body {
     dict filter [spread::setup] key seed sample
 } -cleanup restore_environment -result {seed 17 sample 1}
 
+test setup-1.3 {a drawn core in the cells' netlist keeps the schematic level out} -setup bench_environment -body {
+    set before [dict get [spread::setup] levels]
+    set ::env(SIGNOFF_NETLIST) [makeFile "* cells\n.SUBCKT core vdd vss in sfo\n.ends\n" drawn.sp]
+    list $before [dict get [spread::setup] levels]
+} -cleanup restore_environment -result {{pixel core} pixel}
+
 test setup-2.1 {missing variable} -setup bench_environment -body {
     unset ::env(SIGNOFF_NETLIST)
     spread::setup
@@ -289,7 +295,7 @@ test job-2.2 {code out of range} -body {
     spread::job steady 9
 } -returnCodes error -result {code '9' is not 0 to 7}
 
-set deck_setup [dict create header /h.sp netlist /n.sp pixel /ip/pixel.sp core /ip/core.sp dir /run vdd 1.2 seed 1 sample 0]
+set deck_setup [dict create header /h.sp netlist /n.sp pixel /ip/pixel.sp core /ip/core.sp dir /run vdd 1.2 seed 1 sample 0 levels {pixel core}]
 
 test netlist-1.1 {includes in order, code lines stepping on the lead-in slot} -body {
     set text [spread::netlist $deck_setup]
@@ -297,6 +303,10 @@ test netlist-1.1 {includes in order, code lines stepping on the lead-in slot} -b
         [regexp -all -inline {vcode2 code2s 0 pwl\([^)]*\)} $text]
 } -result {{{.include /h.sp} {.include /n.sp} {.include /ip/pixel.sp} {.include /ip/core.sp}}\
  {{vcode2 code2s 0 pwl(0 {from2*vdd} 1.4e-06 {from2*vdd} 1.401e-06 {to2*vdd})}}}
+
+test netlist-1.3 {no core include where the core is drawn} -body {
+    regexp -all -inline {\.include \S+} [spread::netlist [dict replace $deck_setup levels pixel]]
+} -result {{.include /h.sp} {.include /n.sp} {.include /ip/pixel.sp}}
 
 test netlist-1.2 {fixture lines and an inj train of eight 200 ns slots} -body {
     set text [spread::netlist $deck_setup]
@@ -669,7 +679,7 @@ test logged_trials-2.1 {garbled trial line} -body {
     spread::logged_trials [makeFile "trial_steady_c3 0 16O0 1\n" garbled.log] [spread::job steady 3]
 } -returnCodes error -match glob -result {trial_steady_c3: '16O0' is not a number}
 
-set fires_setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp seed 1 sample 0]
+set fires_setup [dict create dir $work vdd 1.2 header /h.sp netlist /n.sp pixel /p.sp core /c.sp seed 1 sample 0 levels {pixel core}]
 set steady [spread::job steady 3]
 
 test fires-1.1 {the trial's file decides, and agrees with the log} -body {

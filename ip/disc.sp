@@ -2,8 +2,11 @@
 
 .subckt disc vdd vss din dref hit nb
 
-* input pair, 30 um2 each for about 1 mV offset, wide for weak inversion and less gate charge
-xtail tail nb vss vss sg13_lv_nmos w=2.4u l=2u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* Input pair, 30 um2 each for about 1 mV offset, wide for weak inversion and less gate charge.
+* A larger pair costs more gain at din than it saves in offset (72 um2 put 220 fF on din).
+* The tail is long because its current sets how much overdrive a short pulse needs, so its
+* mismatch shows in the threshold. At L = 4u the copy runs 1.6 times the 2u one's density.
+xtail tail nb vss vss sg13_lv_nmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xin1 o2 din tail vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xin2 o1 dref tail vss sg13_lv_nmos w=10u l=3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -22,7 +25,7 @@ xclp vss cg o2 vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Second stage, current limited. The W/L is two thirds of the load's against a 0.4 uA sink,
 * so it trips where o2 meets o1 and stays off at rest.
 xcs o3 o2 vdd vdd sg13_lv_pmos w=0.5u l=3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsk o3 nb vss vss sg13_lv_nmos w=1u l=2.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsk o3 nb vss vss sg13_lv_nmos w=1.4u l=5u as=0.476p ad=0.476p ps=3.36u pd=3.36u
 
 * Output inverters. The first one is skewed to trip near 0.3 V, so o3 needs little swing.
 xi1p o4 o3 vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -5,7 +5,7 @@
 xbias vdd vss ibias nb pb pcas ncas vfr vlk bias
 xcore vdd vss pad sfo rsti nb pb pcas ncas vfr vlk core
 xacc vdd vss sfo din dtop acc
-xtrim vdd vss dtop code2i code1i code0i dref nb trim
+xtrim vdd vss dtop code2i code1i code0i dref rsti nb trtop trtop trim
 xdisc vdd vss din dref hit nb disc
 xinj vdd vss vcal inji pad inj
 

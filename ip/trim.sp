@@ -1,6 +1,6 @@
 * snowline-pix threshold trim: dref = dtop + Voff(code), code 0 highest
 
-.subckt trim vdd vss dtop code2 code1 code0 dref nb
+.subckt trim vdd vss dtop code2 code1 code0 dref rst_n nb top sense
 
 * Reference copy, 85 nA from four stacks of twenty 1u/2u units on nb. The narrow units run
 * 13 % low at ss_cold and 14 % high at ff_hot, which offsets the rppd corner in the
@@ -92,8 +92,8 @@ xpr ref pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Reference drop, 26 mV at tt. Iref then leaves through Rc into dtop, and Rc is the fine
 * part of the coarse offset: 1 um of it moves the threshold by about 5 e at tt.
-xrref ref bot vss rppd w=0.5u l=595u
-xrc bot dtop vss rppd w=0.5u l=78u
+xrref ref t4 vss rppd w=0.5u l=313u
+xrc t4 dtop vss rppd w=0.5u l=343u
 
 * sink of Iref at dtop, a copy of the reference stack
 xsink1_1 dtop nb dk1_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -182,57 +182,51 @@ xsink4_20 dk4_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd
 * on the taps, so the replica sees the taps' gate drive. The loop holds the whole chain at
 * the reference drop, so a step is Iref Rref / 19 whatever the PMOS corner and supply.
 * The six lower units are also part of the coarse offset.
-xu1 top vss u1 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu2 u1 vss u2 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu3 u2 vss u3 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu4 u3 vss u4 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu5 u4 vss u5 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xu6 u5 vss t0 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs1 t0 vss t1 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs2 t1 vss t2 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs3 t2 vss t3 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs4 t3 vss t4 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs5 t4 vss t5 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs6 t5 vss t6 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xs7 t6 vss t7 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl1 t7 vss l1 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl2 l1 vss l2 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl3 l2 vss l3 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl4 l3 vss l4 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl5 l4 vss l5 bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xl6 l5 vss bot bot sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu1 top vss u1 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu2 u1 vss u2 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu3 u2 vss u3 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu4 u3 vss u4 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu5 u4 vss u5 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xu6 u5 vss t0 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1 t0 vss t1 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 t1 vss t2 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3 t2 vss t3 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4 t3 vss t4 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs5 t4 vss t5 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs6 t5 vss t6 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs7 t6 vss t7 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * chain source and its copy for the sink
-xptr top pg vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcp sd pg vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xptr top pg vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpcp sd pg vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Sink of Itr at bot. A twelve-unit stack keeps the copy within 2 % although its drain
 * sits 0.3 V above the diode's; a four-unit stack was 7 % off. What it misses flows
 * through Rc, about 2 e a nA.
-xnsd1 sd sd sd1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd2 sd1 sd sd2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd3 sd2 sd sd3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd4 sd3 sd sd4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd5 sd4 sd sd5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd6 sd5 sd sd6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd7 sd6 sd sd7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd8 sd7 sd sd8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd9 sd8 sd sd9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd10 sd9 sd sd10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd11 sd10 sd sd11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsd12 sd11 sd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk1 bot sd sk1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk2 sk1 sd sk2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk3 sk2 sd sk3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk4 sk3 sd sk4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk5 sk4 sd sk5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk6 sk5 sd sk6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk7 sk6 sd sk7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk8 sk7 sd sk8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk9 sk8 sd sk9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk10 sk9 sd sk10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk11 sk10 sd sk11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnsk12 sk11 sd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsd1 sd sd sd1 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd2 sd1 sd sd2 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd3 sd2 sd sd3 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd4 sd3 sd sd4 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd5 sd4 sd sd5 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd6 sd5 sd sd6 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd7 sd6 sd sd7 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd8 sd7 sd sd8 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd9 sd8 sd sd9 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd10 sd9 sd sd10 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd11 sd10 sd sd11 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsd12 sd11 sd vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk1 t7 sd sk1 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk2 sk1 sd sk2 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk3 sk2 sd sk3 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk4 sk3 sd sk4 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk5 sk4 sd sk5 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk6 sk5 sd sk6 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk7 sk6 sd sk7 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk8 sk7 sd sk8 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk9 sk8 sd sk9 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk10 sk9 sd sk10 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk11 sk10 sd sk11 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnsk12 sk11 sd vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Replica loop, top against ref
 * The tail is a copy of Itr plus a small start current from nb, and the loads are sized
@@ -241,26 +235,32 @@ xnsk12 sk11 sd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * Larger inputs and loads cut the offset but put the mirror and input poles near the
 * crossover, and the loop rang for 10 us after a supply ramp, so these stay small.
 xots oa nb vss vss sg13_lv_nmos w=0.3u l=40u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xota1 oa sd ta1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota2 ta1 sd ta2 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota3 ta2 sd ta3 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota4 ta3 sd ta4 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota5 ta4 sd ta5 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota6 ta5 sd ta6 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota7 ta6 sd ta7 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota8 ta7 sd ta8 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota9 ta8 sd ta9 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota10 ta9 sd ta10 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota11 ta10 sd ta11 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xota12 ta11 sd vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xoi1 od top oa vss sg13_lv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xota1 oa sd ta1 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota2 ta1 sd ta2 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota3 ta2 sd ta3 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota4 ta3 sd ta4 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota5 ta4 sd ta5 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota6 ta5 sd ta6 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota7 ta6 sd ta7 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota8 ta7 sd ta8 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota9 ta8 sd ta9 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota10 ta9 sd ta10 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota11 ta10 sd ta11 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xota12 ta11 sd vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xoi1 od sense oa vss sg13_lv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xoi2 pg ref oa vss sg13_lv_nmos w=5u l=8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xold od od vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 xolo pg od vdd vdd sg13_lv_pmos w=0.8u l=4u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
+* start-up: while rst_n is low, 60 nA more tail lets pg come down fast
+xsui rstb rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsup rstb rst_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsus oa rstb sub vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsuc sub nb vss vss sg13_lv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * Dominant pole on pg, ahead of the chain's distributed pole. Tied to vdd so pg starts
 * high and the loop comes up from zero current instead of overshooting.
-xcpg vdd pg cap_cmim w=10u l=10u
+xcpg vdd pg cap_cmim w=7u l=7u
 
 * code complements
 xc2p c2n code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -322,24 +322,24 @@ xd7n2 d7b code0 vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58
 
 * Tap switches, in the chain's well: with their wells on vdd they barely conducted at
 * ss_cold, 1.08 V.
-xw0 dref s0 t0 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw1 dref s1 t1 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw2 dref s2 t2 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw3 dref s3 t3 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw4 dref s4 t4 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw5 dref s5 t5 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw6 dref s6 t6 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw7 dref s7 t7 bot sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw0 dref s0 t0 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw1 dref s1 t1 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw2 dref s2 t2 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw3 dref s3 t3 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw4 dref s4 t4 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw5 dref s5 t5 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw6 dref s6 t6 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw7 dref s7 t7 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * The din feed moves dtop by 2 to 5 mV during a hit. 0.86 pF keeps dref on dtop through
 * the pulse, so that part of the overdrive depends less on the chain's corner. A code
 * change of four steps is within 2 mV after 0.4 us and 0.2 mV after 1.6 us at ss_cold.
-xcdr dref dtop cap_cmim w=24u l=24u
+*xcdr dref dtop cap_cmim w=24u l=24u
 
 * wire estimates
 cwref ref vss 2f
 cwtop top vss 2f
-cwbot bot vss 2f
+cwt7 t7 vss 2f
 cwpg pg vss 2f
 cwdref dref vss 1f
 

@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] meas.tcl]
 # The Cf loop is read from 100 kHz. Below that its return ratio rises with frequency (up to
 # +80 degrees at 1 kHz at ff) because dc paths at the input, not Cf, set the gain there; its
 # crossing lies near 8 MHz.
-set lowest {cf 1e5 fb 1e3}
+set lowest {cf 1e5 fb 1e3 tr 1e3}
 
 proc margin {path lowest} {
     lassign [meas::read_wrdata $path] frequencies real imaginary
@@ -30,7 +30,7 @@ proc margin {path lowest} {
 set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set margins {}
 foreach leak {0 20} {
-    foreach loop {cf fb} {
+    foreach loop {cf fb tr} {
         lassign [margin [file join $dir loop_${loop}_$leak.dat] [dict get $lowest $loop]] crossover pm
         puts [format "pm_%s_%s_deg = %.2f" $loop $leak $pm]
         puts [format "crossover_%s_%s_mhz = %.4g" $loop $leak [expr {$crossover / 1e6}]]

@@ -90,8 +90,9 @@ xcopy4_20 cp4_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd
 xpd pd pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpr ref pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Reference drop, 26 mV at tt. Iref then leaves through Rc into dtop, and Rc is the fine
-* part of the coarse offset: 1 um of it moves the threshold by about 5 e at tt.
+* Reference drop over ten units, 14 mV at tt, hung from t4. Iref then leaves t4 through Rc
+* into dtop, so Rc alone sets the coarse offset: 1 um of it moves the threshold by about
+* 3 e at tt.
 xrref ref t4 vss rppd w=0.5u l=313u
 xrc t4 dtop vss rppd w=0.5u l=343u
 
@@ -177,11 +178,12 @@ xsink4_18 dk4_17 nb dk4_18 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u
 xsink4_19 dk4_18 nb dk4_19 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsink4_20 dk4_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* PMOS chain at full gate drive, 1u/1u units in one well on bot, the lowest chain node
-* The chain is its own replica. Six units above t0 and six below t7 make 19 units centred
-* on the taps, so the replica sees the taps' gate drive. The loop holds the whole chain at
-* the reference drop, so a step is Iref Rref / 19 whatever the PMOS corner and supply.
-* The six lower units are also part of the coarse offset.
+* PMOS chain at full gate drive, 1u/1u units in one well on t7, the lowest chain node.
+* The ten units from top to t4 are the replica: the loop holds them at the reference drop,
+* so a step is Iref Rref / 10 whatever the PMOS corner and supply. The chain is pinned at
+* t4, so the loop's offset scales the steps about the middle code instead of moving it.
+* With the whole chain as replica and pinned at its foot, the offset moved the middle
+* code by half its value (0.9 mV rms under mismatch).
 xu1 top vss u1 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu2 u1 vss u2 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu3 u2 vss u3 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -200,9 +202,10 @@ xs7 t6 vss t7 t7 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xptr top pg vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcp sd pg vdd vdd sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Sink of Itr at bot. A twelve-unit stack keeps the copy within 2 % although its drain
+* Sink of Itr at t7. A twelve-unit stack keeps the copy within 2 % although its drain
 * sits 0.3 V above the diode's; a four-unit stack was 7 % off. What it misses flows
-* through Rc, about 2 e a nA.
+* through Rc, about 11 e a nA. The units are narrow so that sd, which lags pg after a
+* ramp, charges fast.
 xnsd1 sd sd sd1 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnsd2 sd1 sd sd2 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnsd3 sd2 sd sd3 vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -259,7 +262,8 @@ xsus oa rstb sub vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 xsuc sub nb vss vss sg13_lv_nmos w=0.3u l=5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Dominant pole on pg, ahead of the chain's distributed pole. Tied to vdd so pg starts
-* high and the loop comes up from zero current instead of overshooting.
+* high and the loop comes up from zero current instead of overshooting. 10u x 10u put the
+* crossover at 0.15 MHz, and a code change kicked the loop for longer than a slot.
 xcpg vdd pg cap_cmim w=7u l=7u
 
 * code complements
@@ -331,10 +335,8 @@ xw5 dref s5 t5 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw6 dref s6 t6 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw7 dref s7 t7 t7 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* The din feed moves dtop by 2 to 5 mV during a hit. 0.86 pF keeps dref on dtop through
-* the pulse, so that part of the overdrive depends less on the chain's corner. A code
-* change of four steps is within 2 mV after 0.4 us and 0.2 mV after 1.6 us at ss_cold.
-*xcdr dref dtop cap_cmim w=24u l=24u
+* No capacitor from dref to dtop: one of 0.86 pF kicked dtop on every code change, and
+* din, which follows dtop through the feed, took microseconds to catch up.
 
 * wire estimates
 cwref ref vss 2f

@@ -192,3 +192,52 @@ reaches dtop through the coarse resistor. Cutting the dref to dtop capacitor fro
 current four times larger in the replica loop's amplifier brought the 0 nA case to 9.0 us but
 the 20 nA case to 11.2 us, and moved the threshold between codes 3 and 4 by 27 e at tt, so it
 was reverted. The fix to try next is a start-up path for the replica loop held by reset.
+
+## Threshold spread before trim
+The threshold halfway between codes 3 and 4 spread by 140 e rms over 40 samples at tt. In scratch
+operating points under mismatch (trim bench deck, 40 samples at tt), the discriminator's static
+offset was 1.28 mV rms and dref at code 3 moved by 1.18 mV rms. Runs with mismatch left on one
+group of devices at a time split the trim's part into 0.91 mV from the replica loop's amplifier,
+0.51 mV from the bias block's nb reference and less than 0.15 mV from the rest. The loop held the
+whole chain at the reference drop and the chain hung from its foot, so the loop's offset moved the
+middle code by half its value. The chain is now pinned at t4 and the loop holds only the ten units
+above t4, so the offset scales the steps about the middle code: dref at code 3 now moves by
+0.47 to 0.76 mV rms, of which 0.50 mV is nb, which this block cannot reach.
+
+The discriminator was tried on a scratch bench that drives it alone with the din pulse of a 1500 e
+threshold trial at tt, scaled and bisected over 20 to 30 samples. Its threshold spreads by 88 e
+rms there, against 60 e from its static offset, because a short pulse needs overdrive that
+depends on the tail current and on the second stage's trip point. Variants, all at tt:
+1. Pair 12u/6u with the load 2u/8u: 71 e at the same pulse, but 222 fF on din instead of 80 fF,
+   which costs about a fifth of the gain at din, so it is worse in electrons.
+2. Load in strong inversion (1u/8u and 2u/16u, second stage scaled to match): 102 and 139 e.
+   The larger mirror and second-stage gates slowed the stage and raised the overdrive.
+3. Clamp device two and four times wider, to start o2 closer to its trip point: 100 e, and at
+   four times the clamp's current moved the trip point out of range.
+4. More tail current taken from the second stage (1.5 and 0.3 uA): 85 e.
+5. Longer tail and second-stage sink at the same currents (3u/4u and 1.4u/5u): 79 e, with
+   76 fF on din. This is the present circuit. Note that a 4u-long copy from nb runs at 1.6 times
+   the current density of a 2u one, so the widths were cut to keep the currents.
+The disc stays the largest contributor. Its offset in electrons falls only with more gain at
+din or a longer pulse there.
+
+## Code change settling
+dref had 0.86 pF to dtop. A four-step code change pushed its charge into dtop, and din, which
+follows dtop through the feed, took microseconds to catch up: dref minus din was still 1.8 mV off
+400 ns after the change (trim bench, tt). Without the capacitor it is 0.06 mV at tt and 0.12 mV
+at ss_cold, where the rest came from the replica loop: the switches' gate charge kicks the chain
+and the loop, crossing at 0.15 MHz, pulled t4 back over a microsecond. Tap switches of 2u width
+made it 0.14 mV. Halving the pole capacitor on pg gives 0.095 mV at ss_cold and a loop margin of
+64 degrees at ff_hot (loop bench).
+
+## Start-up with the trim's reset path
+The trim now gets rst_n. A first start-up path lifted sd with a limited PMOS current while reset
+was low. The replica loop then came up within 2 us, but the sink pulled 134 mV off dtop during
+reset, and dtop with din recovers with a time constant of about 1.2 us, so din was still 7 mV off
+at 11 us (startup bench scratch run, ss_cold, 0 nA). The present path adds 60 nA to the loop's
+tail while reset is low and leaves the sink alone, and the sd node was made lighter (0.3u units):
+pg and sd are within 1 mV of their final values before the release. The startup bench gives
+7.5 and 9.4 us at tt and 9.1 and 11.1 us at ss_cold for 0 and 20 nA. At ss_cold with 20 nA, sfo
+steps by about 130 mV at the release of reset, din and dtop follow it down by 35 to 100 mV, and
+their recovery at 1.2 us sets the figure, so this case is held by the core's own start-up path
+and the acc divider's time constant, not by the trim.

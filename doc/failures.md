@@ -219,7 +219,9 @@ depends on the tail current and on the second stage's trip point. Variants, all 
    76 fF on din. This is the present circuit. Note that a 4u-long copy from nb runs at 1.6 times
    the current density of a 2u one, so the widths were cut to keep the currents.
 The disc stays the largest contributor. Its offset in electrons falls only with more gain at
-din or a longer pulse there.
+din or a longer pulse there. With all of the above, the threshold bench over 40 samples at tt
+(schematic) gives 130 e rms between codes 3 and 4 (1146 to 1765 e), against 75 e, and the step
+spreads by 10 e rms (69 to 116 e). The target is not met.
 
 ## Code change settling
 dref had 0.86 pF to dtop. A four-step code change pushed its charge into dtop, and din, which

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, and a second set of cases came in later. Each row
 gives the failing case, its severity, what we changed (or why nothing yet) and the run that
 now covers it. R1 to R15 follow the plan review's order, C1 to C3 are the second review's
-cases, and N1 to N6 are faults we found ourselves. Figures name their run; "full run" is
+cases, N1 to N6 are faults we found ourselves, and R16 to R25 come from the review of the first
+cut and of the plan's second revision. Figures name their run; "full run" is
 ``signoff run signoff/channel.toml`` of this revision.
 
 .. list-table::
@@ -203,3 +204,88 @@ cases, and N1 to N6 are faults we found ourselves. Figures name their run; "full
      - None yet. The search and the sweep agree at every corner in the full run, with the
        sweep's code changes in the same place as the search's.
      - calibrate bench (code_error)
+   * - R16
+     - The search sees the channel's noise. At 164 e of ENC one 3-of-4 search leaves about 80 e
+       rms of trimmed spread, while the first cut printed only the noiseless rule's 28.6 e.
+     - high
+     - Three complete searches in one train of 400 ns slots, and the rounded mean of their
+       codes (rtl/calib.sv). The spread bench runs them against each sample's own ENC with
+       seeded noise per injection. A Tcl Monte Carlo of the same search code (2000 pixels,
+       60 e raw spread, 85 e step) gives 24.6, 31.6, 37.3, 40.7 and 44.5 e at ENC 0, 50, 80,
+       100 and 120 e, so ENC must come near 100 e for 40 e. The core's ENC is now 130, 125 and
+       144 e on the schematic and 136 to 157 e on the extracted core, so the row stays open.
+     - spread bench (thr_trim_e, enc_e); tests/rtl (rounding both ways, code-7 check,
+       cycles within 256); own row enc_target
+   * - R17
+     - Slot memory: the first slot of a code stays quiet and the next three fire, so a model
+       fed from isolated injections misses the channel by 40 to 90 e.
+     - high
+     - Every code change is followed by one uncounted lead-in slot in an unbroken train, and
+       the first search step gets two more, so every counted slot follows identical
+       injections. The spread bench bisects in a steady train at the counted slot's place,
+       and the memory bench compares the first counted slot after a four-step change with the
+       fourth. On the first-cut trim this was 132 e at tt, from dref settling 2 mV late; the
+       trim's dref capacitor is gone and dref settles within 0.05 mV in 400 ns (trim bench).
+     - memory bench (own row slot_memory); spread bench (own row found_check)
+   * - R18
+     - Raw spread of 140 e rms at tt against a trim range of plus or minus 287 e, so samples
+       fall outside the range.
+     - high
+     - The trim chain is pinned at code 4, so the replica loop's offset scales only the step,
+       and the discriminator's tail and second-stage sink are longer. The threshold bench gave
+       130 e rms at tt over 40 samples on the schematic core; the pulse-level disc offset
+       (79 to 88 e) and the nb reference device dominate, so the row stays open.
+     - spread bench (own rows raw_spread and in_range)
+   * - R19
+     - The din band is not shaped, the fold source's gm is 141 uS beside the input device's
+       184 uS, and the input sees the shot noise of about 30 nA.
+     - medium
+     - Fold source 10u/8u in strong inversion (38 uS), load current halved, Ifb an exact
+       ibias/120 ratio (7.5 to 8.7 nA), sense mirror and leakage source rebalanced (4.1 nA
+       each side at tt). The noise terms are in the noise document, from one-contributor runs
+       at ff_hot.
+     - noise bench at every corner
+   * - R20
+     - The trim's replica loop has no stability figure, and an earlier version rang after a
+       ramp.
+     - medium
+     - The loop bench opens the replica loop at the trim's top and sense ports and the
+       stability figure is the worst of all six margins: 66.6 to 69.8 degrees.
+     - loop bench, stability row
+   * - R21
+     - A shaping pole slower than the feedback's decay eats the peak and raises the offset and
+       step in electrons.
+     - high
+     - No pole was added. Output capacitance (10 to 70 fF) and poles at din (100 and
+       200 kohm) were run and each cost more gain than it saved noise; they are recorded in
+       the design failures document.
+     - noise bench (gain_uv_per_e); spread bench (step_e)
+   * - R22
+     - Short slots leave a tail in the AC coupling that moves the next threshold by 37 to
+       205 e while din sits within a fraction of a millivolt of rest.
+     - high
+     - The train makes that tail the same for every counted slot (about 1.3 mV below rest at
+       400 ns after a forward edge, 76 e, in a scratch run at tt), and thresholds are measured
+       in electrons in the train, not as a millivolt check.
+     - memory bench; calibrate bench (train_mv, din before every later slot against the
+       fourth)
+   * - R23
+     - Ifb of 5 nA at ss_cold with a shaping pole fails pile-up.
+     - high
+     - Ifb is 7.5 nA at ss_cold, no pole is added, and the pile-up sweep now includes a pole
+       and prints the late hit's apparent charge.
+     - pileup row at every corner; make pileup-sweep
+   * - R24
+     - With longer shaping the leakage and feedback noise terms grow and the slow loop's own
+       noise was not counted.
+     - medium
+     - Every term, the slow loop included (7 e), is measured at ff_hot with the chosen
+       shaping in the noise document.
+     - noise bench; noise document
+   * - R25
+     - Bisecting all eight codes in slot timing costs 290 to 360 s of CPU a sample.
+     - medium
+     - One code is bisected in the train and the others follow from the tap offsets scaled by
+       the sample's gain. The spread bench prints cpu_s: about 120 s a mismatch sample and
+       280 s a corner run, which adds a bisection of the searched code.
+     - spread bench (cpu_s)

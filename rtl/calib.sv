@@ -1,6 +1,7 @@
-// A 10 ns time unit: inside ngspice the Verilog side advances in whole units, and a
-// rejected analog step may go back up to one unit without a time-reversal error.
-`timescale 10ns/1ps
+// A 10 ns time unit and precision: inside ngspice the Verilog side advances in whole
+// ticks of the precision, and a rejected analog step may go back up to one tick without
+// a time-reversal error. The logic has no delays of its own.
+`timescale 10ns/10ns
 
 // Threshold trim search for one pixel. After reset we wait for the amplifier to
 // settle, then run three complete successive-approximation searches of the 3-bit

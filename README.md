@@ -6,18 +6,20 @@ amplifier integrates it on a 5 fF MIM capacitor, and a constant-current DC feedb
 the enhanced Beer and Pastis scheme) returns the output to baseline linearly while it sources the
 detector leakage. The follower output is AC coupled into an NMOS-pair discriminator whose
 reference is trimmed by a 3-bit string of PMOS resistors. After reset, the calibration logic
-injects 1500 e through a 2 fF MIM and a compensated switch, and searches the trim code by
-successive approximation. The IP is delivered as hand-written SPICE subcircuits, SystemVerilog
-logic and ngspice benches; the hard macro layout comes later.
+injects 1500 e through a 2 fF MIM and a compensated switch, and runs three successive
+approximation searches of the trim code in one train of 400 ns slots, applying the rounded mean
+of their codes. The IP is delivered as hand-written SPICE subcircuits, SystemVerilog logic,
+ngspice benches and a Magic layout of the amplifier core, which every channel bench simulates
+extracted.
 
 ```
  vcal --[inj: switch + Cinj 2.14f]--+
-                                    |        +------------ core ------------+
- pad (200 fF det, leak) ------------+-- in --| csa: folded cascode, Cf 5f   |-- sfo --[acc: Cac + rppd]-- din --+
-                                             | fbk: constant-current return |                                   [disc]-- hit --> calib
-                                             |      + leakage integrator    |   [trim: 8 taps, Itr] -- dref ----+       |
-                                             +------------------------------+                                           |
- ibias --[bias]--> nb pb pcas ncas vfr vlk              code[2:0] <------------------------------------------------------+
+                                    |        +------- core (drawn) -------+
+ pad (200 fF det, leak) ------------+-- in --| csa: folded cascode, Cf 5f |-- sfo --[acc: Cac 1p + rppd]-- din --+
+                                             | fbk: constant-current      |                                      [disc]-- hit --> calib
+                                             |      return, leakage loop  |   [trim: 8 taps, Itr] -- dref -------+       |
+                                             +----------------------------+                                              |
+ ibias --[bias]--> nb pb pf pt pcas ncas vfr vlk        code[2:0] <--------------------------------------------------------+
  clk, rst_n, strobe --> calib.sv (d_cosim in ngspice) --> inj, code[2:0], done, range
 ```
 
@@ -83,18 +85,20 @@ make test    # Tcl and logic tests, then signoff run on every configuration in s
 
 The project needs `signoff`, the sign-off command installed on the design machines; only a run
 that ends in SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models,
-Icarus Verilog 13 (also inside ngspice through d_cosim), tclsh 8.6 with tcltest, and the IHP
-SG13G2 kit under `$PDK_ROOT`.
+Icarus Verilog 13 (also inside ngspice through d_cosim), Magic 8.3 and KLayout (for the core's
+layout and its checks), tclsh 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 | command | what it does |
 |---|---|
 | `make typ` | the whole channel at typical: reset, trim search, code sweep, test hits, power |
 | `make test` | builds the logic, runs the Tcl and logic tests, then `signoff run` on every configuration in signoff/ and prints the open list |
 | `make corners` | every bench at the three corners, side by side |
-| `make mc` | the per-code threshold bench over 40 fixed-seed mismatch samples at tt |
-| `make supply` | the per-code threshold bench at 1.08, 1.2 and 1.32 V, typical process and temperature |
+| `make mc` | the calibrate and spread benches over the same 40 fixed-seed mismatch samples at tt |
+| `make supply` | the spread bench at 1.08, 1.2 and 1.32 V, typical process and temperature |
 | `make pileup-sweep` | rewrites doc/pileup_sweep.md, the closed-form undershoot over tau_HP and return current |
-| `make core`, `make logic`, `make tot-sweep` | not built yet (open list) |
+| `make core` | draws the core, signs it off alone (signoff/core.toml), then runs `make typ` on its extraction |
+| `make layout`, `make picture` | draws the core into build/layout/core.gds; renders doc/core_layout.png with KLayout |
+| `make logic`, `make tot-sweep` | not built yet (open list) |
 
 ## Ports
 
@@ -110,47 +114,86 @@ SG13G2 kit under `$PDK_ROOT`.
 | hit | out | high while din is above dref |
 
 calib.sv has clk, rst_n (asynchronous, active low), hit and strobe in, and inj, code[2:0], done
-and range out. After reset it waits 40 cycles with code 3 applied, then runs four 12-cycle
-injection slots a step (inj rises at cycle 0 and falls at cycle 6, when the hit latch is read)
-and counts a fire when at least three slots saw a hit. The next code is applied in the last
-slot's recovery, so steps run back to back. A fourth step at code 7 runs only when the search
-ends there; range is set when it stays quiet or when the search ends at code 0. After done, each
-rising strobe runs one slot. The search takes 186 cycles, or 234 when it ends at code 7. A hit
-is counted when it arrives within about 400 ns of the inj edge (two synchroniser stages ahead
-of the read), and the threshold bench uses the same window.
+and range out. After reset it waits 40 cycles with code 3 applied, then runs one unbroken train
+of 4-cycle injection slots: inj rises at cycle 0 and falls at cycle 2, and a hit counts when it
+arrives before inj falls (it clocks its own flop, read through two synchroniser stages at the
+next slot's first edge). Every code change is followed by one uncounted lead-in slot and four
+counted ones, and the first step has two more lead-in slots, so every counted slot follows the
+same injections. A step fires when at least three counted slots saw a hit, and each search
+keeps the smallest firing code of its three steps. After three searches the rounded mean of
+their codes is applied (a sum of 10 gives 3, 11 gives 4). When the mean is 7 a step at code 7
+follows and range is set if it stays quiet; range is also set when the mean is 0. After done,
+each rising strobe runs one slot. The search takes 230 cycles from reset release, or 250 with
+the code-7 step.
+
+| cycles after release | what runs |
+|---|---|
+| 0 to 1 | reset synchroniser |
+| 2 to 41 | wait, code 3 |
+| 42 to 49 | two warm-up slots |
+| 50 to 229 | three searches of three steps, each a lead-in and four counted slots |
+| 230 to 249 | the code-7 step, only when the mean is 7 |
 
 ## How it works
 
-The input device is a 16u/0.5u NMOS at 6 uA in weak inversion, folded into a PMOS cascode with a
-cascoded NMOS load; the follower runs at 1.5 uA. In the feedback, a balanced PMOS pair compares
-sfo with vlk. Each side is a diode over its input device, so the pair takes twice the swing of a
-plain one. The vlk side feeds the input and the sfo side feeds a fast mirror that sinks the same
-current from the input, so a hit of either sign returns at the full tail current Ifb (9.6 nA at
-tt, 7.5 nA at ss_cold and 12.4 nA at ff_hot). A slow transconductor (1 nA tail, 150 fF) holds
-sfo at vlk by steering a PMOS source into the input, which sources 0 to 50 nA of leakage and
-keeps the pair balanced whatever the leakage. While rst_n is low, a second pair with a hundred
-times wider sfo side sources up to 150 nA into the input whenever sfo sits above vfr (the
-amplifier stuck high with its input low), and a quarter of its current speeds the integrator
-up once the amplifier has left the rail.
+The input device is a 16u/0.5u NMOS at 6.5 uA in weak inversion (gm 170 uS at tt). It folds into
+a 10u/8u PMOS source in strong inversion (gm 38 uS, so its noise adds little), with its own gate
+line pf, and a cascoded load of two nb units in series at 0.45 uA; the follower runs at 1.5 uA.
+In the feedback, a balanced PMOS pair compares sfo with vlk. Each side is a diode over its input
+device, so the pair takes twice the swing of a plain one. The vlk side feeds the input and the
+sfo side feeds a fast mirror that sinks the same current from the input, so a hit of either sign
+returns at the full tail current Ifb. Ifb is ibias/120 by an exact ratio of unit stacks (8.1 nA
+at tt, 7.5 nA at ss_cold, 8.7 nA at ff_hot), so ff_hot no longer pays in noise for ss_cold's
+pile-up margin. A slow transconductor holds sfo at vlk by steering a 1:1 PMOS copy into the
+input, which sources the detector leakage (0 to about 50 nA) and keeps the pair balanced. While
+rst_n is low, a second pair with a hundred times wider sfo side sources up to 150 nA into the
+input whenever the amplifier is stuck high with its input low. The noise terms are in the noise
+document: at ff_hot the return current's shot noise (87 e), the input device (77 e), the fold
+(52 e) and the leakage source (45 e) lead.
 
-The AC coupling hangs din from the divider node dtop through 278 kohm, with a 0.52 pF MIM from
-sfo, so the high-pass time constant is about 0.17 us. The trim is one chain of nineteen 1u/1u
-PMOS units at full gate drive (gates on vss, one well). A transistor loop holds the whole chain
-at the drop of a copy of ibias (85 nA) in an rppd, so one step is that drop over nineteen, a
-ratio of like devices whatever the PMOS corner and the supply. The seven step units sit in the
-middle of the chain, so the six units above and below make the replica see the taps' own gate
-drive. The same 85 nA leaves through a coarse rppd into dtop and a matched stack sinks it there.
-A decoded switch picks the tap for dref, and the switches carry no current, so the threshold
-falls with code by construction. The discriminator is a 10u/3u NMOS pair with a mirror load, a
-clamp that keeps its first stage near the trip point, a current-limited second stage and two
-inverters.
+The AC coupling hangs din from the divider node dtop through 148 kohm, with a 1 pF MIM from sfo,
+so the high-pass time constant is about 0.17 us. The trim is a chain of PMOS units at full gate
+drive pinned at tap 4: a transistor loop holds the ten units above t4 at the drop of a copy of
+ibias in an rppd, so one step is that drop over ten, a ratio of like devices whatever the PMOS
+corner and the supply, and the loop's own offset only scales the steps about the middle. The
+same reference current leaves t4 through the coarse rppd Rc into dtop, and a matched stack sinks
+it there (0.07 nA left in dtop at tt, trim bench). A decoded switch picks the tap for dref and
+carries no current, so the threshold falls with code by construction, and dref settles within
+0.06 mV 400 ns after a four-step code change. The discriminator is a 10u/3u NMOS pair with a
+mirror load, a clamp that keeps its first stage near the trip point, a current-limited second
+stage and two inverters.
 
-Thresholds are set and measured in electrons through the whole chain, never in static
-millivolts: at tt the coarse resistor puts codes 3 and 4 on either side of 1500 e.
+Thresholds are set and measured in electrons through the whole chain, in the search's own slot
+train, never in static millivolts: at tt the coarse resistor puts the point halfway between codes
+3 and 4 at 1500 e (spread bench). Within the train each slot's two edges leave a tail in the AC
+coupling (din about 1.3 mV below rest 400 ns after a forward edge, 76 e), the same for every
+counted slot, so the search and the thresholds that feed the spread figure see it alike.
+
+The spread bench (`signoff sim signoff/channel.toml spread --samples 0`, a command bench in
+scripts/spread.tcl) bisects code 3 by transient in a steady train, takes the other codes from
+the trim taps at one operating point scaled by the sample's gain, takes the sample's ENC from
+.noise, and runs the three searches against those thresholds with seeded Gaussian noise at that
+ENC on every injection. The search there is a Tcl stand-in for the model of the next revision.
+In a corner run it also bisects the whole pixel at the searched code, in a train that arrives
+there from four codes away, and prints that beside its estimate. The memory bench (the same
+script with -memory) compares the first counted slot after a four-step code change with the
+fourth.
 
 Every MOS line carries its junction areas and perimeters (as, ad, ps, pd), computed with the
-kit's own formulas for the finger count, and each block keeps its estimated wire loads in one
-group at its end.
+kit's own formulas for the finger count. Blocks that are not drawn keep their estimated wire
+loads in one group at their end.
+
+## Layout
+
+The amplifier core (csa with fbk) is one Magic cell drawn by layout/core.tcl from the kit's
+sg13_lv_nmos, sg13_lv_pmos and cap_cmim generators, with the device sizes in one table at the top
+of the script and the wires drawn by the script on hand-assigned channel tracks. `make core` draws
+it, runs `signoff run signoff/core.toml` (the kit's KLayout DRC, netgen LVS, capacitance
+extraction and the core's supply current at three corners, and a planted fault, Cf's plates
+swapped, that LVS must refuse), then `make typ` on the extraction. The layout document describes
+the floor plan and the matching.
+
+![amplifier core](doc/core_layout.png)
 
 ## Run time
 
@@ -176,8 +219,9 @@ the 20 s aimed at (open list).
 |---|---|
 | ip/ | one SPICE subcircuit a block: bias, csa, fbk, core, acc, trim, disc, inj, pixel |
 | rtl/calib.sv | the calibration logic |
+| layout/ | the Magic script that draws the core, its bench for the core's own row, the picture generator |
 | benches/ | plain ngspice decks, one a bench |
-| scripts/ | Tcl measurement scripts (meas.tcl) and command benches |
-| tests/ | tcltest tests of the scripts (tests/tcl), the logic testbench (tests/rtl), test inputs and the stuck-amplifier patch of the startup fault (tests/cases) |
-| signoff/ | the configuration, the locked limits and the open list (pending) |
-| doc/ | design review table, design failures |
+| scripts/ | Tcl measurement scripts (meas.tcl), the spread and memory command bench (spread.tcl) |
+| tests/ | tcltest tests of the scripts (tests/tcl), the logic testbench (tests/rtl), test inputs and fault patches (tests/cases) |
+| signoff/ | the configurations (channel, core), the locked limits and the open list (pending) |
+| doc/ | design review table, design failures, noise terms, layout, pile-up sweep |

@@ -342,3 +342,27 @@ pg and sd are within 1 mV of their final values before the release. The startup 
 steps by about 130 mV at the release of reset, din and dtop follow it down by 35 to 100 mV, and
 their recovery at 1.2 us sets the figure, so this case is held by the core's own start-up path
 and the acc divider's time constant, not by the trim.
+
+## Time reversal in the logic's co-simulation
+On the extracted core every calibrate run stopped with "time reversal in Icarus Shim VPI" (15
+times at tt), where the analog solver rejected a step just after an inj edge and went back 1 to
+3 ns. The Verilog side advances in ticks of its time precision, and calib.sv had 1 ps, so any
+step back was past a time it had already simulated. A 10 ns unit and precision lets the
+analog side go back by up to one tick. The logic has no delays, and the clock edges lie on that
+grid; a hit is still latched by its own edge and read at the next clock. Calibrate then ran clean
+at all three corners.
+
+## Coarse threshold on the extracted core
+The extraction lowers the gain at din from 17.6 to 14.6 uV/e for a detector pulse (noise bench,
+tt) and from 18.5 to 17.2 uV/e for an injection in the train (spread bench). With Rc at the
+schematic's 343 um the point halfway between codes 3 and 4 fell to 1368 e at tt. 396 um put it
+at 1537 e and 385 um at 1499 e (spread bench, tt), so one um of Rc moves it by about 3.2 e.
+
+## Estimate against bisection away from the bisected code
+The spread bench bisects code 3 and takes the other codes from the tap offsets divided by the
+pulse gain at din. A bisection of the whole pixel at the searched code, in a train that arrives
+there from four codes away, agrees within 9 e at code 3 (ff_hot) but differs by 41 and 53 e at
+code 5 (tt and ss_cold, spread bench corner runs, extracted core). About 11 e of that is the
+first-slot memory at code 3 (memory bench); the rest suggests that the effective gain for a
+change of dref is not the pulse's peak gain. Bisecting a second code to fit the slope would
+double the CPU of a sample and is not done yet.

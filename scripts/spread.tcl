@@ -368,9 +368,10 @@ proc spread::trial_result {columns vdd electrons counted} {
         error [format "din moves %.3f mV in the %.0f ns before the first slot" \
             [expr {$drift * 1e3}] [expr {$lead * 1e9}]]
     }
-    if {[meas::worst_max [meas::window $times $hit [expr {$counted - 20e-9}] $counted]] >= $vdd / 2.0} {
-        error "hit is high when the counted slot starts"
-    }
+    # Far above its threshold the pixel's hit can outlast a slot. The logic would then miss
+    # this slot's edge, but the bisection only needs the side of the threshold, so such a
+    # trial counts as fired.
+    set held [expr {[meas::worst_max [meas::window $times $hit [expr {$counted - 20e-9}] $counted]] >= $vdd / 2.0}]
 
     set before [meas::window $times $din [expr {$counted - 10e-9}] $counted]
     set start [lindex $before end]
@@ -379,7 +380,7 @@ proc spread::trial_result {columns vdd electrons counted} {
         error "din does not rise after the counted injection"
     }
 
-    set fired 0
+    set fired $held
     foreach t [meas::crossings $times $hit [expr {$vdd / 2.0}] rise] {
         if {$t > $counted && $t <= $stop} {
             set fired 1

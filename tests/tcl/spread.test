@@ -463,10 +463,16 @@ test trial_result-2.1 {0.25 mV of drift before the first slot fails} -body {
     spread::trial_result [meas::read_wrdata [file join $work drift.dat]] 1.2 1500 1.8e-6
 } -returnCodes error -match glob -result {din moves 0.2?? mV in the 200 ns before the first slot}
 
-test trial_result-2.2 {hit high when the counted slot starts} -body {
+test trial_result-1.6 {hit still high from the slot before counts as fired} -body {
     lassign [meas::read_wrdata [file join $cases trial_fire.dat]] t din - dref - hit
-    spread::trial_result [list $t $din $t $dref $t [lrepeat [llength $t] 1.2]] 1.2 1500 250e-9
-} -returnCodes error -result {hit is high when the counted slot starts}
+    dict get [spread::trial_result [list $t $din $t $dref $t [lrepeat [llength $t] 1.2]] 1.2 1500 250e-9] fired
+} -result 1
+
+test trial_result-1.7 {hit high well before the counted slot but low at its start does not count} -body {
+    lassign [meas::read_wrdata [file join $cases trial_fire.dat]] t din - dref - hit
+    set early [lmap time $t {expr {$time < 200e-9 ? 1.2 : 0.0}}]
+    dict get [spread::trial_result [list $t $din $t $dref $t $early] 1.2 1500 250e-9] fired
+} -result 0
 
 test trial_result-2.3 {din falls instead of rising} -body {
     lassign [meas::read_wrdata [file join $cases trial_fire.dat]] t din - dref - hit

@@ -49,8 +49,9 @@ cut and of the plan's second revision. Figures name their run; "full run" is
      - medium
      - The settling time is the later of din (1 mV) and sfo (5 mV), and each run ends with a
        2000 e injection that must fire, else the run counts as never settled.
-     - startup bench at 0 and 20 nA; the stuck_amplifier fault (a copy with the folded
-       cascode off) must make the startup row miss, and does in the full run
+     - startup bench at 0 and 20 nA (a copy with the folded cascode off gave 99 us and no
+       fire at tt, scratch run). The stuck_amplifier fault is judged on the pileup row,
+       because the startup row is open on the clean design (11.1 to 11.4 us with 20 nA)
    * - R5
      - Bisecting every code of 40 samples by transient is thousands of transients and
        overruns CI.

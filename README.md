@@ -25,52 +25,40 @@ extracted.
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet) and come from the
-`signoff run signoff/channel.toml` run that `make test` made in a clean clone of this revision,
-corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot (1.32 V, 70 C). Power at the other
-corners is printed in brackets; its limit applies at tt. Rows not met are listed in
-signoff/pending.
+The figures below come from `signoff run signoff/channel.toml` in the `make test` run of a clean
+clone of this revision, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
+(1.32 V, 70 C). The amplifier core is simulated from its extracted layout (capacitance only) and
+the other blocks from their schematics. Power at the other corners is printed in brackets, since
+its limit applies at tt. Rows marked own are the project's own targets for this revision. Every
+row not met is listed in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| trim search length (cycles) | at most 256 | 186 | 186 | 186 | met |
-| search code minus sweep code | 0 | 0 (code 3) | 0 (code 4) | 0 (code 3) | met |
+| trim search length (cycles) | at most 256 | 229 | 229 | 229 | met |
+| search code minus sweep code | 0 | 0 (code 4) | 0 (code 4) | 0 (code 2) | met |
 | 2000 e hit fires after trim | fires | fires | fires | fires | met |
 | 1000 e hit stays quiet after trim | quiet | quiet | quiet | quiet | met |
-| power after trim, clock stopped (uW) | at most 20 | 17.4 | (13.4) | (21.7) | met |
+| power after trim, clock stopped (uW) | at most 20 | 16.3 | (13.6) | (19.2) | met |
 | works at typical | 1 | 1 | | | met |
-| ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 164 | 156 | 188 | met; stretch 120 missed |
-| threshold shift 0 to 20 nA (e) | at most 200 | 4 | 0 | 34 | met |
+| ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 141 | 135 | 157 | met; stretch 120 and own 100 missed |
+| threshold shift 0 to 20 nA (e) | at most 200 | 52 | 47 | 52 | met |
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
-| phase margin, worst loop, 0 and 20 nA (deg) | at least 60 | 73.8 | 76.6 | 71.0 | met |
-| settling after a supply ramp (us) | at most 10 | 9.1 | 10.6 | 9.0 | open at ss_cold |
-| trimmed spread, model match, logic, flow | | | | | not built yet |
+| phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 67.7 | 69.6 | 66.3 | met (the trim's replica loop is the worst) |
+| settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 11.1 | 11.4 | 11.4 | missed (with 20 nA) |
+| own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 10.6 | 12.3 | 8.8 | missed at tt and ss_cold |
+| own: pixel bisected at the searched code minus the spread bench's estimate (e) | at most 20 | 41 (code 5) | 53 (code 5) | 9 (code 3) | missed at tt and ss_cold |
+| own: trim step in the slot train (e) | 75 to 95 | 80.8 | 84.9 | 76.6 | met |
+| own: current the trim leaves in dtop (nA) | at most 1 | 0.08 | 0.02 | 0.46 | met |
+| own: dref 400 ns after a four-step code change (mV) | at most 0.1 | 0.036 | 0.065 | 0.021 | met |
+SPREADROWS
+| model match, logic bench and flow | | | | | not built yet |
 
-The calibrate bench also prints the search's slot count (12 at every corner), the range flag
-(0) and the largest distance of din from its resting level just before any of the 46 slots of
-the run: 0.54 mV at tt, 1.48 mV at ss_cold and 0.71 mV at ff_hot, against 1 mV. At ss_cold the
-excess is in the first search slots, while din still settles from start-up.
-
-The per-code threshold bench (`signoff sim signoff/channel.toml threshold`, one sample a
-corner, no row yet) bisects code 3 by transient and takes the other codes from the trim taps:
-
-| corner | code 0 (e) | code 3 (e) | code 4 (e) | code 7 (e) | step (e) | gain at din (uV/e) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 1781 | 1539 | 1458 | 1210 | 81.6 | 16.5 | 33 |
-| ss_cold | 1864 | 1623 | 1542 | 1290 | 82.0 | 15.8 | 43 |
-| ff_hot | 1729 | 1483 | 1400 | 1151 | 82.5 | 16.8 | 31 |
-
-Over 40 fixed-seed mismatch samples at tt (`make mc`) the threshold halfway between codes 3
-and 4 spreads by 140 e rms (1148 to 1846 e), far above the 75 e that the architecture budgets
-before trim, so some samples end at code 0 and some at code 7, outside the trim range. The step
-spreads from 69 to 97 e. The search rule applied to each sample's noiseless thresholds leaves
-28.6 e rms (1388 to 1502 e); this is not the specification's trimmed-spread row, which needs
-the model with noise in the search. A sample took 29 to 55 s of CPU. In scratch runs of 40
-operating points the discriminator's static offset gave about 77 e rms and the trim's offset
-at code 3 about 57 e rms, so both need work in the next revision.
-
-At typical process and temperature (`make supply`) the step is 83.9, 81.6 and 79.8 e at 1.08,
-1.2 and 1.32 V, and the point between codes 3 and 4 moves from 1563 e to 1498 e and 1452 e.
+The gain at din for a detector pulse is 14.3, 13.8 and 14.6 uV/e on the extracted core (noise
+bench), against 17.6, 16.8 and 18.1 uV/e on the schematic, and ENC rises with that from 130, 125
+and 144 e. In the search's train din sits 7.2 to 8.6 mV below its rest before the counted
+slots (calibrate bench, train_tail_mv), and before every later slot it stays within 0.5, 1.1
+and 0.6 mV of its level before the fourth (train_mv). Before the first slot it is 0.24, 0.96
+and 0.31 mV from rest.
 
 ## Getting started
 

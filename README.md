@@ -45,7 +45,7 @@ row not met is listed in signoff/pending.
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
 | phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 67.7 | 69.6 | 66.3 | met (the trim's replica loop is the worst) |
 | settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 11.1 | 11.4 | 11.4 | missed (with 20 nA) |
-| own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 10.6 | 12.3 | 8.8 | missed at tt and ss_cold |
+| own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 9.4 | 14.1 | 9.4 | missed at ss_cold |
 | own: pixel bisected at the searched code minus the spread bench's estimate (e) | at most 20 | 41 (code 5) | 53 (code 5) | 9 (code 3) | missed at tt and ss_cold |
 | own: trim step in the slot train (e) | 75 to 95 | 80.8 | 84.9 | 76.6 | met |
 | own: current the trim leaves in dtop (nA) | at most 1 | 0.08 | 0.02 | 0.46 | met |
@@ -186,20 +186,22 @@ the floor plan and the matching.
 ## Run time
 
 Each bench run is one ngspice thread, and `signoff run` starts them side by side. Wall time of
-each run in the `make test` run on a clean clone, 8 cores:
+each run in a `make test` run on a clean clone, 8 cores (from the run folders' file times):
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| calibrate | 213 | 222 | 212 |
-| leakage | 192 | 205 | 166 |
-| startup | 67 | 66 | 65 |
-| noise | 70 | 53 | 53 |
-| pileup | 35 | 38 | 31 |
-| loop | 19 | 26 | 15 |
+| calibrate | 365 | 382 | 383 |
+| memory | 251 | 256 | 245 |
+| leakage | 199 | 207 | 182 |
+| spread, corner run with the found check | 187 | 177 | 178 |
+| startup | 89 | 84 | 90 |
+| trim | 68 | 69 | 64 |
+| noise | 56 | 59 | 51 |
+| loop | 32 | 40 | 29 |
+| pileup | 32 | 29 | 29 |
 
-The stuck-amplifier fault reruns the startup bench at tt on a patched copy (136 s in all), and
-the whole `make test` took 7 to 9 minutes in two runs. A threshold sample takes 31 to 43 s of CPU, above
-the 20 s aimed at (open list).
+A spread mismatch sample takes 97 to 137 s of CPU, against the 20 s the plan aimed at, and the
+40 samples are most of the spec check's 19 minutes. The whole `make test` took 20 minutes.
 
 ## Layout of the repository
 

@@ -50,8 +50,17 @@ row not met is listed in signoff/pending.
 | own: trim step in the slot train (e) | 75 to 95 | 80.8 | 84.9 | 76.6 | met |
 | own: current the trim leaves in dtop (nA) | at most 1 | 0.08 | 0.02 | 0.46 | met |
 | own: dref 400 ns after a four-step code change (mV) | at most 0.1 | 0.036 | 0.065 | 0.021 | met |
-SPREADROWS
+| own: raw spread, code 3 to 4 midpoint, 40 samples (e rms) | at most 75 | 404 (34 of 40) | | | missed |
+| own: samples out of the trim range | 0 | 14 of 34 | | | missed |
+| trimmed spread, Tcl stand-in of the search (e rms) | at most 40 | 216 (34 of 40) | | | missed |
 | model match, logic bench and flow | | | | | not built yet |
+
+In the 40-sample spread run, 6 samples fired at every trial down to 500 e and gave no
+figure, so the spread lines count the other 34. Over them the gain at din spreads from 12.5 to
+42 uV/e and the step from 30 to 113 e, so the bench's gain estimate fails on samples whose
+threshold sits near din's baseline. The trim worker's earlier run with isolated injections on the
+schematic core gave 130 e rms. Why the extracted core's samples spread so much more is not traced
+yet.
 
 The gain at din for a detector pulse is 14.3, 13.8 and 14.6 uV/e on the extracted core (noise
 bench), against 17.6, 16.8 and 18.1 uV/e on the schematic, and ENC rises with that from 130, 125

@@ -210,7 +210,7 @@ each run in a `make test` run on a clean clone, 8 cores (from the run folders' f
 | pileup | 32 | 29 | 29 |
 
 A spread mismatch sample takes 97 to 137 s of CPU, against the 20 s the plan aimed at, and the
-40 samples are most of the spec check's 19 minutes. The whole `make test` took 20 minutes.
+40 samples are most of the spec check's 19 minutes. The whole `make test` took 20 to 23 minutes in two clean-clone runs.
 
 ## Layout of the repository
 

@@ -58,7 +58,7 @@ row not met is listed in signoff/pending.
 In the 40-sample spread run, 6 samples fired at every trial down to 500 e and gave no
 figure, so the spread lines count the other 34. Over them the gain at din spreads from 12.5 to
 42 uV/e and the step from 30 to 113 e, so the bench's gain estimate fails on samples whose
-threshold sits near din's baseline. The trim worker's earlier run with isolated injections on the
+threshold sits near din's baseline. An earlier run of the threshold bench with isolated injections on the
 schematic core gave 130 e rms. Why the extracted core's samples spread so much more is not traced
 yet.
 

@@ -245,13 +245,12 @@ proc spread::search_deck {setup options jobs {noise 1}} {
         set name [job_name $job]
         set counted [counted_time $job]
         set stop [format %.6g [expr {$counted + $inj_high}]]
-        lappend lines "alterparam from2=[lindex [code_bits [dict get $job from]] 0]" \
-            "alterparam from1=[lindex [code_bits [dict get $job from]] 1]" \
-            "alterparam from0=[lindex [code_bits [dict get $job from]] 2]" \
-            "alterparam to2=[lindex [code_bits [dict get $job code]] 0]" \
-            "alterparam to1=[lindex [code_bits [dict get $job code]] 1]" \
-            "alterparam to0=[lindex [code_bits [dict get $job code]] 2]" \
-            "reset" \
+        foreach end {from to} code [list [dict get $job from] [dict get $job code]] {
+            foreach bit {2 1 0} level [code_bits $code] {
+                lappend lines "alterparam $end$bit=$level"
+            }
+        }
+        lappend lines "reset" \
             "set low = [dict get $options low]" \
             "set high = [dict get $options high]" \
             "set step = 0" \
@@ -649,11 +648,12 @@ proc spread::main {arguments} {
         report thr_c$other $threshold
     }
 
-    # untrimmed: halfway between codes 3 and 4, the middle of the trim range
     set enc [expr {$noise_uv * 1e-6 / $gain}]
     lassign [search $estimates 0.0 [dict get $setup seed]] quiet_code
     lassign [search $estimates $enc [dict get $setup seed]] trim_code range codes
     set out_of_range [expr {[lindex $estimates 0] < $search_charge || [lindex $estimates 7] > $search_charge}]
+
+    # untrimmed: halfway between codes 3 and 4, the middle of the trim range
     report thr_raw_e [expr {([lindex $estimates 3] + [lindex $estimates 4]) / 2.0}]
     report thr_trim_e [lindex $estimates $trim_code]
     report trim_code $trim_code 0

@@ -393,6 +393,15 @@ foreach item $pins {
     if {![info exists span($net)]} {error "net $net has no track"}
     lappend span($net) $x
 }
+
+# A port that no device reaches still gets a stub past the last pin, so the cell keeps its
+# port list and its extraction stays pin-compatible with the pixel.
+lassign [extent [lmap item $pins {lindex $item 1}]] - last
+foreach net $ports {
+    if {[info exists span($net)] && [llength $span($net)] == 0} {
+        set span($net) [list [expr {$last + 1.0}] [expr {$last + 2.0}]]
+    }
+}
 foreach entry $tracks {
     set end -1e9
     foreach net [lsort -command {apply {{a b} {

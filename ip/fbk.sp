@@ -20,10 +20,12 @@ xmrd rs rs cs cs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmret in vlk rs rs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * sense mirror
-* At ff_hot the diode sits at only 40 mV, so its drain voltage sets the copy: a 0.5u length
-* returned 1.4 times the sense current there, 0.2u gives 1.11 (0.97 at ss_cold).
-xmdiode na na vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmsink in na vss vss sg13_lv_nmos w=0.15u l=0.2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 0.3u/4u for matching. The minimum devices it replaces had 32 mV of offset (one sigma) between
+* them, which in weak inversion moves the copy by a factor of 2.5 either way, and they set most
+* of the threshold spread in the slot train; these have 5 mV. The diode sits at 59 mV at ff_hot,
+* short of saturation, so the copy runs a little above the sense current there.
+xmdiode na na vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsink in na vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * leakage integrator
 * The tail is small (1.4 nA at tt), so a 20000 e hit, which drives the pair hard for 0.3 us,

@@ -94,7 +94,7 @@ xpr ref pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * into dtop, so Rc alone sets the coarse offset: 1 um of it moves the threshold by about
 * 3.2 e at tt on the extracted core, whose gain at din is lower than the schematic's.
 xrref ref t4 vss rppd w=0.5u l=313u
-xrc t4 dtop vss rppd w=0.5u l=385u
+xrc t4 dtop vss rppd w=0.5u l=329u
 
 * sink of Iref at dtop, a copy of the reference stack
 xsink1_1 dtop nb dk1_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

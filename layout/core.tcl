@@ -16,10 +16,10 @@ set devices {
     xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
     xmin     nmos   16    0.5   4   n   x     in     vss   vss
     xcf      cmim   1.78  1.78  1   n   out   in     -     -
-    dn1      nmos   0.15  0.2   1   n   vss   vss    vss   vss
-    xmsink   nmos   0.15  0.2   1   n   in    na     vss   vss
-    xmdiode  nmos   0.15  0.2   1   n   na    na     vss   vss
-    dn2      nmos   0.15  0.2   1   n   vss   vss    vss   vss
+    dn1      nmos   0.3   4     1   n   vss   vss    vss   vss
+    xmsink   nmos   0.3   4     1   n   in    na     vss   vss
+    xmdiode  nmos   0.3   4     1   n   na    na     vss   vss
+    dn2      nmos   0.3   4     1   n   vss   vss    vss   vss
     xmsf     nmos   4     0.5   1   n   vdd   out    sfo   vss
     xmsfb    nmos   3     2     1   n   sfo   nb     vss   vss
     xcz      cmim   10    10    1   n   z     vss    -     -

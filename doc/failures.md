@@ -366,3 +366,36 @@ code 5 (tt and ss_cold, spread bench corner runs, extracted core). About 11 e of
 first-slot memory at code 3 (memory bench); the rest suggests that the effective gain for a
 change of dref is not the pulse's peak gain. Bisecting a second code to fit the slope would
 double the CPU of a sample and is not done yet.
+
+## Threshold spread from the sense mirror
+Over 40 samples the spread bench gave 404 e rms on the extracted core (34 samples, 6 fired at
+every trial down to 500 e), three times the 130 e that the threshold bench had shown on the
+schematic. The static offsets were not the cause: the tap offset at code 3 varied by only
+0.6 mV over the first 8 samples (spread bench, tt). In the slot train, din minus dref at the
+counted slot's peak for a 1500 e train varied from -1.4 to 42 mV over those samples. With the
+mismatch of the core's devices switched off (scratch copies of the extracted netlist with
+mm_ok=0, same seeds), it varied from 1.6 to 3.4 mV. Turning the mismatch back on one group at a
+time showed the sense mirror alone (xmdiode and xmsink, 0.15u/0.2u) to give -0.5 to 11.6 mV over
+4 samples, while the feedback pair, its tail, the leakage integrator and the amplifier each gave
+less than 1 mV of spread. A pair of minimum devices has 32 mV of offset (one sigma), so in weak
+inversion the copy moves by a factor of 2.5 either way, and the pulse's return for one sign
+changes with it. Devices of 0.4u/5u cut that spread to -1.0 to 0.6 mV over 8 samples, but took
+the feedback loop's margin at ff_hot with 20 nA to 58 degrees (loop bench, schematic), so the
+mirror is now 0.3u/4u (5 mV of offset, 62.6 degrees). The mid-range threshold then rose by about
+180 e at tt, and Rc went from 385 to 329 um to centre it again.
+
+## Feedback loop margin on the drawn core
+The loop bench opens the dc feedback loop inside the core, so it runs csa and fbk as schematics,
+which carried no wiring. The extraction puts 8 to 33 fF on the loop's internal nodes (cs 33 fF,
+na 13 fF, ss 10 fF, rs 7.8 fF), against a Cf of 5.7 fF. These nodes run at a few nA, so their
+poles fall near the loop's 1.3 MHz crossover. With the extraction's capacitances as wire
+estimates in csa and fbk, the feedback loop's margin is 36.9, 39.7 and 38.0 degrees at tt,
+ss_cold and ff_hot with 20 nA (loop bench). With the earlier minimum mirror it is 48.9, 52.8 and
+45.7 degrees. On the extracted core, the closed-loop transimpedance from the input to sfo peaks
+by 4.3 dB at 1.26 MHz at tt, where the schematic without wiring is flat to 0.1 dB (scratch ac run
+of the spread bench's deck). Lumping single groups at ff_hot with 20 nA took the margin from 62.6
+to 49.3 degrees for cs, to 54.5 for na, to 57.1 for ss and rs, and to 59.3 for the amplifier's
+out and x. Because the node poles and the crossover both scale with the pair's current in weak
+inversion, more Ifb does not help. A pair that runs at a multiple of the return current, scaled
+down into the input, would move the crossover away from the node poles. That changes the
+architecture, so it must be reviewed first, and it is not built. The stability row stays open.

@@ -138,8 +138,11 @@ a 10u/8u PMOS source in strong inversion (gm 38 uS, so its noise adds little), w
 line pf, and a cascoded load of two nb units in series at 0.45 uA; the follower runs at 1.5 uA.
 In the feedback, a balanced PMOS pair compares sfo with vlk. Each side is a diode over its input
 device, so the pair takes twice the swing of a plain one. The vlk side feeds the input and the
-sfo side feeds a fast mirror that sinks the same current from the input, so a hit of either sign
-returns at the full tail current Ifb. Ifb is ibias/120 by an exact ratio of unit stacks (8.1 nA
+sfo side feeds a 0.3u/4u mirror that sinks the same current from the input. A hit that switches
+the pair over returns at the full tail current Ifb, so its time over threshold grows linearly
+with charge. A 1500 e injection moves sfo by only about 35 mV, inside the pair's linear range,
+and returns more slowly. The mirror is long for matching, since a pair of minimum devices there
+set most of the threshold spread. Ifb is ibias/120 by an exact ratio of unit stacks (8.1 nA
 at tt, 7.5 nA at ss_cold, 8.7 nA at ff_hot), so ff_hot no longer pays in noise for ss_cold's
 pile-up margin. A slow transconductor holds sfo at vlk by steering a 1:1 PMOS copy into the
 input, which sources the detector leakage (0 to about 50 nA) and keeps the pair balanced. While
@@ -177,8 +180,9 @@ script with -memory) compares the first counted slot after a four-step code chan
 fourth.
 
 Every MOS line carries its junction areas and perimeters (as, ad, ps, pd), computed with the
-kit's own formulas for the finger count. Blocks that are not drawn keep their estimated wire
-loads in one group at their end.
+kit's own formulas for the finger count. Every block keeps its estimated wire loads in one group
+at its end. For csa and fbk these are the capacitances of the core's extraction, which the loop
+bench needs because it opens the feedback loop inside the drawn core.
 
 ## Layout
 

@@ -4,13 +4,16 @@ export TMPDIR ?= /tmp
 
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := signoff/channel.toml
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ff_hot_low,ss_hot_high,ff_cold_high,ff_hot_rc_wcs,ss_cold_rc_bcs
+CROSSING_BENCHES := loop startup trim noise leakage pileup
 BENCHES := calibrate noise leakage pileup loop startup spread memory
 VVP := build/rtl/calib.vvp
 LAYOUT := build/layout/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout typ corners mc supply test test-tcl test-rtl signoff pileup-sweep core picture logic tot-sweep clean
+.PHONY: all rtl layout typ corners crossings mc supply test test-tcl test-rtl signoff pileup-sweep core picture logic tot-sweep clean
 
 all: rtl layout
 
@@ -36,6 +39,10 @@ typ: rtl layout
 # every bench over the three corners, and the mismatch samples at typical
 corners: rtl layout
 	signoff sim $(CHANNEL) $(BENCHES) -j $(JOBS)
+
+# each block's shortest bench at the corners that the three sign-off corners leave out
+crossings: rtl layout
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 
 # The whole channel and the spread bench over the same 40 fixed-seed samples, so each sample's
 # search code can be set beside its sweep code and the spread bench's noiseless code.

@@ -366,3 +366,34 @@ code 5 (tt and ss_cold, spread bench corner runs, extracted core). About 11 e of
 first-slot memory at code 3 (memory bench); the rest suggests that the effective gain for a
 change of dref is not the pulse's peak gain. Bisecting a second code to fit the slope would
 double the CPU of a sample and is not done yet.
+
+## Crossings: coarse threshold with the passives against the transistors
+At ff_hot_rc_wcs (ff, 1.32 V, 70 C, rppd and MIM wcs) the startup bench's closing 2000 e
+injection at code 3 stays quiet with 0 and 20 nA, so the run counts as never settled (99 us),
+although din and sfo settle in 11.6 and 9.6 us as at the other corners. The leakage bench puts
+the isolated code-0 threshold there at 2504 e and at ss_cold_rc_bcs (ss, 1.08 V, 0 C, bcs) at
+1696 e, against 2023 to 2087 e at the three sign-off corners. The trim bench shows why: dref at
+code 3 sits 22.5 and 14.1 mV above dtop at those two crossings, against 17.2 to 18.4 mV at the
+sign-off corners. The reference current is copied by narrow nmos units that run 13 % low at ss
+and 14 % high at ff, which cancels the rppd corner only as the sign-off corners pair them. At
+the crossings the two add, and the MIM corner adds its 10 % through Cf. The calibrate bench at
+ff_hot_rc_wcs still works (search and sweep at code 6, 2000 e fires, 1000 e quiet), but with
+one code of reach left. Proposed fix in the trim: copy the reference with units of exact ratio,
+so that only the rppd and MIM spread is left, and cover that with the trim range or take the
+reference from a voltage over an rppd. Open.
+
+## Crossings: loop bench at ff_cold_high
+At ff_cold_high (ff, 1.32 V, 0 C) the loop bench's post script stops with "return ratio is not a
+negative-feedback one at the lowest frequency", so the stability row has no figure. The feedback
+loop at 20 nA falls at 40 dB a decade below 10 kHz and its phase at 1 kHz is -186 degrees, while
+at the other corners it stays between -128 and -175 degrees. The trim's replica loop rises from
+|T| = 14 to a peak of 101 near 40 kHz with its phase turning up by 180 degrees, a pole pair in
+the right half plane of the opened loop, and the script unwraps through it to 421.8 degrees for
+pm_tr_0. Read from 10 kHz and 100 kHz in a scratch copy of the script, the margins are 75.1 and
+61.8 degrees. A scratch copy of the run with the gates of the replica amplifier's tail held at
+ac ground (dc unchanged) moves the pair into the left half plane and gives 74.8 degrees, so the
+pair comes from the inner loop pg, sd, tail, pg, in which the tail follows the chain's current.
+The trim bench settles within 0.034 mV at the same corner, so the closed loop is stable.
+Proposed fixes: filter the tail's copy of Itr below the loop's crossover (trim), and let the
+loop script read a phase that starts past -180 degrees or turns through a right-half-plane pair
+(scripts). Open.

@@ -5,7 +5,8 @@ The channel is signed off at tt, ss_cold (ss, 1.08 V, 0 C, rppd and MIM wcs) and
 together, so we also run each block's shortest bench at the corners they leave out. The corners
 are in benches/crossings.toml, which includes the channel configuration and adds five corners.
 It lies outside signoff/ so that CI does not run it. `make crossings` runs all of them side by
-side (30 runs, about an hour of CPU in all), into build/crossings.
+side (30 runs, about an hour of CPU in all), into build/crossings. It exits non-zero while a
+row misses at any of these corners, as the startup row does today.
 
 | corner | devices | vdd (V) | temp (C) | rppd, MIM |
 |---|---|---|---|---|

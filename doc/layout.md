@@ -43,8 +43,8 @@ on TopMetal1 to a TopVia1 beside the capacitor, and both are brought down to met
 | leakage source | xmleak is placed beside its mirror diode xmpd |
 
 The halves are parallel devices that LVS merges back into the schematic's 2u/4u devices. The
-sense mirror is not common-centroid: each of its devices is one 0.15 um finger, which cannot
-be split in width, so it needs two units a device in its schematic first. The feedback pair's
+sense mirror is not common-centroid: each of its devices is one 0.3u/4u finger, so splitting
+it needs two units a device in its schematic first. The feedback pair's
 0.5 um devices were kept whole, because halves of 0.25 um would simulate differently from the
 schematic's balanced pair.
 

@@ -10,9 +10,13 @@ series at 0.45 uA, which halves its noise current against one unit.
 
 The feedback's tail is ibias/120 (8 nA): five reference units in series give ibias/5 into four
 pmos units in parallel (line pt), and the tail is six such units in series. The pair is the
-first cut's balanced pair. Its sense mirror has 0.15u/0.2u gates, because at ff_hot an lv
-nmos at 4 nA sits at only 20 to 60 mV and a longer gate copied 1.4 times the sense current
-there. The leakage source is a 1:1 pmos copy of a 0.15u/20u nmos on the integrator output z,
+first cut's balanced pair. Its sense mirror had 0.15u/0.2u gates when the tables below were
+made, because at ff_hot an lv nmos at 4 nA sits at only 20 to 60 mV and a longer gate copied
+1.4 times the sense current there. Those gates later turned out to set most of the threshold
+spread, and the mirror is now 0.3u/4u. With it the sink carries 4.23, 3.93 and 5.43 nA and the
+leakage source 1.19, 1.16 and 2.19 nA at tt, ss_cold and ff_hot with 1 nA of detector leakage
+(operating point of the loop bench's circuit, scratch run), so at ff_hot the source carries
+1.2 nA beyond the leakage instead of 0.96 nA. The leakage source is a 1:1 pmos copy of a 0.15u/20u nmos on the integrator output z,
 so with 1 nA of detector leakage it carries about 1 nA at tt and ss_cold.
 
 The coupling capacitor is 1 pF with a 148 kohm feed (tau_HP about 0.17 us, as before), which

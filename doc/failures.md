@@ -396,9 +396,14 @@ by 4.3 dB at 1.26 MHz at tt, where the schematic without wiring is flat to 0.1 d
 of the spread bench's deck). Lumping single groups at ff_hot with 20 nA took the margin from 62.6
 to 49.3 degrees for cs, to 54.5 for na, to 57.1 for ss and rs, and to 59.3 for the amplifier's
 out and x. Because the node poles and the crossover both scale with the pair's current in weak
-inversion, more Ifb does not help. A pair that runs at a multiple of the return current, scaled
-down into the input, would move the crossover away from the node poles. That changes the
-architecture, so it must be reviewed first, and it is not built. The stability row stays open.
+inversion, more Ifb does not help. A scratch variant ran the pair at twice the tail current and
+dumped half of each side's current to vss, so the input saw the same gm and the same return
+current. It gave 38.4 and 41.6 degrees at ff_hot and ss_cold (loop bench with the estimates),
+against 38.0 and 39.7, because only ss, rs and cs got faster while the mirror's node na, which
+still carries the same current, and the crossover stayed where they were (1.1 to 1.3 MHz). A
+fix has to lower the input's gm for the same large-signal return, or give na and cs their own
+current, and either changes the feedback's architecture, so it must be reviewed first. Neither
+is built, and the stability row stays open.
 
 ## Crossings: coarse threshold with the passives against the transistors
 At ff_hot_rc_wcs (ff, 1.32 V, 70 C, rppd and MIM wcs) the startup bench's closing 2000 e

@@ -400,10 +400,16 @@ inversion, more Ifb does not help. A scratch variant ran the pair at twice the t
 dumped half of each side's current to vss, so the input saw the same gm and the same return
 current. It gave 38.4 and 41.6 degrees at ff_hot and ss_cold (loop bench with the estimates),
 against 38.0 and 39.7, because only ss, rs and cs got faster while the mirror's node na, which
-still carries the same current, and the crossover stayed where they were (1.1 to 1.3 MHz). A
-fix has to lower the input's gm for the same large-signal return, or give na and cs their own
-current, and either changes the feedback's architecture, so it must be reviewed first. Neither
-is built, and the stability row stays open.
+still carries the same current, and the crossover stayed where they were (1.1 to 1.3 MHz). Two
+more scratch variants gave the mirror its share. With twice the tail current, half the return
+side dumped and the whole sense current into a 2:1 mirror (two diode units, one sink), the margin
+was 47.5 and 50.4 degrees. With four times the tail current (six 2u/2u units in series), three
+quarters of the return side dumped and a 4:1 mirror (1.2u/4u diode, 0.3u/4u sink), it was 63.9
+degrees at ss_cold but 43.1 at ff_hot, where the crossover rose from 1.3 to 1.7 MHz, which is not
+traced yet. So the input's gm has to stay put while the internal nodes get more current, and at
+ff_hot something else moves the crossover. These variants change the feedback's architecture, so
+the next one must be reviewed before it is built and drawn. None is built, and the stability row
+stays open.
 
 ## Crossings: coarse threshold with the passives against the transistors
 At ff_hot_rc_wcs (ff, 1.32 V, 70 C, rppd and MIM wcs) the startup bench's closing 2000 e

@@ -28,46 +28,62 @@ extracted.
 The figures below come from `signoff run signoff/channel.toml` in the `make test` run of a clean
 clone of this revision, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
 (1.32 V, 70 C). The amplifier core is simulated from its extracted layout (capacitance only) and
-the other blocks from their schematics. Power at the other corners is printed in brackets, since
-its limit applies at tt. Rows marked own are the project's own targets for this revision. Every
-row not met is listed in signoff/pending.
+the other blocks from their schematics. The loop bench is the exception: it opens the feedback
+loop inside the core, so it runs csa and fbk as schematics with the extraction's capacitances as
+wire estimates. Power at the other corners is printed in brackets, since its limit applies at
+tt. Rows marked own are the project's own targets for this revision. Every row not met is listed
+in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | trim search length (cycles) | at most 256 | 229 | 229 | 229 | met |
-| search code minus sweep code | 0 | 0 (code 4) | 0 (code 4) | 0 (code 2) | met |
+| search code minus sweep code | 0 | 0 (code 3) | 0 (code 3) | 0 (code 2) | met |
 | 2000 e hit fires after trim | fires | fires | fires | fires | met |
 | 1000 e hit stays quiet after trim | quiet | quiet | quiet | quiet | met |
 | power after trim, clock stopped (uW) | at most 20 | 16.3 | (13.6) | (19.2) | met |
 | works at typical | 1 | 1 | | | met |
-| ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 141 | 135 | 157 | met; stretch 120 and own 100 missed |
-| threshold shift 0 to 20 nA (e) | at most 200 | 52 | 47 | 52 | met |
+| ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 145 | 140 | 162 | met; stretch 120 and own 100 missed |
+| threshold shift 0 to 20 nA (e) | at most 200 | 38.7 | 38.7 | 38.7 | met |
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
-| phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 67.7 | 69.6 | 66.3 | met (the trim's replica loop is the worst) |
-| settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 11.1 | 11.4 | 11.4 | missed (with 20 nA) |
-| own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 9.4 | 14.1 | 9.4 | missed at ss_cold |
-| own: pixel bisected at the searched code minus the spread bench's estimate (e) | at most 20 | 41 (code 5) | 53 (code 5) | 9 (code 3) | missed at tt and ss_cold |
-| own: trim step in the slot train (e) | 75 to 95 | 80.8 | 84.9 | 76.6 | met |
-| own: current the trim leaves in dtop (nA) | at most 1 | 0.08 | 0.02 | 0.46 | met |
-| own: dref 400 ns after a four-step code change (mV) | at most 0.1 | 0.036 | 0.065 | 0.021 | met |
-| own: raw spread, code 3 to 4 midpoint, 40 samples (e rms) | at most 75 | 404 (34 of 40) | | | missed |
-| own: samples out of the trim range | 0 | 14 of 34 | | | missed |
-| trimmed spread, Tcl stand-in of the search (e rms) | at most 40 | 216 (34 of 40) | | | missed |
+| phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 36.9 | 39.7 | 38.0 | missed (the dc feedback loop with the layout's capacitances) |
+| settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 11.1 | 11.3 | 11.2 | missed (with 20 nA) |
+| own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 0.0 | 9.4 | 0.0 | met |
+| own: pixel bisected at the searched code minus the spread bench's estimate (e) | at most 20 | 21.9 (code 4) | 78.1 (code 5) | 15.6 (code 3) | missed at tt and ss_cold |
+| own: trim step in the slot train (e) | 75 to 95 | 81.9 | 85.2 | 78.9 | met |
+| own: current the trim leaves in dtop (nA) | at most 1 | 0.06 | 0.01 | 0.45 | met |
+| own: dref 400 ns after a four-step code change (mV) | at most 0.1 | 0.028 | 0.053 | 0.027 | met |
+| own: raw spread, code 3 to 4 midpoint, 40 samples (e rms) | at most 75 | 120.7 | | | missed |
+| own: samples out of the trim range | 0 | 1 of 40 | | | missed |
+| trimmed spread, Tcl stand-in of the search (e rms) | at most 40 | 45.1 | | | missed |
 | model match, logic bench and flow | | | | | not built yet |
 
-In the 40-sample spread run, 6 samples fired at every trial down to 500 e and gave no
-figure, so the spread lines count the other 34. Over them the gain at din spreads from 12.5 to
-42 uV/e and the step from 30 to 113 e, so the bench's gain estimate fails on samples whose
-threshold sits near din's baseline. An earlier run of the threshold bench with isolated injections on the
-schematic core gave 130 e rms. Why the extracted core's samples spread so much more is not traced
-yet.
+The memory bench bisects to 4.7 e, so its 0.0 at tt and ff_hot means that the two slots gave
+the same threshold to within that step.
 
-The gain at din for a detector pulse is 14.3, 13.8 and 14.6 uV/e on the extracted core (noise
-bench), against 17.6, 16.8 and 18.1 uV/e on the schematic, and ENC rises with that from 130, 125
-and 144 e. In the search's train din sits 7.2 to 8.6 mV below its rest before the counted
-slots (calibrate bench, train_tail_mv), and before every later slot it stays within 0.5, 1.1
-and 0.6 mV of its level before the fourth (train_mv). Before the first slot it is 0.24, 0.96
-and 0.31 mV from rest.
+The raw spread was 404 e rms in the revision before, with 6 samples firing at every trial. Runs
+with mismatch on one group of the core's devices at a time traced most of it to the sense mirror
+of the feedback, a pair of minimum devices in weak inversion whose copy moved by a factor of 2.5
+either way (design failures document). At 0.3u/4u the spread is 120.7 e and every sample gives a
+figure. The mismatch run (`make mc`, the mismatch run document) repeats the whole channel over the
+same 40 samples: the search's code equals the sweep's in 34 of them, and the spread bench's
+noiseless code is higher than the sweep's in 20, so the bench's estimate of codes away from the
+bisected one runs high.
+
+Drawing the core cost the feedback loop its margin. The layout puts 8 to 33 fF on the loop's
+internal nodes (the pair's common source and wells, the mirror node), against a Cf of 5.7 fF, and
+at a few nA their poles sit at the loop's 1.2 MHz crossover. On the extracted core the
+transimpedance from the input to sfo peaks by 4.3 dB at 1.26 MHz at tt, where the schematic
+without wiring is flat. Three scratch attempts, which run the pair at a multiple of the return
+current, reached 47.5 and 43.1 degrees at ff_hot (design failures document). The fix changes the
+feedback's architecture and is to be reviewed before it is built.
+
+The gain at din for a detector pulse is 14.4, 13.8 and 14.7 uV/e on the extracted core (noise
+bench), against 17.6, 16.8 and 18.1 uV/e on the schematic in the revision before. In the
+search's train din sits 9.5, 9.5 and 10.7 mV below its rest before the counted slots (calibrate
+bench, train_tail_mv), but dref follows it through dtop, and din minus dref sits about 5.7 mV
+below its rest at a code-3 trial at tt (spread bench's train). Before every later slot din stays
+within 0.9, 0.5 and 0.8 mV of its level before the fourth (train_mv), and before the first slot it
+is 0.37, 0.99 and 0.19 mV from rest.
 
 ## Getting started
 
@@ -90,7 +106,8 @@ layout and its checks), tclsh 8.6 with tcltest, and the IHP SG13G2 kit under `$P
 | `make typ` | the whole channel at typical: reset, trim search, code sweep, test hits, power |
 | `make test` | builds the logic, runs the Tcl and logic tests, then `signoff run` on every configuration in signoff/ and prints the open list |
 | `make corners` | every bench at the three corners, side by side |
-| `make mc` | the calibrate and spread benches over the same 40 fixed-seed mismatch samples at tt |
+| `make mc` | the calibrate and spread benches over the same 40 fixed-seed mismatch samples at tt (benches/mc.toml), then `make mc-table` writes the mismatch run document |
+| `make crossings` | each block's shortest bench at the five crossing corners (benches/crossings.toml), outside `make test` |
 | `make supply` | the spread bench at 1.08, 1.2 and 1.32 V, typical process and temperature |
 | `make pileup-sweep` | rewrites doc/pileup_sweep.md, the closed-form undershoot over tau_HP and return current |
 | `make core` | draws the core, signs it off alone (signoff/core.toml), then runs `make typ` on its extraction |
@@ -165,9 +182,10 @@ stage and two inverters.
 
 Thresholds are set and measured in electrons through the whole chain, in the search's own slot
 train, never in static millivolts: at tt the coarse resistor puts the point halfway between codes
-3 and 4 at 1500 e (spread bench). Within the train each slot's two edges leave a tail in the AC
-coupling (din about 1.3 mV below rest 400 ns after a forward edge, 76 e), the same for every
-counted slot, so the search and the thresholds that feed the spread figure see it alike.
+3 and 4 at 1500 e (spread bench). Within the train a slot's pulses have not returned by the
+next edge, so din minus dref sits a few mV below its rest at every counted slot. That offset is
+the same for every counted slot, so the search and the thresholds that feed the spread figure
+see it alike, but a threshold for an isolated hit differs from the one in the train.
 
 The spread bench (`signoff sim signoff/channel.toml spread --samples 0`, a command bench in
 scripts/spread.tcl) bisects code 3 by transient in a steady train, takes the other codes from
@@ -203,18 +221,20 @@ each run in a `make test` run on a clean clone, 8 cores (from the run folders' f
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| calibrate | 365 | 382 | 383 |
-| memory | 251 | 256 | 245 |
-| leakage | 199 | 207 | 182 |
-| spread, corner run with the found check | 187 | 177 | 178 |
-| startup | 89 | 84 | 90 |
-| trim | 68 | 69 | 64 |
-| noise | 56 | 59 | 51 |
-| loop | 32 | 40 | 29 |
-| pileup | 32 | 29 | 29 |
+| calibrate | 329 | 320 | 364 |
+| memory | 321 | 330 | 319 |
+| spread, corner run with the found check | 224 | 235 | 267 |
+| leakage | 187 | 204 | 180 |
+| startup | 85 | 81 | 86 |
+| trim | 70 | 74 | 86 |
+| noise | 47 | 50 | 49 |
+| loop | 32 | 35 | 28 |
+| pileup | 27 | 26 | 26 |
 
-A spread mismatch sample takes 97 to 137 s of CPU, against the 20 s the plan aimed at, and the
-40 samples are most of the spec check's 19 minutes. The whole `make test` took 20 to 23 minutes in two clean-clone runs.
+A spread mismatch sample takes 118 to 179 s of CPU in that run (137 to 217 s in the mismatch
+run, which shared the machine with other work), against the 20 s the plan aimed at, and the 40
+samples are most of the spec check's 23 minutes. The whole `make test` took 24 minutes.
+`make mc` takes about 70 minutes on 6 cores.
 
 ## Layout of the repository
 
@@ -223,8 +243,8 @@ A spread mismatch sample takes 97 to 137 s of CPU, against the 20 s the plan aim
 | ip/ | one SPICE subcircuit a block: bias, csa, fbk, core, acc, trim, disc, inj, pixel |
 | rtl/calib.sv | the calibration logic |
 | layout/ | the Magic script that draws the core, its bench for the core's own row, the picture generator |
-| benches/ | plain ngspice decks, one a bench |
-| scripts/ | Tcl measurement scripts (meas.tcl), the spread and memory command bench (spread.tcl) |
+| benches/ | plain ngspice decks, one a bench, and the configurations of the crossings and the mismatch run, which CI does not run |
+| scripts/ | Tcl measurement scripts (meas.tcl), the spread and memory command bench (spread.tcl), the mismatch run's table (mc_table.tcl) |
 | tests/ | tcltest tests of the scripts (tests/tcl), the logic testbench (tests/rtl), test inputs and fault patches (tests/cases) |
 | signoff/ | the configurations (channel, core), the locked limits and the open list (pending) |
-| doc/ | design review table, design failures, noise terms, layout, pile-up sweep |
+| doc/ | design review table, design failures, noise terms, layout, pile-up sweep, crossings, mismatch run |

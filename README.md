@@ -181,12 +181,12 @@ mirror load, a clamp that keeps its first stage near the trip point, a current-l
 stage and two inverters.
 
 Thresholds are set and measured in electrons through the whole chain, in the search's own slot
-train, never in static millivolts: at tt the coarse resistor puts the point halfway between codes
-3 and 4 at 1468 e (spread bench, tt), and the mean over the 40 mismatch samples is 1469 e.
-Within the train a slot's pulses have not returned by the
-next edge, so din minus dref sits a few mV below its rest at every counted slot. That offset is
-the same for every counted slot, so the search and the thresholds that feed the spread figure
-see it alike, but a threshold for an isolated hit differs from the one in the train.
+train, never in static millivolts: at tt the coarse resistor puts the point halfway between
+codes 3 and 4 at 1468 e (spread bench, tt), and the mean over the 40 mismatch samples is 1469 e.
+Within the train a slot's pulses have not returned by the next edge, so din minus dref sits a
+few mV below its rest at every counted slot. That offset is the same for every counted slot, so
+the search and the thresholds that feed the spread figure see it alike, but a threshold for an
+isolated hit differs from the one in the train.
 
 The spread bench (`signoff sim signoff/channel.toml spread --samples 0`, a command bench in
 scripts/spread.tcl) bisects code 3 by transient in a steady train, takes the other codes from

@@ -367,6 +367,15 @@ first-slot memory at code 3 (memory bench); the rest suggests that the effective
 change of dref is not the pulse's peak gain. Bisecting a second code to fit the slope would
 double the CPU of a sample and is not done yet.
 
+With the threshold centred again and the 0.3u/4u mirror (clean-clone run), the check gives 21.9,
+78.1 and 15.6 e at tt, ss_cold and ff_hot, at codes 4, 5 and 3. At ff_hot the searched code is
+the bisected one, yet the two bisections differ by 15.6 e, while the memory bench puts the first
+and fourth slots after the same four-step change within its 4.7 e step of each other. So part of
+the error is the train's history itself: the steady train holds one code from its first slot,
+while the search's trains follow slots at other codes, some of which fired. The mismatch run
+shows the same bias, with the bench's noiseless code above the sweep's in 20 of 40 samples. Only
+this analysis is recorded so far, not three attempts.
+
 ## Threshold spread from the sense mirror
 Over 40 samples the spread bench gave 404 e rms on the extracted core (34 samples, 6 fired at
 every trial down to 500 e), three times the 130 e that the threshold bench had shown on the

@@ -236,8 +236,8 @@ proc spread::search_deck {setup options jobs {noise 1}} {
         lappend lines "let voff_c$code = v([format $tap_node $code]) - v(xpix.din)" "print voff_c$code"
     }
     if {$noise} {
-        lappend lines "noise v(xpix.din) ihit dec 20 1k 1g" \
-            "let noise_din_uv = 1e6*noise2.onoise_total" "print noise_din_uv"
+        lappend lines "noise v(xpix.din,xpix.dref) ihit dec 20 1k 1g" \
+            "let noise_margin_uv = 1e6*noise2.onoise_total" "print noise_margin_uv"
     }
     lappend lines "save v(xpix.din) v(xpix.dref) v(hit)"
 
@@ -346,7 +346,13 @@ proc spread::check_log {path} {
 # One trial
 
 # Columns as wrdata writes them: time din time dref time hit. The train's first slot must find
-# din quiet, the counted slot must find hit low, and din must rise after the counted edge.
+# din quiet, the counted slot must find hit low, and din minus dref must rise after the counted
+# edge.
+#
+# The gain is the peak of din minus dref in the counted window above its level at rest, per
+# electron. Every slot of a train carries the same charge and leaves din lower by the next one,
+# and dref follows din a little through the discriminator's pair, so a tap offset moves the
+# train's threshold by the offset over this gain, about 0.7 of din's own rise per electron.
 proc spread::trial_result {columns vdd electrons counted} {
     variable lead
     variable inj_high
@@ -372,11 +378,12 @@ proc spread::trial_result {columns vdd electrons counted} {
     # trial counts as fired.
     set held [expr {[meas::worst_max [meas::window $times $hit [expr {$counted - 20e-9}] $counted]] >= $vdd / 2.0}]
 
-    set before [meas::window $times $din [expr {$counted - 10e-9}] $counted]
-    set start [lindex $before end]
-    set peak [meas::worst_max [meas::window $times $din $counted $stop]]
+    set margin [lmap high $din low $dref {expr {$high - $low}}]
+    set rest [meas::mean [meas::window $times $margin 0 $lead]]
+    set start [lindex [meas::window $times $margin [expr {$counted - 10e-9}] $counted] end]
+    set peak [meas::worst_max [meas::window $times $margin $counted $stop]]
     if {$peak <= $start} {
-        error "din does not rise after the counted injection"
+        error "din minus dref does not rise after the counted injection"
     }
 
     set fired $held
@@ -386,7 +393,7 @@ proc spread::trial_result {columns vdd electrons counted} {
         }
     }
     dict create fired $fired \
-        gain [expr {($peak - $start) / $electrons}] \
+        gain [expr {($peak - $rest) / $electrons}] \
         offset [expr {[lindex $dref 0] - [lindex $din 0]}]
 }
 
@@ -466,7 +473,7 @@ proc spread::by_transient {setup options job log} {
     }
     if {0 ni $outcomes || 1 ni $outcomes} {
         set what [expr {1 in $outcomes ? "fired at every trial" : "never fired"}]
-        error [format "%s: %s between %s and %s e (last trial: %.1f e, din rose %.3f mV)" \
+        error [format "%s: %s between %s and %s e (last trial: %.1f e, din minus dref rose %.3f mV from rest)" \
             [job_name $job] $what [dict get $options low] [dict get $options high] \
             [dict get $last_trial electrons] \
             [expr {[dict get $last_trial gain] * [dict get $last_trial electrons] * 1e3}]]
@@ -624,7 +631,7 @@ proc spread::main {arguments} {
 
     set log [run $setup search [search_deck $setup $options $jobs]]
     set offsets [offsets $log]
-    set noise_uv [dict get [meas::read_values $log noise_din_uv] noise_din_uv]
+    set noise_uv [dict get [meas::read_values $log noise_margin_uv] noise_margin_uv]
     set bisected [by_transient $setup $options $primary $log]
     set gain [dict get $bisected gain]
     set difference [expr {[lindex $offsets $code] - [dict get $bisected offset]}]
@@ -663,8 +670,8 @@ proc spread::main {arguments} {
     report quiet_code $quiet_code 0
     report out_of_range $out_of_range 0
     report step_e [mean_step $estimates]
-    report gain_uv_per_e [expr {$gain * 1e6}] 4
-    report noise_din_uv $noise_uv
+    report train_gain_uv_per_e [expr {$gain * 1e6}] 4
+    report noise_margin_uv $noise_uv
     report enc_e $enc
     report bisected_code $code 0
 

@@ -94,8 +94,8 @@ proc stub_run {setup name text {outputs {}}} {
     set jobs [regexp -all -inline {echo "trial_(\w+)_c(\d) } $text]
     set stops [regexp -all -inline {tran 1n (\S+) 0 2n} $text]
     set log [meas::read_file $::offsets_log]
-    if {[string match "*noise v(xpix.din) ihit*" $text]} {
-        append log "noise_din_uv = $::stub_noise_uv\n"
+    if {[string match "*noise v(xpix.din,xpix.dref) ihit*" $text]} {
+        append log "noise_margin_uv = $::stub_noise_uv\n"
     }
     foreach {- kind code} $jobs {- stop} $stops {
         set slots [expr {round(($stop - 4e-7) / 4e-7) + 1}]
@@ -335,7 +335,7 @@ test search_deck-1.1 {one operating point and noise, then seven trials of a stea
         [string trim [lsearch -inline $lines "*meas tran hit_max*"]] \
         [string trim [lsearch -inline $lines "*wrdata *"]] [lsearch -inline $lines "set num_threads=1"]
 } -result {{slot-train threshold searches} 1 {let voff_c5 = v(xpix.xtrim.t5) - v(xpix.din)}\
- {noise v(xpix.din) ihit dec 20 1k 1g}\
+ {noise v(xpix.din,xpix.dref) ihit dec 20 1k 1g}\
  {{alterparam from2=0} {alterparam from1=1} {alterparam from0=1} {alterparam to2=0} {alterparam to1=1} {alterparam to0=1}}\
  {set low = 1000} {set high = 2200} {while $step lt 7} {tran 1n 2e-06 0 2n}\
  {meas tran hit_max max v(hit) from=1.8e-06 to=2e-06}\
@@ -432,6 +432,21 @@ test trial_result-1.1 {known trial: fires, 16 uV/e, offset dref - din} -body {
         [near [dict get $result offset] 0.02 1e-12]
 } -result {1 1 1}
 
+# A train that leaves din 4 uV/e below rest before the counted slot, whose pulse rises 16 uV/e
+# from there while dref rises by a tenth of it: 16 - 4 - 1.6 = 10.4 uV/e from rest.
+test trial_result-1.8 {gain from rest, through the train's offset and dref's share of the pulse} -body {
+    set t {}; set din {}; set dref {}; set hit {}
+    for {set ns 0} {$ns <= 2000} {incr ns 2} {
+        set pulse [expr {$ns >= 1800 ? min(1.0, ($ns - 1800) / 20.0) : 0.0}]
+        lappend t [expr {$ns * 1e-9}]
+        lappend din [expr {0.6 - ($ns > 200 ? 4e-6 * 1500 : 0.0) + 16e-6 * 1500 * $pulse}]
+        lappend dref [expr {0.62 + 1.6e-6 * 1500 * $pulse}]
+        lappend hit [expr {$ns >= 1832 ? 1.2 : 0.0}]
+    }
+    set result [spread::trial_result [list $t $din $t $dref $t $hit] 1.2 1500 1.8e-6]
+    list [dict get $result fired] [near [dict get $result gain] 10.4e-6 1e-10]
+} -result {1 1}
+
 test trial_result-1.2 {a train whose counted slot stays quiet} -body {
     write_trial [file join $work quiet.dat] 0 1500 0.02 5
     dict get [spread::trial_result [meas::read_wrdata [file join $work quiet.dat]] 1.2 1500 1.8e-6] fired
@@ -478,7 +493,7 @@ test trial_result-2.3 {din falls instead of rising} -body {
     lassign [meas::read_wrdata [file join $cases trial_fire.dat]] t din - dref - hit
     set falling [lmap value $din {expr {1.2 - $value}}]
     spread::trial_result [list $t $falling $t $dref $t $hit] 1.2 1500 250e-9
-} -returnCodes error -result {din does not rise after the counted injection}
+} -returnCodes error -result {din minus dref does not rise after the counted injection}
 
 test trial_result-2.4 {missing column} -body {
     lassign [meas::read_wrdata [file join $cases trial_fire.dat]] t din - dref
@@ -750,14 +765,14 @@ test by_transient-2.1 {range that never fires} -setup {use_stub [file join $case
     set log [spread::run $fires_setup search [spread::search_deck $fires_setup $options [list $steady]]]
     spread::by_transient $fires_setup $options $steady $log
 } -cleanup drop_stub -returnCodes error -result {steady_c3: never fired between 1000 and 1400 e\
- (last trial: 1396.9 e, din rose 22.350 mV)}
+ (last trial: 1396.9 e, din minus dref rose 22.350 mV from rest)}
 
 test by_transient-2.2 {range that fires at every trial} -setup {use_stub [file join $cases offsets.log]} -body {
     set options [spread::options {-low 1600}]
     set log [spread::run $fires_setup search [spread::search_deck $fires_setup $options [list $steady]]]
     spread::by_transient $fires_setup $options $steady $log
 } -cleanup drop_stub -returnCodes error -match glob -result {steady_c3: fired at every trial between 1600 and 2200 e\
- (last trial: 1604.7 e, din rose 25.67? mV)}
+ (last trial: 1604.7 e, din minus dref rose 25.67? mV from rest)}
 
 test by_transient-2.3 {more trials logged than the replay uses} -setup {use_stub [file join $cases offsets.log]} -body {
     set options [spread::options {}]
@@ -779,7 +794,7 @@ test main-1.1 {one code bisected, the others from the offsets, the search and it
 } -body {
     set values [output_values [capture_main {}]]
     list [lmap code {0 3 4 7} {dict get $values thr_c$code}] [dict get $values thr_raw_e] \
-        [dict get $values step_e] [dict get $values gain_uv_per_e] [dict get $values enc_e] \
+        [dict get $values step_e] [dict get $values train_gain_uv_per_e] [dict get $values enc_e] \
         [dict get $values quiet_code] [dict get $values thr_quiet_e] [dict get $values out_of_range] \
         [expr {[dict get $values trim_code] in {3 4 5}}] \
         [expr {[dict get $values thr_trim_e] == [dict get $values thr_c[dict get $values trim_code]]}] \
@@ -856,7 +871,7 @@ test main-2.2 {a noise figure missing from the log} -setup {
     set stub_noise_uv $saved_noise
     drop_stub
     restore_environment
-} -returnCodes error -match glob -result {*noise_din_uv*}
+} -returnCodes error -match glob -result {*noise_margin_uv*}
 
 cleanupTests
 file delete -force $scratch

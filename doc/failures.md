@@ -450,3 +450,18 @@ The trim bench settles within 0.034 mV at the same corner, so the closed loop is
 Proposed fixes: filter the tail's copy of Itr below the loop's crossover (trim), and let the
 loop script read a phase that starts past -180 degrees or turns through a right-half-plane pair
 (scripts). Open.
+
+## Spread bench: the train's gain
+The found check missed by 78 e at ss_cold at code 5. A steady train bisected at code 5 put that
+code at 1318 e, within 5 e of the whole-pixel check (scratch configuration of the spread
+command, ss_cold), so the train's history was not the cause and the estimate's slope was. The
+bench divided the tap offsets by din's rise per electron above its level just before the
+counted slot (16 to 18 uV/e). In a train every slot carries the trial's charge, and the slots
+before leave din lower by an amount that grows with that charge, while dref follows din by about
+a tenth of the pulse through the discriminator's pair. Measured from rest, din minus dref rises
+11.2 uV/e at ss_cold and 12.3 uV/e at tt, and a tap offset moves the train's threshold by the
+offset over that. The bench now takes that gain, and the noise of din minus dref for the search's
+noise (ENC in the train 152 to 162 e instead of 120 to 134 e). The found check then gives 9.4,
+3.1 and 15.6 e at tt, ss_cold and ff_hot, but the step came out at 113 to 121 e, above the
+95 e limit, so the reference drop went from 14 to 10.5 mV (Rref 313 to 236 um): 84.6, 91.6 and
+80.6 e. Rc went from 329 to 343 um to bring the midpoint of codes 3 and 4 back to about 1500 e at tt.

@@ -462,6 +462,6 @@ a tenth of the pulse through the discriminator's pair. Measured from rest, din m
 11.2 uV/e at ss_cold and 12.3 uV/e at tt, and a tap offset moves the train's threshold by the
 offset over that. The bench now takes that gain, and the noise of din minus dref for the search's
 noise (ENC in the train 152 to 162 e instead of 120 to 134 e). The found check then gives 9.4,
-3.1 and 15.6 e at tt, ss_cold and ff_hot, but the step came out at 113 to 121 e, above the
-95 e limit, so the reference drop went from 14 to 10.5 mV (Rref 313 to 236 um): 84.6, 91.6 and
+3.1 and 15.6 e at tt, ss_cold and ff_hot, but the step came out at 121 e at ss_cold (and near
+113 e at tt by the same gain), above the 95 e limit, so the reference drop went from 14 to 10.5 mV (Rref 313 to 236 um): 84.6, 91.6 and
 80.6 e. Rc went from 329 to 343 um to bring the midpoint of codes 3 and 4 back to about 1500 e at tt.

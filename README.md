@@ -37,37 +37,39 @@ in signoff/pending.
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | trim search length (cycles) | at most 256 | 229 | 229 | 229 | met |
-| search code minus sweep code | 0 | 0 (code 3) | 0 (code 3) | 0 (code 2) | met |
+| search code minus sweep code | 0 | 0 (code 3) | 0 (code 4) | 0 (code 2) | met |
 | 2000 e hit fires after trim | fires | fires | fires | fires | met |
 | 1000 e hit stays quiet after trim | quiet | quiet | quiet | quiet | met |
-| power after trim, clock stopped (uW) | at most 20 | 16.3 | (13.6) | (19.2) | met |
+| power after trim, clock stopped (uW) | at most 20 | 16.3 | (13.6) | (19.1) | met |
 | works at typical | 1 | 1 | | | met |
 | ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 145 | 140 | 162 | met; stretch 120 and own 100 missed |
-| threshold shift 0 to 20 nA (e) | at most 200 | 38.7 | 38.7 | 38.7 | met |
+| threshold shift 0 to 20 nA (e) | at most 200 | 38.7 | 34.4 | 38.7 | met |
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
-| phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 36.9 | 39.7 | 38.0 | missed (the dc feedback loop with the layout's capacitances) |
-| settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 11.1 | 11.3 | 11.2 | missed (with 20 nA) |
-| own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 0.0 | 9.4 | 0.0 | met |
-| own: pixel bisected at the searched code minus the spread bench's estimate (e) | at most 20 | 21.9 (code 4) | 78.1 (code 5) | 15.6 (code 3) | missed at tt and ss_cold |
-| own: trim step in the slot train (e) | 75 to 95 | 81.9 | 85.2 | 78.9 | met |
-| own: current the trim leaves in dtop (nA) | at most 1 | 0.06 | 0.01 | 0.45 | met |
-| own: dref 400 ns after a four-step code change (mV) | at most 0.1 | 0.028 | 0.053 | 0.027 | met |
-| own: raw spread, code 3 to 4 midpoint, 40 samples (e rms) | at most 75 | 120.7 | | | missed |
-| own: samples out of the trim range | 0 | 1 of 40 | | | missed |
-| trimmed spread, Tcl stand-in of the search (e rms) | at most 40 | 45.1 | | | missed |
+| phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 36.9 | 39.6 | 37.9 | missed (the dc feedback loop with the layout's capacitances) |
+| settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 11.1 | 11.3 | 11.1 | missed (with 20 nA) |
+| own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 4.7 | 4.7 | 9.4 | met |
+| own: pixel bisected at the searched code minus the spread bench's estimate (e) | at most 20 | 3.1 (code 5) | 3.1 (code 5) | 15.6 (code 3) | met |
+| own: trim step in the slot train (e) | 75 to 95 | 84.6 | 91.7 | 80.6 | met |
+| own: current the trim leaves in dtop (nA) | at most 1 | -0.03 | -0.03 | 0.29 | met |
+| own: dref 400 ns after a four-step code change (mV) | at most 0.1 | 0.020 | 0.064 | 0.013 | met |
+| own: raw spread, code 3 to 4 midpoint, 40 samples (e rms) | at most 75 | 121.5 | | | missed |
+| own: samples out of the trim range | 0 | 2 of 40 | | | missed |
+| trimmed spread, Tcl stand-in of the search (e rms) | at most 40 | 66.7 | | | missed |
 | model match, logic bench and flow | | | | | not built yet |
 
-The memory bench bisects to 4.7 e, so its 0.0 at tt and ff_hot means that the two slots gave
-the same threshold to within that step.
+The memory bench bisects in steps of 4.7 e, so its figures are one or two such steps. The
+trimmed spread rose from 45.1 e in the mismatch run to 66.7 e here, because the spread bench now
+refers the comparison's noise to charge by the train's gain (140 to 176 e per injection instead
+of 113 to 134 e), as the design failures document explains.
 
 The raw spread was 404 e rms in the revision before, with 6 samples firing at every trial. Runs
 with mismatch on one group of the core's devices at a time traced most of it to the sense mirror
 of the feedback, a pair of minimum devices in weak inversion whose copy moved by a factor of 2.5
-either way (design failures document). At 0.3u/4u the spread is 120.7 e and every sample gives a
-figure. The mismatch run (`make mc`, the mismatch run document) repeats the whole channel over the
-same 40 samples: the search's code equals the sweep's in 34 of them, and the spread bench's
-noiseless code is higher than the sweep's in 20, so the bench's estimate of codes away from the
-bisected one runs high.
+either way (design failures document). At 0.3u/4u the spread is 121.5 e and every sample gives a
+figure. The mismatch run (`make mc`, the mismatch run document) repeated the whole channel over
+the same 40 samples at the revision before the spread bench took the train's gain: the search's
+code equalled the sweep's in 34 of them, and the spread bench's noiseless code was higher than the
+sweep's in 20, which is how the bench's slope error showed. It has not been run again since.
 
 Drawing the core cost the feedback loop its margin. The layout puts 8 to 33 fF on the loop's
 internal nodes (the pair's common source and wells, the mirror node), against a Cf of 5.7 fF, and
@@ -79,11 +81,11 @@ feedback's architecture and is to be reviewed before it is built.
 
 The gain at din for a detector pulse is 14.4, 13.8 and 14.7 uV/e on the extracted core (noise
 bench), against 17.6, 16.8 and 18.1 uV/e on the schematic in the revision before. In the
-search's train din sits 9.5, 9.5 and 10.7 mV below its rest before the counted slots (calibrate
+search's train din sits 9.6, 9.5 and 10.7 mV below its rest before the counted slots (calibrate
 bench, train_tail_mv), but dref follows it through dtop, and din minus dref sits about 5.7 mV
 below its rest at a code-3 trial at tt (spread bench's train). Before every later slot din stays
-within 0.9, 0.5 and 0.8 mV of its level before the fourth (train_mv), and before the first slot it
-is 0.37, 0.99 and 0.19 mV from rest.
+within 0.8, 0.7 and 0.6 mV of its level before the fourth (train_mv), and before the first slot it
+is 0.36, 1.00 and 0.19 mV from rest.
 
 ## Getting started
 
@@ -189,14 +191,17 @@ the search and the thresholds that feed the spread figure see it alike, but a th
 isolated hit differs from the one in the train.
 
 The spread bench (`signoff sim signoff/channel.toml spread --samples 0`, a command bench in
-scripts/spread.tcl) bisects code 3 by transient in a steady train, takes the other codes from
-the trim taps at one operating point scaled by the sample's gain, takes the sample's ENC from
-.noise, and runs the three searches against those thresholds with seeded Gaussian noise at that
-ENC on every injection. The search there is a Tcl stand-in for the model of the next revision.
-In a corner run it also bisects the whole pixel at the searched code, in a train that arrives
-there from four codes away, and prints that beside its estimate. The memory bench (the same
-script with -memory) compares the first counted slot after a four-step code change with the
-fourth.
+scripts/spread.tcl) bisects code 3 by transient in a steady train and takes the other codes from
+the trim taps at one operating point, divided by the sample's gain in the train. That gain is
+the rise of din minus dref per electron from its level at rest, because every slot of a train
+carries the same charge and leaves din lower by the next one, and dref follows din a little
+through the discriminator's pair (about 12 uV/e at tt against 17 uV/e for din's own rise). The
+bench refers the noise of din minus dref from .noise to charge by the same gain and runs the
+three searches against those thresholds with seeded Gaussian noise at that level on every
+injection. The search there is a Tcl stand-in for the model of the next revision. In a corner
+run it also bisects the whole pixel at the searched code, in a train that arrives there from
+four codes away, and prints that beside its estimate. The memory bench (the same script with
+-memory) compares the first counted slot after a four-step code change with the fourth.
 
 Every MOS line carries its junction areas and perimeters (as, ad, ps, pd), computed with the
 kit's own formulas for the finger count. Every block keeps its estimated wire loads in one group
@@ -222,20 +227,20 @@ each run in a `make test` run on a clean clone, 8 cores (from the run folders' f
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| calibrate | 329 | 320 | 364 |
-| memory | 321 | 330 | 319 |
-| spread, corner run with the found check | 224 | 235 | 267 |
-| leakage | 187 | 204 | 180 |
-| startup | 85 | 81 | 86 |
-| trim | 70 | 74 | 86 |
-| noise | 47 | 50 | 49 |
-| loop | 32 | 35 | 28 |
-| pileup | 27 | 26 | 26 |
+| calibrate | 308 | 321 | 336 |
+| memory | 270 | 273 | 275 |
+| leakage | 260 | 268 | 232 |
+| spread, corner run with the found check | 239 | 247 | 228 |
+| startup | 110 | 99 | 116 |
+| trim | 76 | 74 | 72 |
+| noise | 46 | 49 | 49 |
+| loop | 50 | 47 | 37 |
+| pileup | 36 | 37 | 46 |
 
-A spread mismatch sample takes 118 to 179 s of CPU in that run (137 to 217 s in the mismatch
-run, which shared the machine with other work), against the 20 s the plan aimed at, and the 40
-samples are most of the spec check's 23 minutes. The whole `make test` took 24 minutes.
-`make mc` takes about 70 minutes on 6 cores.
+A spread mismatch sample takes 111 to 152 s of CPU in that run, against the 20 s the plan aimed
+at, and the 40 samples are most of the spec check's 21 minutes. The whole `make test` took 22 to
+24 minutes in the clean-clone runs of this revision and the one before. `make mc` took about
+70 minutes on 6 cores.
 
 ## Layout of the repository
 

@@ -184,9 +184,10 @@ cut and of the plan's second revision. Figures name their run; "full run" is
      - medium
      - Follower at 1.5 uA, the feedback tail copied with units of pb's own size, minimum
        mirror devices: 71 degrees at ff_hot in the full run. With the drawn core's
-       capacitances as wire estimates and the 0.3u/4u mirror that matching needs, the margin
-       is 36.9 to 39.7 degrees; the fix changes the feedback's architecture and is open.
-     - loop bench; stability row open
+       capacitances lumped into scratch copies and the 0.3u/4u mirror that matching needs,
+       the margin is 36.9 to 39.6 degrees; the fix changes the feedback's architecture and
+       is open.
+     - loop bench (without wiring); open in the pending list
    * - N4
      - The AC coupling, divider and trim take several thousand um^2 of rppd and MIM, more
        than a pixel-pitch budget would allow.
@@ -254,7 +255,7 @@ cut and of the plan's second revision. Figures name their run; "full run" is
      - medium
      - The loop bench opens the replica loop at the trim's top and sense ports and the
        stability figure is the worst of all six margins. The replica loop has 66.7 to 69.9
-       degrees; the dc feedback loop of the drawn core is now the worst (see N3).
+       degrees; the dc feedback loop is now the worst, and on the drawn core it is open (see N3).
      - loop bench, stability row
    * - R21
      - A shaping pole slower than the feedback's decay eats the peak and raises the offset and

@@ -24,14 +24,4 @@ xcf out cf cap_cmim w=1.78u l=1.78u
 xmsf vdd out sfo vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmsfb sfo nb vss vss sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* wire estimates from the core's extraction (capacitance only), lumped to vss except the
-* in-to-out coupling, which adds to Cf; only the loop bench sees them, the other benches
-* simulate the extraction itself
-cwin in vss 15f
-cwout out vss 14f
-cwinout out cf 0.63f
-cwx x vss 22f
-cwy y vss 5f
-cwy2 y2 vss 4.6f
-cwsfo sfo vss 42f
 .ends csa

@@ -70,25 +70,4 @@ xmbpd bp bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmobst os bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcbp vdd bp cap_cmim w=5u l=5u
 
-* wire estimates from the core's extraction (capacitance only), lumped to vss; only the loop
-* bench sees them
-cwna na vss 13f
-cwss ss vss 10f
-cwrs rs vss 7.8f
-cwcs cs vss 33f
-cwz z vss 43f
-cwon on vss 43f
-cwos os vss 40f
-cwoa oa vss 30f
-cwob ob vss 28f
-cwbp bp vss 38f
-cwbs bs vss 32f
-cwbd bd vss 25f
-cwnpd npd vss 16f
-cwt1 t1 vss 5.3f
-cwt2 t2 vss 5.6f
-cwt3 t3 vss 5.6f
-cwt4 t4 vss 5.6f
-cwt5 t5 vss 5.5f
-cwbe be vss 5.3f
 .ends fbk

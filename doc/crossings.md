@@ -19,10 +19,10 @@ row misses at any of these corners, as the startup row does today.
 ## Results
 
 Every figure below comes from `signoff sim benches/crossings.toml BENCH --corner NAME`, one run
-per bench and corner, on the revision before the sense mirror of the feedback grew to 0.3u/4u,
-Rc went to 329 um and csa and fbk got the extraction's capacitances as wire estimates. The
-crossings have not been run again since. The loop figures in particular are from the schematic
-without wiring, which the design failures document shows to be 20 to 30 degrees optimistic. The loop bench simulates csa and fbk as schematics. Every
+per bench and corner, on the revision before the sense mirror of the feedback grew to 0.3u/4u
+and the trim's Rref and Rc changed. The crossings have not been run again since. The loop figures
+are from the schematic without wiring, which the design failures document shows to be 20 to 30
+degrees optimistic for the drawn core. The loop bench simulates csa and fbk as schematics. Every
 other bench reaches the core through the pixel and simulates its extraction (capacitance only),
 with the other blocks as schematics. Figures without a row are printed for comparison, and the
 reference figures in that column are from `signoff sim signoff/channel.toml` runs of the same

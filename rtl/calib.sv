@@ -4,16 +4,17 @@
 `timescale 10ns/10ns
 
 // Threshold trim search for one pixel. After reset we wait for the amplifier to
-// settle, then run three complete successive-approximation searches of the 3-bit
-// code in one unbroken train of 4-cycle injection slots, and apply the rounded mean
-// of their codes. A trial code fires when at least three of its four counted slots
-// return a hit; every code change is followed by one uncounted lead-in slot, so
-// each counted slot sees the same injection history and a settled reference.
+// settle, then run SEARCHES complete successive-approximation searches of the 3-bit
+// code in one unbroken train of injection slots of SLOT_CYCLES clock cycles, and apply
+// the rounded mean of their codes. A trial code fires when at least three of its four
+// counted slots return a hit; every code change is followed by one uncounted lead-in
+// slot, so each counted slot sees the same injection history and a settled reference.
 // Code 7 gets a check of its own when the mean lands there, range flags a result
 // outside the trim span, and after done every rising edge of strobe runs one slot.
 module calib #(
-  // at most 46, so the code-7 case still ends within 256 cycles of reset release
-  parameter int STARTUP_WAIT = 40
+  parameter int STARTUP_WAIT = 40,
+  parameter int SLOT_CYCLES  = 4,
+  parameter int SEARCHES     = 3
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -25,12 +26,29 @@ module calib #(
   output logic       range
 );
 
-  // slot: inj rises on the edge that starts it, falls on the edge that ends
-  // cycle 1, and the hit is read on the edge that starts the next slot
-  localparam logic [1:0] FALL_CYCLE = 2'd1;
-  localparam logic [1:0] LAST_CYCLE = 2'd3;
-  localparam int         SEARCHES   = 3;
+  // slot timing
+  // inj rises on the edge that starts a slot and the hit is read on the edge that
+  // starts the next one. The window closes when inj falls, and the read sees the
+  // hit flop as it stood then, two synchroniser stages later. At 4 cycles both
+  // stages run on the rising edge, so inj falls after cycle 1. Shorter slots leave
+  // no room for that, so the second stage runs on the falling edge: inj still gets
+  // 200 ns at 3 cycles, and 100 ns at 2, where a 200 ns window would end on the read.
+  localparam int         INJ_CYCLES = SLOT_CYCLES == 2 ? 1 : 2;
+  localparam logic [1:0] FALL_CYCLE = 2'(INJ_CYCLES - 1);
+  localparam logic [1:0] LAST_CYCLE = 2'(SLOT_CYCLES - 1);
   localparam logic [5:0] WAIT_LAST  = 6'(STARTUP_WAIT - 1);
+
+  // reset sync, wait, two warm-up slots, five slots a step, and the code-7 step
+  localparam int LONGEST_CYCLES = 2 + STARTUP_WAIT + SLOT_CYCLES * (2 + 15 * SEARCHES + 5);
+
+  if (SLOT_CYCLES < 2 || SLOT_CYCLES > 4)
+    $error("calib: SLOT_CYCLES must be 2, 3 or 4");
+  if (SEARCHES < 1 || SEARCHES > 6)
+    $error("calib: SEARCHES must lie between 1 and 6");
+  if (STARTUP_WAIT < 1 || STARTUP_WAIT > 64)
+    $error("calib: STARTUP_WAIT must lie between 1 and 64");
+  if (LONGEST_CYCLES > 256)
+    $error("calib: the search with its code-7 step would end after cycle 256");
 
   typedef enum logic [1:0] {WAITING, TRAIN, IDLE, TEST_SLOT} state_t;
 
@@ -39,15 +57,15 @@ module calib #(
   logic       run_n;
   logic       armed;
   logic       captured;
-  logic [1:0] hit_sync;
+  logic       hit_first;
   logic       hit_seen;
   logic [5:0] timer;
   logic [2:0] slot;
   logic [1:0] warm;
   logic [2:0] fires;
   logic [1:0] bit_pos;
-  logic [1:0] search;
-  logic [4:0] code_sum;
+  logic [2:0] search;
+  logic [5:0] code_sum;
   logic       final_check;
   logic [2:0] result;
   logic [2:0] code_q;
@@ -66,7 +84,7 @@ module calib #(
   logic [2:0] next_result;
   logic [2:0] next_step;
   logic [2:0] next_code;
-  logic [4:0] final_sum;
+  logic [5:0] final_sum;
   logic [2:0] mean_code;
 
   // reset release
@@ -82,17 +100,26 @@ module calib #(
   // The discriminator pulse can be far shorter than a clock period, so it
   // clocks its own flop. The flop is armed while inj is high. Through the
   // two-flop synchronizer the read at the next slot's first edge sees the flop
-  // as it stood when inj fell, so a hit counts only when it comes within 200 ns
-  // of the inj edge, and the reverse edge and recovery are never counted.
+  // as it stood when inj fell, so a hit counts only when it comes while inj is
+  // high, and the reverse edge and recovery are never counted.
   always_ff @(posedge hit or negedge armed)
     if (!armed) captured <= 1'b0;
     else        captured <= 1'b1;
 
   always_ff @(posedge clk or negedge run_n)
-    if (!run_n) hit_sync <= 2'b00;
-    else        hit_sync <= {hit_sync[0], captured};
+    if (!run_n) hit_first <= 1'b0;
+    else        hit_first <= captured;
 
-  assign hit_seen = hit_sync[1];
+  // half a period (50 ns at 10 MHz) is ample to resolve the first stage
+  if (SLOT_CYCLES == 4) begin : full_cycle_sync
+    always_ff @(posedge clk or negedge run_n)
+      if (!run_n) hit_seen <= 1'b0;
+      else        hit_seen <= hit_first;
+  end else begin : half_cycle_sync
+    always_ff @(negedge clk or negedge run_n)
+      if (!run_n) hit_seen <= 1'b0;
+      else        hit_seen <= hit_first;
+  end
 
   // strobe edge
   // Only strobe_q samples the asynchronous strobe, and it has a whole period
@@ -108,9 +135,10 @@ module calib #(
   assign step        = 3'd1 << bit_pos;
   assign next_result = fire ? result : result + step;
   assign next_step   = 3'd1 << (bit_pos - 2'd1);
-  assign final_sum   = code_sum + {2'b00, next_result};
-  // three codes: the fractions of a third never tie, so (sum + 1) / 3 rounds
-  assign mean_code   = 3'((final_sum + 5'd1) / 5'(SEARCHES));
+  assign final_sum   = code_sum + {3'b000, next_result};
+  // Nearest code, and a tie of an even count goes up to the higher code (the
+  // lower threshold). For three searches this is (sum + 1) / 3.
+  assign mean_code   = 3'((final_sum + 6'(SEARCHES / 2)) / 6'(SEARCHES));
 
   always_comb begin
     if (bit_pos != 2'd0) next_code = next_result + next_step - 3'd1;
@@ -186,9 +214,9 @@ module calib #(
                 result  <= next_result;
                 bit_pos <= bit_pos - 2'd1;
                 code_q  <= next_code;
-              end else if (search != 2'(SEARCHES - 1)) begin
+              end else if (search != 3'(SEARCHES - 1)) begin
                 code_sum <= final_sum;
-                search   <= search + 2'd1;
+                search   <= search + 3'd1;
                 result   <= '0;
                 bit_pos  <= 2'd2;
                 code_q   <= next_code;

@@ -5,14 +5,13 @@
 module pixel_model (
   input  logic       inj,
   input  logic [2:0] code,
-  input  int         first_code_0,  // smallest firing code in each search, 8 for never
-  input  int         first_code_1,
-  input  int         first_code_2,
+  input  logic [23:0] first_codes,  // smallest firing code in each search, 8 for never
   input  int         hits_at_edge,  // counted slots out of four that fire at that code
   input  logic       late_pattern,  // the boundary code fires in the last slots, not the first
   input  int         delay,         // ns from the inj edge
   input  int         width,         // ns
   input  logic       late_glitch,   // extra pulse after the reverse edge
+  input  int         glitch_delay,  // ns from the reverse edge
   input  logic       clear,
   output logic       hit
 );
@@ -41,7 +40,7 @@ module pixel_model (
       if (code == 3'd3) search = search + 1;
     end
     last_code = code;
-    first_code = search == 0 ? first_code_0 : search == 1 ? first_code_1 : first_code_2;
+    first_code = first_codes[4 * (search > 5 ? 5 : search) +: 4];
     counted_index = slot_count - 1;
     if (first_code > 7)          fire_now = 1'b0;
     else if (code > first_code)  fire_now = 1'b1;
@@ -61,7 +60,7 @@ module pixel_model (
   always @(negedge inj) begin
     if (late_glitch) fork
       begin
-        #100 hit = 1'b1;
+        #(glitch_delay) hit = 1'b1;
         #10  hit = 1'b0;
       end
     join_none
@@ -70,11 +69,27 @@ module pixel_model (
 endmodule
 
 
-module calib_tb;
+module calib_tb #(
+  parameter int SLOT_CYCLES = 4,
+  parameter int SEARCHES    = 3
+);
 
   localparam realtime PERIOD = 100.0;
   localparam int WAIT = 40;
-  localparam int WAIT_ALT = 46;
+  localparam int INJ_CYCLES = SLOT_CYCLES == 2 ? 1 : 2;
+  localparam realtime SLOT = SLOT_CYCLES * PERIOD;
+  localparam realtime WINDOW = INJ_CYCLES * PERIOD;
+
+  // the longest wait that the timer holds and that still ends the code-7 case
+  // within 256 cycles
+  localparam int WAIT_BUDGET = 256 - 2 - SLOT_CYCLES * (2 + 15 * SEARCHES + 5);
+  localparam int WAIT_ALT = WAIT_BUDGET < 64 ? WAIT_BUDGET : 64;
+
+  // hits at 60 % of the window by default (120 ns at 4-cycle slots)
+  localparam int HIT_DELAY = int'(0.6 * WINDOW);
+
+  // recovery glitch halfway between the reverse edge and the next slot
+  localparam int GLITCH_DELAY = int'((SLOT - WINDOW) / 2);
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -85,10 +100,11 @@ module calib_tb;
   logic       done, done_alt;
   logic       range, range_alt;
 
-  int         first_codes [3] = '{8, 8, 8};
+  int         first_codes [6] = '{8, 8, 8, 8, 8, 8};
+  logic [23:0] first_code_bits;
   int         hits_at_edge = 4;
   logic       late_pattern = 1'b0;
-  int         delay = 120;
+  int         delay = HIT_DELAY;
   int         width = 10;
   logic       late_glitch = 1'b0;
   logic       clear = 1'b0;
@@ -98,27 +114,30 @@ module calib_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  calib dut (
+  calib #(.SLOT_CYCLES(SLOT_CYCLES), .SEARCHES(SEARCHES)) dut (
     .clk(clk), .rst_n(rst_n), .hit(hit), .strobe(strobe),
     .inj(inj), .code(code), .done(done), .range(range)
   );
 
-  calib #(.STARTUP_WAIT(WAIT_ALT)) dut_alt (
+  calib #(.STARTUP_WAIT(WAIT_ALT), .SLOT_CYCLES(SLOT_CYCLES), .SEARCHES(SEARCHES)) dut_alt (
     .clk(clk), .rst_n(rst_n), .hit(hit_alt), .strobe(1'b0),
     .inj(inj_alt), .code(code_alt), .done(done_alt), .range(range_alt)
   );
 
   pixel_model pixel (
-    .inj(inj), .code(code), .first_code_0(first_codes[0]), .first_code_1(first_codes[1]),
-    .first_code_2(first_codes[2]), .hits_at_edge(hits_at_edge), .late_pattern(late_pattern),
-    .delay(delay), .width(width), .late_glitch(late_glitch), .clear(clear), .hit(hit)
+    .inj(inj), .code(code), .first_codes(first_code_bits), .hits_at_edge(hits_at_edge), .late_pattern(late_pattern),
+    .delay(delay), .width(width), .late_glitch(late_glitch), .glitch_delay(GLITCH_DELAY),
+    .clear(clear), .hit(hit)
   );
 
   pixel_model pixel_alt (
-    .inj(inj_alt), .code(code_alt), .first_code_0(first_codes[0]), .first_code_1(first_codes[1]),
-    .first_code_2(first_codes[2]), .hits_at_edge(hits_at_edge), .late_pattern(late_pattern),
-    .delay(delay), .width(width), .late_glitch(late_glitch), .clear(clear), .hit(hit_alt)
+    .inj(inj_alt), .code(code_alt), .first_codes(first_code_bits), .hits_at_edge(hits_at_edge), .late_pattern(late_pattern),
+    .delay(delay), .width(width), .late_glitch(late_glitch), .glitch_delay(GLITCH_DELAY),
+    .clear(clear), .hit(hit_alt)
   );
+
+  always_comb
+    for (int s = 0; s < 6; s++) first_code_bits[4 * s +: 4] = 4'(first_codes[s]);
 
   task automatic check(input string name, input logic ok);
     if (ok) passed++;
@@ -142,8 +161,8 @@ module calib_tb;
   end
 
   // inj pulse bookkeeping
-  // In the train every slot starts four cycles after the last, and a code
-  // holds through the slot ahead of each injection it is tried with.
+  // In the train every slot starts one slot after the last, and a code holds
+  // through the slot ahead of each injection it is tried with.
   int      inj_rises = 0;
   int      wrong_width = 0;
   int      wrong_gap = 0;
@@ -152,24 +171,24 @@ module calib_tb;
   realtime code_change = 0;
   always @(code) code_change = $realtime;
   always @(posedge inj) begin
-    if (inj_rises > 0 && !done && $realtime - inj_start != 4 * PERIOD) wrong_gap++;
-    if (inj_rises > 0 && !done && code_change > $realtime - 4 * PERIOD
+    if (inj_rises > 0 && !done && $realtime - inj_start != SLOT) wrong_gap++;
+    if (inj_rises > 0 && !done && code_change > $realtime - SLOT
         && code_change != $realtime) early_code++;
     inj_rises++;
     inj_start = $realtime;
   end
   always @(negedge inj) begin
-    if (rst_n === 1'b1 && $realtime - inj_start != 2 * PERIOD) wrong_width++;
+    if (rst_n === 1'b1 && $realtime - inj_start != WINDOW) wrong_width++;
   end
 
   // two cycles of reset synchronizer, the wait, two warm-up slots, then five
   // slots a step
   function automatic int search_slots(input logic check_seven);
-    return 2 + 3 * 3 * 5 + (check_seven ? 5 : 0);
+    return 2 + SEARCHES * 3 * 5 + (check_seven ? 5 : 0);
   endfunction
 
   function automatic int search_cycles(input int wait_cycles, input logic check_seven);
-    return 2 + wait_cycles + 4 * search_slots(check_seven);
+    return 2 + wait_cycles + SLOT_CYCLES * search_slots(check_seven);
   endfunction
 
   // smallest code that fires at least three of four in the pixel model
@@ -193,7 +212,7 @@ module calib_tb;
     #1 clear = 1'b0;
   endtask
 
-  // three searches from reset, then the result checks
+  // the searches from reset, then the result checks
   task automatic run_search(
     input string name,
     input int    expect_code,
@@ -262,25 +281,34 @@ module calib_tb;
           first_inj_alt == 2 + WAIT_ALT && cycles_alt == search_cycles(WAIT_ALT, check_seven));
   endtask
 
-  // expectation from the pixel model: rounded mean of the three searches, with
-  // the code-7 step deciding range when the mean is 7
+  // nearest code to the mean, a tie going up to the higher code
+  function automatic int rounded_mean(input int sum);
+    return $floor(real'(sum) / SEARCHES + 0.5);
+  endfunction
+
+  // expectation from the pixel model: rounded mean of the searches, with the
+  // code-7 step deciding range when the mean is 7
   task automatic run_model_search(input string name);
     int sum;
     int mean;
     logic seven_fires;
 
     sum = 0;
-    for (int s = 0; s < 3; s++) sum += search_result(first_codes[s]);
-    mean = (sum + 1) / 3;
-    seven_fires = model_code(first_codes[2]) <= 7;
+    for (int s = 0; s < SEARCHES; s++) sum += search_result(first_codes[s]);
+    mean = rounded_mean(sum);
+    seven_fires = model_code(first_codes[SEARCHES - 1]) <= 7;
     if (mean == 7)      run_search(name, 7, !seven_fires);
     else                run_search(name, mean, mean == 0);
   endtask
 
+  // the pattern repeats over the searches
   task automatic set_codes(input int a, input int b, input int c);
-    first_codes[0] = a;
-    first_codes[1] = b;
-    first_codes[2] = c;
+    for (int s = 0; s < 6; s++) first_codes[s] = s % 3 == 0 ? a : s % 3 == 1 ? b : c;
+  endtask
+
+  // the first searches fire from one code, the rest from the next
+  task automatic split_codes(input int low, input int low_searches);
+    for (int s = 0; s < 6; s++) first_codes[s] = s < low_searches ? low : low + 1;
   endtask
 
   // strobe edges after done
@@ -310,7 +338,7 @@ module calib_tb;
 
     // second edge lands inside the first slot
     strobe_pulse(1);
-    repeat (1) @(posedge clk);
+    repeat (SLOT_CYCLES - 3) @(posedge clk);
     strobe_pulse(1);
     repeat (40) @(posedge clk);
     check({name, ": edge during a slot runs the next slot"}, inj_rises == 4);
@@ -350,25 +378,39 @@ module calib_tb;
     late_pattern = 1'b0;
     hits_at_edge = 4;
 
-    // searches that disagree: the mean rounds down at a third, up at two thirds
-    set_codes(3, 3, 4);
-    run_search("mean 3 1/3 rounds down", 3, 1'b0);
-    set_codes(4, 3, 4);
-    run_search("mean 3 2/3 rounds up", 4, 1'b0);
-    set_codes(2, 4, 3);
-    run_search("mean 3 exactly", 3, 1'b0);
-    set_codes(0, 0, 1);
-    run_search("mean 1/3 rounds to 0, range", 0, 1'b1);
-    set_codes(0, 1, 1);
-    run_search("mean 2/3 rounds to 1", 1, 1'b0);
-    set_codes(6, 7, 7);
-    run_search("mean 6 2/3 rounds to 7, code 7 fires", 7, 1'b0);
-    set_codes(7, 8, 6);
-    run_search("mean 6 2/3 rounds to 7, last search fires at 6", 7, 1'b0);
-    set_codes(7, 7, 8);
-    run_search("mean 7, code 7 quiet in the check", 7, 1'b1);
-    set_codes(6, 6, 8);
-    run_search("mean 6 1/3 rounds to 6", 6, 1'b0);
+    // Searches that disagree, in every split of a count that differs by one code.
+    // The fraction runs from 1 / SEARCHES to 1 - 1 / SEARCHES, a half included
+    // when the count is even.
+    for (int low = 0; low < 7; low += 3) begin
+      for (int j = 1; j < SEARCHES; j++) begin
+        split_codes(low, j);
+        run_model_search($sformatf("%0d of %0d searches at %0d, the rest at %0d", j, SEARCHES,
+                                   low, low + 1));
+      end
+    end
+
+    // three searches: the mean rounds down at a third, up at two thirds
+    if (SEARCHES == 3) begin
+      set_codes(3, 3, 4);
+      run_search("mean 3 1/3 rounds down", 3, 1'b0);
+      set_codes(4, 3, 4);
+      run_search("mean 3 2/3 rounds up", 4, 1'b0);
+      set_codes(2, 4, 3);
+      run_search("mean 3 exactly", 3, 1'b0);
+      set_codes(0, 0, 1);
+      run_search("mean 1/3 rounds to 0, range", 0, 1'b1);
+      set_codes(0, 1, 1);
+      run_search("mean 2/3 rounds to 1", 1, 1'b0);
+      set_codes(6, 7, 7);
+      run_search("mean 6 2/3 rounds to 7, code 7 fires", 7, 1'b0);
+      set_codes(7, 8, 6);
+      run_search("mean 6 2/3 rounds to 7, last search fires at 6", 7, 1'b0);
+      set_codes(7, 7, 8);
+      run_search("mean 7, code 7 quiet in the check", 7, 1'b1);
+      set_codes(6, 6, 8);
+      run_search("mean 6 1/3 rounds to 6", 6, 1'b0);
+    end
+
     for (int a = 0; a < 9; a += 4) begin
       for (int b = 1; b < 9; b += 3) begin
         set_codes(a, b, 5);
@@ -388,14 +430,14 @@ module calib_tb;
     // hit shapes and timing
     set_codes(5, 5, 5);
     // high past the read, though not into the next slot, which needs an edge
-    width = 250;
+    width = int'(SLOT) - HIT_DELAY - 30;
     run_search("long hit", 5, 1'b0);
     width = 10;
-    delay = 180;
+    delay = int'(WINDOW) - 20;
     run_search("late hit inside the window", 5, 1'b0);
-    delay = 260;
+    delay = int'(WINDOW) + 60;
     run_search("hit after the reverse edge not counted", 7, 1'b1);
-    delay = 120;
+    delay = HIT_DELAY;
 
     // a pulse after every reverse edge must not count
     late_glitch = 1'b1;
@@ -424,7 +466,8 @@ module calib_tb;
 
     check("no unknown output", unknown_seen == 0);
 
-    $display("%0d passed, %0d failed", passed, failed);
+    $display("SLOT_CYCLES %0d SEARCHES %0d: %0d passed, %0d failed", SLOT_CYCLES, SEARCHES,
+             passed, failed);
     if (failed != 0) $fatal(1, "calib_tb failed");
     $finish;
   end

@@ -7,9 +7,10 @@ CHANNEL := signoff/channel.toml
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ff_hot_low,ss_hot_high,ff_cold_high,ff_hot_rc_wcs,ss_cold_rc_bcs
 CROSSING_BENCHES := loop startup trim noise leakage pileup
-BENCHES := calibrate noise leakage pileup loop startup spread memory
+BENCHES := calibrate noise leakage pileup loop startup spread memory model tot
 VVP := build/rtl/calib.vvp
 LAYOUT := build/layout/core.gds
+TOT := build/tot
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 
@@ -105,8 +106,21 @@ core: layout
 picture: layout
 	klayout -zz -r layout/picture.py
 
-logic tot-sweep:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# the logic's Icarus benches (reset, calib_tb at every allowed pair, around the model), then the
+# stock flow
+logic:
+	tclsh scripts/logic.tcl build/logic/bench
+	tclsh scripts/flow.tcl build/logic/flow
+
+# time over threshold on the model at the three corners: doc/tot_sweep.md and doc/tot.png; a
+# corner that fails leaves no table, so the target fails with it
+tot-sweep: rtl layout
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	revision=$$(git describe --always --dirty); \
+	signoff sim $(CHANNEL) tot -j 3 --out $(TOT) > build/tot.log 2>&1; \
+	tclsh scripts/tot.tcl -table $(TOT) "revision $$revision" > doc/tot_sweep.md.new
+	mv doc/tot_sweep.md.new doc/tot_sweep.md
+	gnuplot -e "dir='$(TOT)/spec/tot'; out='doc/tot.png'" scripts/tot_plot.gp
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 # Per-code thresholds of the pixel in the search's slot train, and the search run against them
 
 source [file join [file dirname [file normalize [info script]]] meas.tcl]
+source [file join [file dirname [file normalize [info script]]] model.tcl]
 
 namespace eval spread {
     # the logic's train: 400 ns slots, inj high for 200 ns, and a hit counts when it comes
@@ -26,11 +27,8 @@ namespace eval spread {
     # trim tap that each code switches to dref
     variable tap_node xpix.xtrim.t%d
 
-    # the search: three successive approximations of 1500 e injections, four counted a step,
-    # a code fires at three of four, and the rounded mean of the three codes is applied
+    # the search's injection, which the model repeats on every slot
     variable search_charge 1500.0
-    variable searches 3
-    variable fires_needed 3
 
     variable run_limit_s 900
     variable cpu_s 0.0
@@ -42,14 +40,15 @@ namespace eval spread {
 # Options and environment
 
 proc spread::options {arguments} {
-    set options [dict create code 3 all 0 memory 0 low 1000 high 2200 steps 7]
+    set options [dict create code 3 all 0 memory 0 model 0 low 1000 high 2200 steps 7 \
+        slots 4 searches 3]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments name]
         switch -- $name {
-            -all - -memory {
+            -all - -memory - -model {
                 dict set options [string range $name 1 end] 1
             }
-            -code - -low - -high - -steps {
+            -code - -low - -high - -steps - -slots - -searches {
                 if {[llength $arguments] == 0} {
                     error "option $name needs a value"
                 }
@@ -57,7 +56,7 @@ proc spread::options {arguments} {
                 dict set options [string range $name 1 end] $value
             }
             default {
-                error "unknown option '$name' (known: -code N -all -memory -low E -high E -steps N)"
+                error "unknown option '$name' (known: -code N -all -memory -model -low E -high E -steps N -slots N -searches N)"
             }
         }
     }
@@ -67,8 +66,13 @@ proc spread::options {arguments} {
     if {![string is integer -strict [dict get $options steps]] || [dict get $options steps] < 1} {
         error "-steps '[dict get $options steps]' is not a positive count"
     }
-    if {[dict get $options all] && [dict get $options memory]} {
-        error "-all and -memory are separate runs"
+    foreach name {slots searches} {
+        if {![string is integer -strict [dict get $options $name]] || [dict get $options $name] < 1} {
+            error "-$name '[dict get $options $name]' is not a positive count"
+        }
+    }
+    if {[dict get $options all] + [dict get $options memory] + [dict get $options model] > 1} {
+        error "-all, -memory and -model are separate runs"
     }
     return $options
 }
@@ -154,12 +158,15 @@ proc spread::job {kind code} {
         steady {
             return [dict create kind steady code $code from $code slots $steady_slots]
         }
+        iso {
+            return [dict create kind iso code $code from $code slots 1]
+        }
         first - fourth {
             return [dict create kind $kind code $code from [far_code $code] \
                 slots [dict get $last_slots $kind]]
         }
         default {
-            error "unknown train '$kind' (known: steady first fourth)"
+            error "unknown train '$kind' (known: steady first fourth iso)"
         }
     }
 }
@@ -515,90 +522,91 @@ proc spread::mean_step {thresholds} {
     meas::mean $steps
 }
 
-# The search
-
-# Gaussian draws from Tcl's seeded generator (Box-Muller), so a sample's noise repeats.
-proc spread::gaussian {} {
-    set u [expr {rand()}]
-    while {$u <= 0.0} {
-        set u [expr {rand()}]
-    }
-    expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}
-}
-
-# One step of the search: four injections of the search charge, each with its own noise, and a
-# fire at three of four.
-proc spread::step_fires {threshold enc} {
-    variable search_charge
-    variable fires_needed
-    set fires 0
-    for {set slot 0} {$slot < 4} {incr slot} {
-        set charge [expr {$search_charge + ($enc > 0 ? $enc * [gaussian] : 0.0)}]
-        if {$charge > $threshold} {
-            incr fires
-        }
-    }
-    expr {$fires >= $fires_needed}
-}
-
-# One successive approximation: trials at 3, then 1 or 5, then the even code between, keeping
-# the smallest code that fired (7 when none did).
-proc spread::search_once {thresholds enc} {
-    set result 0
-    foreach step {4 2 1} {
-        set trial [expr {$result + $step - 1}]
-        if {![step_fires [lindex $thresholds $trial] $enc]} {
-            set result [expr {$result + $step}]
-        }
-    }
-    return $result
-}
-
-# Rounded mean of an odd count of codes, whose fractions never tie.
-proc spread::mean_code {codes} {
-    if {[llength $codes] % 2 != 1} {
-        error "[llength $codes] codes, not an odd count"
-    }
-    foreach code $codes {
-        code_bits $code
-    }
-    set count [llength $codes]
-    expr {([tcl::mathop::+ {*}$codes] + $count / 2) / $count}
-}
-
-# Three searches and the rounded mean of their codes; code 7 gets a step of its own, and range
-# is set at code 0, or at code 7 when that step stays quiet. Returns {code range codes}.
-proc spread::search {thresholds enc seed} {
-    variable searches
-    if {[llength $thresholds] != 8} {
-        error "[llength $thresholds] thresholds, not 8"
-    }
-    meas::numbers thresholds $thresholds
-    meas::numbers "noise" [list $enc]
-    if {$enc < 0} {
-        error "noise $enc is negative"
-    }
-    expr {srand($seed)}
-    set codes {}
-    for {set index 0} {$index < $searches} {incr index} {
-        lappend codes [search_once $thresholds $enc]
-    }
-    set code [mean_code $codes]
-    set range [expr {$code == 0}]
-    if {$code == 7} {
-        set range [expr {![step_fires [lindex $thresholds 7] $enc]}]
-    }
-    list $code $range $codes
-}
-
 # Main
 
 proc spread::report {name value {digits 2}} {
     puts [format "%s = %.${digits}f" $name $value]
 }
 
-proc spread::main {arguments} {
+# Thresholds of every code in the steady train: one code bisected, the others from the trim
+# taps' offsets over the train's gain. Returns the estimates, the gain and the noise of din minus
+# dref (zero when the run leaves .noise out).
+proc spread::train_thresholds {setup options noise} {
     variable offset_agreement
+    set code [dict get $options code]
+    set primary [job steady $code]
+    set jobs [list $primary]
+    if {[dict get $options all]} {
+        for {set other 0} {$other < 8} {incr other} {
+            if {$other != $code} {
+                lappend jobs [job steady $other]
+            }
+        }
+    }
+
+    set log [run $setup search [search_deck $setup $options $jobs $noise]]
+    set offsets [offsets $log]
+    set noise_uv 0.0
+    if {$noise} {
+        set noise_uv [dict get [meas::read_values $log noise_margin_uv] noise_margin_uv]
+    }
+    set bisected [by_transient $setup $options $primary $log]
+    set gain [dict get $bisected gain]
+    set difference [expr {[lindex $offsets $code] - [dict get $bisected offset]}]
+    if {abs($difference) > $offset_agreement} {
+        error [format "offset at code %d is %.4f mV in the operating point and %.4f mV in the transient" \
+            $code [expr {[lindex $offsets $code] * 1e3}] [expr {[dict get $bisected offset] * 1e3}]]
+    }
+    set estimates [estimates [dict get $bisected threshold] $code $offsets $gain]
+
+    if {[dict get $options all]} {
+        set errors {}
+        foreach job [lrange $jobs 1 end] {
+            set other [dict get $job code]
+            set threshold [dict get [by_transient $setup $options $job $log] threshold]
+            report thr_bisected_c$other $threshold
+            lappend errors [expr {abs([lindex $estimates $other] - $threshold)}]
+        }
+        report est_error_e [meas::worst_max $errors]
+    }
+    dict create estimates $estimates gain $gain noise_uv $noise_uv
+}
+
+# The model of this corner and sample: its dynamics from a pulse run of the same pixel, its
+# thresholds and noise from the train. The harness is built in the run folder.
+proc spread::model_params {setup options estimates noise_e} {
+    variable search_charge
+    set dir [dict get $setup dir]
+    set includes [lmap key [list header netlist {*}[dict get $setup levels]] {dict get $setup $key}]
+    set log [run $setup pulse [model::pulse_deck $includes [dict get $setup vdd]]]
+    set params [model::pulse_params $log [file join $dir pulse]]
+    foreach threshold $estimates code {0 1 2 3 4 5 6 7} {
+        dict set params thr_train_e$code $threshold
+    }
+    dict set params noise_e $noise_e
+    dict set params seed [dict get $setup seed]
+    dict set params charge_e $search_charge
+    dict set params leak_na 1.0
+    model::build $dir [dict get $options slots] [dict get $options searches]
+    return $params
+}
+
+proc spread::model_file {setup name params} {
+    set path [file join [dict get $setup dir] $name.params]
+    model::write_params $path $params
+    return $path
+}
+
+# One figure of the model's harness
+proc spread::model_figure {setup path mode name args} {
+    set figures [model::run [dict get $setup dir] $path $mode {*}$args]
+    if {![dict exists $figures $name]} {
+        error "the model's $mode run printed no $name"
+    }
+    dict get $figures $name
+}
+
+proc spread::main {arguments} {
     variable search_charge
     variable cpu_s
     set options [options $arguments]
@@ -619,75 +627,75 @@ proc spread::main {arguments} {
         return
     }
 
-    set primary [job steady $code]
-    set jobs [list $primary]
-    if {[dict get $options all]} {
-        for {set other 0} {$other < 8} {incr other} {
-            if {$other != $code} {
-                lappend jobs [job steady $other]
-            }
-        }
-    }
-
-    set log [run $setup search [search_deck $setup $options $jobs]]
-    set offsets [offsets $log]
-    set noise_uv [dict get [meas::read_values $log noise_margin_uv] noise_margin_uv]
-    set bisected [by_transient $setup $options $primary $log]
-    set gain [dict get $bisected gain]
-    set difference [expr {[lindex $offsets $code] - [dict get $bisected offset]}]
-    if {abs($difference) > $offset_agreement} {
-        error [format "offset at code %d is %.4f mV in the operating point and %.4f mV in the transient" \
-            $code [expr {[lindex $offsets $code] * 1e3}] [expr {[dict get $bisected offset] * 1e3}]]
-    }
-    set estimates [estimates [dict get $bisected threshold] $code $offsets $gain]
-
-    if {[dict get $options all]} {
-        set errors {}
-        foreach job [lrange $jobs 1 end] {
-            set other [dict get $job code]
-            set threshold [dict get [by_transient $setup $options $job $log] threshold]
-            report thr_bisected_c$other $threshold
-            lappend errors [expr {abs([lindex $estimates $other] - $threshold)}]
-        }
-        report est_error_e [meas::worst_max $errors]
-    }
+    set model_run [dict get $options model]
+    set train [train_thresholds $setup $options [expr {!$model_run}]]
+    set estimates [dict get $train estimates]
+    set gain [dict get $train gain]
     foreach threshold $estimates other {0 1 2 3 4 5 6 7} {
         report thr_c$other $threshold
     }
+    set enc [expr {[dict get $train noise_uv] * 1e-6 / $gain}]
+    set params [model_params $setup $options $estimates $enc]
+    set noisy [model_file $setup noisy $params]
+    set quiet [model_file $setup quiet [dict replace $params noise_e 0]]
+    set quiet_code [model_figure $setup $quiet search code]
 
-    set enc [expr {$noise_uv * 1e-6 / $gain}]
-    lassign [search $estimates 0.0 [dict get $setup seed]] quiet_code
-    lassign [search $estimates $enc [dict get $setup seed]] trim_code range codes
-    set out_of_range [expr {[lindex $estimates 0] < $search_charge || [lindex $estimates 7] > $search_charge}]
+    if {$model_run} {
+        # the model's trimmed threshold, in the train that arrives at the code from four codes
+        # away, against the whole pixel in the same train in a run of its own
+        set thr_model [model_figure $setup $quiet first thr_e code $quiet_code]
+        set check [job first $quiet_code]
+        set window [dict replace $options low [expr {$thr_model - 200}] high [expr {$thr_model + 200}] steps 6]
+        set log [run $setup found [search_deck $setup $window [list $check] 0]]
+        set thr_transistor [dict get [by_transient $setup $window $check $log] threshold]
+
+        # an isolated injection from rest at the same code
+        set thr_iso [model_figure $setup $quiet iso thr_e code $quiet_code]
+        set check [job iso $quiet_code]
+        set window [dict replace $options low [expr {$thr_iso - 400}] high [expr {$thr_iso + 400}] steps 7]
+        set log [run $setup isolated [search_deck $setup $window [list $check] 0]]
+        set thr_iso_transistor [dict get [by_transient $setup $window $check $log] threshold]
+
+        report model_code $quiet_code 0
+        report thr_model_e $thr_model
+        report thr_transistor_e $thr_transistor
+        report thr_error_e [expr {abs($thr_model - $thr_transistor)}]
+        report found_error_e [expr {abs($thr_transistor - [lindex $estimates $quiet_code])}]
+        report thr_iso_e $thr_iso
+        report thr_iso_transistor_e $thr_iso_transistor
+        report iso_error_e [expr {abs($thr_iso - $thr_iso_transistor)}]
+        report iso_minus_train_e [expr {$thr_iso_transistor - $thr_transistor}]
+        report cpu_s $cpu_s
+        return
+    }
+
+    set search [model::run [dict get $setup dir] $noisy search]
+    foreach name {code range} {
+        if {![dict exists $search $name]} {
+            error "the model's search printed no $name"
+        }
+    }
+    set trim_code [dict get $search code]
+    set model_thresholds {}
+    foreach other {0 1 2 3 4 5 6 7} {
+        lappend model_thresholds [model_figure $setup $quiet train thr_e code $other]
+    }
+    set out_of_range [expr {[lindex $model_thresholds 0] < $search_charge
+        || [lindex $model_thresholds 7] > $search_charge}]
 
     # untrimmed: halfway between codes 3 and 4, the middle of the trim range
-    report thr_raw_e [expr {([lindex $estimates 3] + [lindex $estimates 4]) / 2.0}]
-    report thr_trim_e [lindex $estimates $trim_code]
+    report thr_raw_e [expr {([lindex $model_thresholds 3] + [lindex $model_thresholds 4]) / 2.0}]
+    report thr_trim_e [lindex $model_thresholds $trim_code]
     report trim_code $trim_code 0
-    report range_flag $range 0
-    puts "search codes: [join $codes { }]"
-    report thr_quiet_e [lindex $estimates $quiet_code]
+    report range_flag [dict get $search range] 0
+    report thr_quiet_e [lindex $model_thresholds $quiet_code]
     report quiet_code $quiet_code 0
     report out_of_range $out_of_range 0
-    report step_e [mean_step $estimates]
+    report step_e [mean_step $model_thresholds]
     report train_gain_uv_per_e [expr {$gain * 1e6}] 4
-    report noise_margin_uv $noise_uv
+    report noise_margin_uv [dict get $train noise_uv]
     report enc_e $enc
     report bisected_code $code 0
-
-    # The whole pixel at the code the search applies, in a train of its own that arrives there
-    # from four codes away, against the estimate that the search used. Corner runs only: it
-    # would double the CPU time of every mismatch sample.
-    if {![dict get $setup sample]} {
-        set estimate [lindex $estimates $trim_code]
-        set check [job first $trim_code]
-        set window [dict replace $options low [expr {$estimate - 200}] high [expr {$estimate + 200}] steps 6]
-        set log [run $setup found [search_deck $setup $window [list $check] 0]]
-        set found [dict get [by_transient $setup $window $check $log] threshold]
-        report thr_found_e $found
-        report est_found_e $estimate
-        report found_error_e [expr {abs($found - $estimate)}]
-    }
     report cpu_s $cpu_s
 }
 

@@ -171,15 +171,19 @@ proc restore_stdout {saved} {
 
 test options-1.1 {defaults} -body {
     spread::options {}
-} -result {code 3 all 0 memory 0 low 1000 high 2200 steps 7}
+} -result {code 3 all 0 memory 0 model 0 low 1000 high 2200 steps 7 slots 4 searches 3}
 
 test options-1.2 {every option} -body {
-    spread::options {-all -code 5 -low 900 -high 2400 -steps 10}
-} -result {code 5 all 1 memory 0 low 900 high 2400 steps 10}
+    spread::options {-all -code 5 -low 900 -high 2400 -steps 10 -slots 3 -searches 4}
+} -result {code 5 all 1 memory 0 model 0 low 900 high 2400 steps 10 slots 3 searches 4}
 
 test options-1.3 {memory run} -body {
     spread::options {-memory -steps 9}
-} -result {code 3 all 0 memory 1 low 1000 high 2200 steps 9}
+} -result {code 3 all 0 memory 1 model 0 low 1000 high 2200 steps 9 slots 4 searches 3}
+
+test options-1.4 {model run} -body {
+    dict get [spread::options {-model}] model
+} -result 1
 
 test options-2.1 {unknown option} -body {
     spread::options {-cod 3}
@@ -203,7 +207,15 @@ test options-2.5 {garbled bound} -body {
 
 test options-2.6 {both runs at once} -body {
     spread::options {-all -memory}
-} -returnCodes error -result {-all and -memory are separate runs}
+} -returnCodes error -result {-all, -memory and -model are separate runs}
+
+test options-2.7 {the model run with the memory run} -body {
+    spread::options {-model -memory}
+} -returnCodes error -result {-all, -memory and -model are separate runs}
+
+test options-2.8 {no searches} -body {
+    spread::options {-searches 0}
+} -returnCodes error -result {-searches '0' is not a positive count}
 
 # setup
 
@@ -286,6 +298,10 @@ test job-1.1 {steady, first and fourth trains} -body {
 test job-1.2 {the counted slot is the last} -body {
     lmap kind {steady fourth} {format %.3g [spread::counted_time [spread::job $kind 3]]}
 } -result {1.8e-06 3e-06}
+
+test job-1.3 {an isolated injection counts the train's first slot, from rest} -body {
+    list [spread::job iso 5] [format %.3g [spread::counted_time [spread::job iso 5]]]
+} -result {{kind iso code 5 from 5 slots 1} 2e-07}
 
 test job-2.1 {unknown train} -body {
     spread::job second 3
@@ -572,123 +588,6 @@ test report-2.1 {garbled value} -body {
     spread::report thr_c0 1687.5e
 } -returnCodes error -match glob -result {expected floating-point number*}
 
-# the search
-
-set ladder {1687.5 1625 1562.5 1500 1437.5 1375 1312.5 1250}
-
-test gaussian-1.1 {mean 0 and sigma 1 over 20000 draws} -body {
-    expr {srand(5)}
-    set draws {}
-    for {set index 0} {$index < 20000} {incr index} {
-        lappend draws [spread::gaussian]
-    }
-    list [near [meas::mean $draws] 0 0.03] [near [meas::sigma $draws] 1 0.03]
-} -result {1 1}
-
-test step_fires-1.1 {without noise: above the threshold fires, at or below it does not} -body {
-    list [spread::step_fires 1499 0] [spread::step_fires 1500 0] [spread::step_fires 1501 0]
-} -result {1 0 0}
-
-test step_fires-1.2 {at the threshold each injection is a coin, three of four fire 5/16 of steps} -body {
-    expr {srand(11)}
-    set fires 0
-    for {set index 0} {$index < 4000} {incr index} {
-        incr fires [spread::step_fires 1500 100]
-    }
-    near [expr {$fires / 4000.0}] 0.3125 0.03
-} -result 1
-
-test step_fires-1.3 {one noise sigma below the threshold, P = 0.841, three of four fire 0.88 of steps} -body {
-    expr {srand(12)}
-    set fires 0
-    for {set index 0} {$index < 4000} {incr index} {
-        incr fires [spread::step_fires 1400 100]
-    }
-    near [expr {$fires / 4000.0}] 0.879 0.03
-} -result 1
-
-test search_once-1.1 {every outcome of the three steps} -body {
-    set results {}
-    for {set first 0} {$first <= 8} {incr first} {
-        set thresholds {}
-        for {set code 0} {$code < 8} {incr code} {
-            lappend thresholds [expr {$code >= $first ? 1400 : 1600}]
-        }
-        lappend results [spread::search_once $thresholds 0]
-    }
-    set results
-} -result {0 1 2 3 4 5 6 7 7}
-
-test search_once-1.2 {the ladder: code 4 is the smallest below 1500 e} -body {
-    spread::search_once $ladder 0
-} -result 4
-
-test mean_code-1.1 {a third rounds down, two thirds round up} -body {
-    list [spread::mean_code {3 3 4}] [spread::mean_code {3 4 4}] [spread::mean_code {4 4 3}] \
-        [spread::mean_code {0 0 1}] [spread::mean_code {7 7 6}] [spread::mean_code {2 4 3}]
-} -result {3 4 4 0 7 3}
-
-test mean_code-2.1 {even count} -body {
-    spread::mean_code {3 4}
-} -returnCodes error -result {2 codes, not an odd count}
-
-test mean_code-2.2 {code out of range} -body {
-    spread::mean_code {3 8 4}
-} -returnCodes error -result {code '8' is not 0 to 7}
-
-test search-1.1 {without noise: the ladder gives code 4 three times} -body {
-    spread::search $ladder 0 1
-} -result {4 0 {4 4 4}}
-
-test search-1.2 {every code below 1500 e keeps code 0 and sets range} -body {
-    spread::search {1490 1480 1470 1460 1450 1440 1430 1420} 0 1
-} -result {0 1 {0 0 0}}
-
-test search-1.3 {no code below 1500 e: code 7, and range after its quiet check} -body {
-    spread::search {1900 1880 1860 1840 1820 1800 1780 1760} 0 1
-} -result {7 1 {7 7 7}}
-
-test search-1.4 {only code 7 below 1500 e: code 7 without range} -body {
-    spread::search {1900 1880 1860 1840 1820 1800 1780 1460} 0 1
-} -result {7 0 {7 7 7}}
-
-test search-1.5 {a threshold out of order: the search's path decides, not the lowest threshold} -body {
-    lindex [spread::search {1600 1550 1499 1520 1440 1380 1320 1260} 0 1] 0
-} -result 4
-
-test search-1.6 {a fixed seed repeats, another seed can differ} -body {
-    set thresholds {1640 1580 1520 1500 1480 1420 1360 1300}
-    set first [spread::search $thresholds 80 3]
-    set again [spread::search $thresholds 80 3]
-    set codes {}
-    for {set seed 1} {$seed <= 20} {incr seed} {
-        lappend codes [lindex [spread::search $thresholds 80 $seed] 0]
-    }
-    list [expr {$first eq $again}] [expr {[llength [lsort -unique $codes]] > 1}]
-} -result {1 1}
-
-test search-1.7 {noise blurs the code around the boundary by about half the noise in electrons} -body {
-    set thresholds {1650 1590 1530 1470 1410 1350 1290 1230}
-    set trimmed {}
-    for {set seed 1} {$seed <= 400} {incr seed} {
-        lappend trimmed [lindex $thresholds [lindex [spread::search $thresholds 100 $seed] 0]]
-    }
-    set sigma [meas::sigma $trimmed]
-    expr {$sigma > 20 && $sigma < 60}
-} -result 1
-
-test search-2.1 {seven thresholds} -body {
-    spread::search {1600 1550 1499 1520 1440 1380 1320} 0 1
-} -returnCodes error -result {7 thresholds, not 8}
-
-test search-2.2 {garbled threshold} -body {
-    spread::search {1600 1550 1499 1520 1440 1380 1320 12x0} 0 1
-} -returnCodes error -match glob -result {*'12x0' is not a number}
-
-test search-2.3 {negative noise} -body {
-    spread::search $ladder -5 1
-} -returnCodes error -result {noise -5 is negative}
-
 # logged_trials and fires
 
 test logged_trials-1.1 {trial lines of one job only} -body {
@@ -785,43 +684,91 @@ test by_transient-2.3 {more trials logged than the replay uses} -setup {use_stub
 
 # main against the stub
 
+# The model's dynamics come from a pulse run, which the stub does not simulate, so they are set
+# here at plausible sizes; its thresholds, noise and seed come from the bench as in a real run,
+# and the harness is built and run for real.
+proc use_model_stub {} {
+    rename spread::model_params spread::real_model_params
+    proc spread::model_params {setup options estimates noise_e} {
+        set params [dict create gain_sfo_v_per_e 26e-6 tau_f_s 400e-9 slope_v_per_s 1.4e6 \
+            couple 0.55 tau_hp_s 170e-9 follow 0.3 leak_v_per_na 0]
+        foreach threshold $estimates code {0 1 2 3 4 5 6 7} {
+            dict set params thr_train_e$code $threshold
+        }
+        dict set params noise_e $noise_e
+        dict set params seed [dict get $setup seed]
+        dict set params charge_e 1500
+        dict set params leak_na 1
+        model::build [dict get $setup dir]
+        return $params
+    }
+}
+
+proc drop_model_stub {} {
+    rename spread::model_params {}
+    rename spread::real_model_params spread::model_params
+}
+
 # 1600 uV of noise at 16 uV/e is 100 e. The stub's first slot after a code change fires 40 e
-# early, which the found check and the memory run both see.
-test main-1.1 {one code bisected, the others from the offsets, the search and its check} -setup {
+# early, which the model run and the memory run both see; its isolated injection fires at the
+# steady train's threshold. Code 3 sits 1.6 e above the injection, closer than the model's long
+# search train keeps to its five-slot calibration train, and the model fires there.
+test main-1.1 {one code bisected, the others from the offsets, the model's search over them} -setup {
     bench_environment
     use_stub [file join $cases offsets.log]
+    use_model_stub
     set spread::cpu_s 0.0
 } -body {
     set values [output_values [capture_main {}]]
-    list [lmap code {0 3 4 7} {dict get $values thr_c$code}] [dict get $values thr_raw_e] \
-        [dict get $values step_e] [dict get $values train_gain_uv_per_e] [dict get $values enc_e] \
-        [dict get $values quiet_code] [dict get $values thr_quiet_e] [dict get $values out_of_range] \
-        [expr {[dict get $values trim_code] in {3 4 5}}] \
-        [expr {[dict get $values thr_trim_e] == [dict get $values thr_c[dict get $values trim_code]]}] \
-        [near [dict get $values found_error_e] 40 5] [dict get $values bisected_code] \
-        [expr {[lsort -unique [lmap call $::stub_calls {lrange $call 0 1}]] eq \
-            [lsort [list [list first [dict get $values trim_code]] {steady 3}]]}]
+    list [lmap code {0 3 4 7} {dict get $values thr_c$code}] [near [dict get $values thr_raw_e] 1470.31 1] \
+        [near [dict get $values step_e] 62.5 0.3] [dict get $values train_gain_uv_per_e] [dict get $values enc_e] \
+        [dict get $values quiet_code] [near [dict get $values thr_quiet_e] [expr {1500 + 62.5 * (3 - [dict get $values quiet_code])}] 3] [dict get $values out_of_range] \
+        [expr {[dict get $values trim_code] in {3 4 5}}] [dict get $values range_flag] \
+        [dict exists $values found_error_e] [dict get $values bisected_code] \
+        [lsort -unique [lmap call $::stub_calls {lrange $call 0 1}]]
 } -cleanup {
+    drop_model_stub
     drop_stub
     restore_environment
-} -result {{1689.06 1501.56 1439.06 1251.56} 1470.31 62.50 16.0000 100.00 4 1439.06 0 1 1 1 3 1}
+} -result {{1689.06 1501.56 1439.06 1251.56} 1 1 16.0000 100.00 3 1 0 1 0 0 3 {{steady 3}}}
 
-test main-1.4 {a mismatch sample leaves the found check out} -setup {
+test main-1.4 {the model run: the model's code, its threshold against the pixel's, isolated injections} -setup {
+    bench_environment
+    use_stub [file join $cases offsets.log]
+    use_model_stub
+} -body {
+    set values [output_values [capture_main {-model}]]
+    set steady [expr {1500 + 62.5 * (3 - [dict get $values model_code])}]
+    list [dict get $values model_code] [near [dict get $values thr_model_e] $steady 3] \
+        [near [dict get $values thr_transistor_e] [expr {$steady - 40}] 4] [near [dict get $values thr_error_e] 40 6] \
+        [near [dict get $values found_error_e] 40 4] [near [dict get $values thr_iso_transistor_e] $steady 7] \
+        [expr {abs([dict get $values iso_error_e] - abs([dict get $values thr_iso_e] - [dict get $values thr_iso_transistor_e])) < 0.01}] \
+        [dict exists $values thr_trim_e] \
+        [lsort -unique [lmap call $::stub_calls {lrange $call 0 1}]]
+} -cleanup {
+    drop_model_stub
+    drop_stub
+    restore_environment
+} -result {3 1 1 1 1 1 1 0 {{first 3} {iso 3} {steady 3}}}
+
+test main-1.5 {a mismatch sample's noise seed reaches the model} -setup {
     bench_environment
     set ::env(SIGNOFF_SEED) 23
     use_stub [file join $cases offsets.log]
+    use_model_stub
 } -body {
-    set values [output_values [capture_main {}]]
-    list [dict exists $values found_error_e] [dict exists $values thr_trim_e] \
-        [lsort -unique [lmap call $::stub_calls {lindex $call 0}]]
+    capture_main {}
+    string trim [meas::read_file [file join $run_dir noisy.params]]
 } -cleanup {
+    drop_model_stub
     drop_stub
     restore_environment
-} -result {0 1 steady}
+} -match glob -result {*noise_e 100*seed 23*}
 
 test main-1.2 {every code bisected beside the estimates} -setup {
     bench_environment
     use_stub [file join $cases offsets.log]
+    use_model_stub
 } -body {
     set values [output_values [capture_main {-all -code 5}]]
     set checks {}
@@ -832,6 +779,7 @@ test main-1.2 {every code bisected beside the estimates} -setup {
     }
     list $checks [expr {[dict get $values est_error_e] <= 18.8}] [dict get $values bisected_code]
 } -cleanup {
+    drop_model_stub
     drop_stub
     restore_environment
 } -result {{1 1 1 1 1 1 1} 1 5}

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, and a second set of cases came in later. Each row
 gives the failing case, its severity, what we changed (or why nothing yet) and the run that
 now covers it. R1 to R15 follow the plan review's order, C1 to C3 are the second review's
-cases, N1 to N6 are faults we found ourselves, and R16 to R25 come from the review of the first
-cut and of the plan's second revision. Figures name their run; "full run" is
+cases, N1 to N6 are faults we found ourselves, R16 to R25 come from the review of the first
+cut and of the plan's second revision, and R26 to R33 from the review of the drawn and
+extracted second revision. Figures name their run; "full run" is
 ``signoff run signoff/channel.toml`` of this revision.
 
 .. list-table::
@@ -294,3 +295,66 @@ cut and of the plan's second revision. Figures name their run; "full run" is
        the sample's gain. The spread bench prints cpu_s: about 120 s a mismatch sample and
        280 s a corner run, which adds a bisection of the searched code.
      - spread bench (cpu_s)
+   * - R26
+     - With 20 nA of detector leakage the search ends one code above the sweep at tt and
+       ss_cold, because din sits 2.5 and 6.3 mV off rest before the first slot; start-up with
+       20 nA takes 11.1 to 11.3 us.
+     - high
+     - Open. The search must start on a settled channel with 0 and 20 nA; this belongs to the
+       feedback's revision, which also shortens the release transient.
+     - open: startup row (pending); a calibrate run with 20 nA at every corner is planned with
+       the feedback's revision
+   * - R27
+     - The stability row is met only on csa and fbk without wiring; the drawn loop has 37 to 40
+       degrees and the extracted core peaks 4.3 dB at 1.26 MHz.
+     - high
+     - Open. The loop must be opened at ports of the drawn core and the feedback's internal
+       nodes moved above three times the crossover, in a revised feedback that is reviewed
+       before it is built.
+     - open: pending row loop-extracted
+   * - R28
+     - Three noisy searches leave 66.7 e of trimmed spread, because the noise per injection in
+       the train is 140 to 176 e and the train keeps 0.8 of an isolated hit's gain.
+     - high
+     - The search now runs in calib.sv against the real-number model, with the train's noise on
+       every injection, and calib.sv takes the slot length and the number of searches as
+       parameters, so that they can be chosen by the model's noisy spread. The quieter return
+       and the choice of timing are open.
+     - spread bench through the model (spread_trimmed, thr_quiet_e beside it); enc_target
+   * - R29
+     - The threshold that isolated hits see after the trim was estimated from the train's
+       offset, and runs of the calibrate bench with other test levels showed the estimate wrong
+       in size and sign.
+     - medium
+     - The model bench bisects an isolated injection on transistors at the model's code and
+       prints it beside the model's own figure and the train's threshold. Keeping it within
+       100 e of 1500 e is open with the search's timing.
+     - model bench (thr_iso_e, thr_iso_transistor_e, iso_minus_train_e); datasheet
+   * - R30
+     - Extraction costs a fifth of the gain at din (17.6 to 14.4 uV/e), because the core is
+       one long row and the input net spans the fold.
+     - medium
+     - Open. A floor plan around the input node is planned when the core is drawn again with
+       the feedback's revision.
+     - open: pending row layout
+   * - R31
+     - The coarse threshold drifts across the trim range at the crossings, and at ss, 1.08 V,
+       70 C the search ends at code 7; in_range is judged at tt only.
+     - high
+     - Open. Copies of exact ratio in the trim reference and in_range at every corner belong to
+       the revision of the trim over corners.
+     - open: pending rows crossings and in_range
+   * - R32
+     - The noise bench's detector leakage was an ideal source without shot noise, so the ENC
+       with 1 nA left out 2q times 1 nA.
+     - low
+     - The detector's leakage in the noise bench is now a reverse-biased diode whose
+       saturation current is the leakage, and .noise counts its shot noise.
+     - noise bench (enc, enc_target); noise document
+   * - R33
+     - The mismatch run is recorded on an older revision, and six of its forty searches ended
+       one code from the sweep without a traced cause.
+     - medium
+     - Open. make mc is to be run again on the revision that closes R26 to R31, each miss
+       traced.
+     - open: pending row mc-record

@@ -14,7 +14,7 @@ TOT := build/tot
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all rtl layout typ corners crossings mc mc-table supply test test-tcl test-rtl signoff pileup-sweep core picture logic tot-sweep clean
+.PHONY: all rtl layout typ corners crossings mc mc-table supply test test-tcl test-rtl signoff pileup-sweep core picture logic tot-sweep datasheet clean
 
 all: rtl layout
 
@@ -121,6 +121,12 @@ tot-sweep: rtl layout
 	tclsh scripts/tot.tcl -table $(TOT) "revision $$revision" > doc/tot_sweep.md.new
 	mv doc/tot_sweep.md.new doc/tot_sweep.md
 	gnuplot -e "dir='$(TOT)/spec/tot'; out='doc/tot.png'" scripts/tot_plot.gp
+
+# doc/datasheet.md and its plots from a sign-off run folder
+DATASHEET_RUN ?= build/signoff/channel
+datasheet:
+	@command -v gnuplot > /dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
+	tclsh scripts/datasheet.tcl -run $(DATASHEET_RUN)
 
 clean:
 	rm -rf build

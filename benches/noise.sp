@@ -15,8 +15,13 @@ ib vdd ibias 1u
 vcalsrc vcals 0 0.12
 rcal vcals vcal 1k
 
+* The detector's leakage is a reverse-biased diode with the leakage as its saturation current,
+* so .noise counts its shot noise. xti=0 and eg=0 keep it at 1 nA at every corner. The sensor
+* bias keeps the diode over 1 V in reverse, where it passes is and about 1 pA of gmin.
+.model dleak d is={ileak} n=1 xti=0 eg=0 cjo=0
 cdet pad 0 200f
-ileak pad 0 {ileak}
+ddet dbias pad dleak
+vdbias dbias 0 -1
 ihit pad 0 dc 0 ac 1 pwl(0 0 1u 0 1.001u {1500*1.602e-19/10n} 1.01u {1500*1.602e-19/10n} 1.011u 0)
 
 * code 3, injection idle
@@ -36,6 +41,9 @@ chit hit 0 5f
 
 .control
 set num_threads=1
+op
+let leak_na = -1e9*@ddet[id]
+print leak_na
 noise v(xpix.din) ihit dec 20 1k 1g
 let noise_uv = 1e6*noise2.onoise_total
 set noise_uv = "$&noise_uv"

@@ -46,8 +46,10 @@ the pair sits 0.5 nA out of balance (the first cut: 4.1 nA and 3 nA).
 
 Each term is the quadrature difference between the noise bench's ENC and a scratch run of the
 same deck at ff_hot in which one group of devices uses a copy of the kit's model card with its
-thermal and flicker coefficients at zero. The detector's own leakage is an ideal source in the
-bench and adds nothing. Figures are in e rms at ff_hot, schematic, gain 18.05 uV/e.
+thermal and flicker coefficients at zero. Figures are in e rms at ff_hot, schematic. The terms
+above the detector's were taken with the 0.15u/0.2u sense mirror (gain 18.05 uV/e) and have not
+been taken again since. The detector's term and the total come from the runs in Results below
+(gain 18.43 uV/e).
 
 | term | devices | ENC (e) | first cut (e) |
 |---|---|---|---|
@@ -61,11 +63,23 @@ bench and adds nothing. Figures are in e rms at ff_hot, schematic, gain 18.05 uV
 | bias lines | every device of bias | 23 | 44 |
 | slow loop | integrator | 7 | 22 |
 | start-up path | booster pair | 2 | 2 |
-| total | noise bench, ff_hot | 144 | 188 |
+| detector leakage shot noise, 1 nA | ddet (bench) | 21.6 | not modelled |
+| total | noise bench, ff_hot | 149.1 | 188 |
 
 The input device's own 1/f is 12 e of its 78 e. About 100 e of the total is series noise and
 98 e parallel noise, so the shaping sits near the optimum for these sources. The return current's
 shot noise, about 2q times 2 Ifb at the input, is fixed by the Ifb that pile-up needs.
+
+The detector's leakage is a reverse-biased diode in the bench, from the pad to a sensor bias of
+-1 V, with the leakage as its saturation current and its temperature dependence switched off
+(xti=0, eg=0). The bench prints its current as leak_na, 1.001 nA at every corner, where the
+1 pA above the saturation current is the simulator's gmin across the diode. That is the dc
+current of the ideal source it replaces, so the operating point, din's rest and the gain are
+unchanged. Its shot noise was checked two ways at ff_hot. The quadrature difference against the
+same deck with the ideal source is 21.6 e on the schematic and 28.6 e on the extracted core. The
+integral of 2q times 1.001 nA times the squared transfer from the pad to din (onoise over
+inoise, since the bench's input source sits on the pad) gives 21.6 e and 28.7 e. The term is
+larger on the extracted core mostly because its gain at din is lower.
 
 ## Shaping
 
@@ -81,7 +95,7 @@ signal decay and the coupling's high-pass. Scratch runs of the noise bench decid
 
 A pole costs more gain than noise, and the gain sets the discriminator offset in electrons: the
 pair's 1.27 mV rms (77 e at 16.5 uV/e in the first cut's mismatch runs) is 72 e at 17.6 uV/e.
-The pileup bench fires at every corner, and the closed-form sweep (doc/pileup_sweep.md) gives a
+The pileup bench fires at every corner, and the closed-form sweep (pile-up sweep document) gives a
 3500 e hit 1 us after 20000 e an apparent charge of 3164 e at 7.5 nA without a pole, against
 about 1830 e at code 0.
 
@@ -93,13 +107,18 @@ undershoots by 2.6 mV (noise bench's transient with waveforms, scratch). In a 40
 
 ## Results
 
-Noise bench, schematic, `signoff sim` at each corner:
+Noise bench with the diode leakage, `signoff sim signoff/channel.toml noise --corner CORNER`, one
+corner at a time, with the core extracted as in the channel's sign-off, and the same runs with
+`--schematic`. The last column is the detector's shot noise on the extracted core, the
+quadrature difference against the same runs with the ideal leakage source, which gave 145.2,
+140.1 and 161.8 e.
 
-| corner | ENC (e rms) | gain at din (uV/e) | din at rest (V) |
-|---|---|---|---|
-| tt | 130.0 | 17.59 | 0.5997 |
-| ss_cold | 125.1 | 16.79 | 0.5399 |
-| ff_hot | 144.1 | 18.05 | 0.6592 |
+| corner | ENC, extracted (e rms) | gain at din, extracted (uV/e) | ENC, schematic (e rms) | gain at din, schematic (uV/e) | din at rest (V) | leakage (nA) | detector term, extracted (e) |
+|---|---|---|---|---|---|---|---|
+| tt | 148.0 | 14.38 | 135.5 | 17.74 | 0.6000 | 1.0012 | 28.5 |
+| ss_cold | 142.9 | 13.84 | 132.0 | 16.83 | 0.5400 | 1.0013 | 28.3 |
+| ff_hot | 164.3 | 14.70 | 149.1 | 18.43 | 0.6598 | 1.0011 | 28.6 |
 
-ENC at most 100 e at every corner is not reached. The attempts are in the design failures
-document (shaping for ENC below 100 e).
+The earlier table here, from the schematic with the 0.15u/0.2u sense mirror and an ideal
+leakage source, had 130.0, 125.1 and 144.1 e. ENC at most 100 e at every corner is not reached.
+The attempts are in the design failures document (shaping for ENC below 100 e).

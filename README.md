@@ -9,8 +9,10 @@ reference is trimmed by a 3-bit string of PMOS resistors. After reset, the calib
 injects 1500 e through a 2 fF MIM and a compensated switch, and runs three successive
 approximation searches of the trim code in one train of 400 ns slots, applying the rounded mean
 of their codes. The IP is delivered as hand-written SPICE subcircuits, SystemVerilog logic,
-ngspice benches and a Magic layout of the amplifier core, which every channel bench simulates
-extracted.
+ngspice benches, a Magic layout of the amplifier core, which every channel bench simulates
+extracted, and a real-number SystemVerilog model of the pixel for chip simulations, whose
+parameters the benches measure on transistors at each corner and sample. The datasheet
+(doc/datasheet.md) is the place to start for a user.
 
 ```
  vcal --[inj: switch + Cinj 2.14f]--+
@@ -101,8 +103,10 @@ make test    # Tcl and logic tests, then signoff run on every configuration in s
 
 The project needs `signoff`, the sign-off command installed on the design machines; only a run
 that ends in SIGNOFF PASS is signed off. It also needs ngspice 45 with the kit's OSDI models,
-Icarus Verilog 13 (also inside ngspice through d_cosim), Magic 8.3 and KLayout (for the core's
-layout and its checks), tclsh 8.6 with tcltest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+Icarus Verilog 13 (also inside ngspice through d_cosim, and for the model), Magic 8.3 and
+KLayout (for the core's layout and its checks), the OpenROAD flow scripts under `$FLOW_HOME`
+with yosys, OpenROAD and OpenSTA (for the logic), tclsh 8.6 with tcltest, gnuplot for the
+plots, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 | command | what it does |
 |---|---|
@@ -115,7 +119,9 @@ layout and its checks), tclsh 8.6 with tcltest, and the IHP SG13G2 kit under `$P
 | `make pileup-sweep` | rewrites doc/pileup_sweep.md, the closed-form undershoot over tau_HP and return current |
 | `make core` | draws the core, signs it off alone (signoff/core.toml), then runs `make typ` on its extraction |
 | `make layout`, `make picture` | draws the core into build/layout/core.gds; renders doc/core_layout.png with KLayout |
-| `make logic`, `make tot-sweep` | not built yet (open list) |
+| `make logic` | the logic's Icarus benches (reset, calib_tb at every allowed slot length and search count, calib.sv around the model), then the stock OpenROAD flow |
+| `make tot-sweep` | the tot bench at the three corners, then doc/tot_sweep.md and doc/tot.png (installs gnuplot-nox when gnuplot is missing) |
+| `make datasheet` | doc/datasheet.md and its plots from the run that `make test` left in build/signoff/channel (installs gnuplot-nox when gnuplot is missing) |
 
 ## Ports
 
@@ -150,6 +156,14 @@ the code-7 step.
 | 42 to 49 | two warm-up slots |
 | 50 to 229 | three searches of three steps, each a lead-in and four counted slots |
 | 230 to 249 | the code-7 step, only when the mean is 7 |
+
+The table is for the defaults. calib.sv takes the slot length SLOT_CYCLES (2, 3 or 4) and the
+number of searches SEARCHES (1 to 6) as parameters, so that the search's timing can be chosen
+with the model. The search then ends 42 + 2 S + 15 S K cycles after release, 5 S more with the
+code-7 step, and elaboration refuses a pair that would pass 256 cycles, which leaves (4, 1 to 3),
+(3, 1 to 4) and (2, 1 to 6). At 3 and 2 cycles the second synchroniser stage runs on the falling
+clock edge, and inj is high for 200 and 100 ns. The mean is the nearest code, and a tie of an
+even number of searches goes to the higher code (the lower threshold).
 
 ## How it works
 
@@ -197,12 +211,24 @@ the trim taps at one operating point, divided by the sample's gain in the train.
 the rise of din minus dref per electron from its level at rest, because every slot of a train
 carries the same charge and leaves din lower by the next one, and dref follows din a little
 through the discriminator's pair (about 12 uV/e at tt against 17 uV/e for din's own rise). The
-bench refers the noise of din minus dref from .noise to charge by the same gain and runs the
-three searches against those thresholds with seeded Gaussian noise at that level on every
-injection. The search there is a Tcl stand-in for the model of the next revision. In a corner
-run it also bisects the whole pixel at the searched code, in a train that arrives there from
-four codes away, and prints that beside its estimate. The memory bench (the same script with
--memory) compares the first counted slot after a four-step code change with the fourth.
+bench refers the noise of din minus dref from .noise to charge by the same gain. A pulse run of
+the same sample (an isolated 1500 e injection, then a 20000 e hit from the detector source)
+gives the model its dynamics, and calib.sv then runs its search in Icarus against the model,
+once with that noise on every injection and once without. The spread figures are the model's
+thresholds at the codes it finds. The memory bench (the same script with -memory) compares the
+first counted slot after a four-step code change with the fourth.
+
+The model (model/, the model document) steps sfo by the injected charge over Cf and returns it
+through a tanh of the pair, so a small pulse decays exponentially and a large one at the
+constant return current, then high-passes it into din and compares din minus dref with the
+applied code's trip level. The trip levels are set at load time so that the model's own slot
+train fires exactly at the thresholds measured on transistors. The model bench (the same
+script with -model) runs the model's noiseless search at each corner, bisects the whole pixel
+at that code in a train that arrives there from four codes away, in a run of its own, and
+prints both (model_match). It also bisects an isolated injection at that code on transistors
+and in the model, which is the threshold a hit sees after the trim. The tot bench gives the
+model's time over threshold from 2000 to 40000 e and checks three charges against the
+transistor pixel.
 
 Every MOS line carries its junction areas and perimeters (as, ad, ps, pd), computed with the
 kit's own formulas for the finger count. Blocks that are not drawn keep their estimated wire
@@ -250,9 +276,11 @@ at, and the 40 samples are most of the spec check's 21 minutes. The whole `make 
 |---|---|
 | ip/ | one SPICE subcircuit a block: bias, csa, fbk, core, acc, trim, disc, inj, pixel |
 | rtl/calib.sv | the calibration logic |
+| model/ | the real-number model, one module a block (csa, acc, trim, disc, inj, pixel_model), and its harness around calib.sv |
+| flow/ | the stock OpenROAD flow's configuration, constraints and driver for calib.sv |
 | layout/ | the Magic script that draws the core, its bench for the core's own row, the picture generator |
 | benches/ | plain ngspice decks, one a bench, and the configurations of the crossings and the mismatch run, which CI does not run |
-| scripts/ | Tcl measurement scripts (meas.tcl), the spread and memory command bench (spread.tcl), the mismatch run's table (mc_table.tcl) |
-| tests/ | tcltest tests of the scripts (tests/tcl), the logic testbench (tests/rtl), test inputs and fault patches (tests/cases) |
+| scripts/ | Tcl measurement scripts (meas.tcl), the spread, memory and model command bench (spread.tcl), the model's driver (model.tcl), the tot, logic and flow benches, the mismatch run's table, the datasheet generator |
+| tests/ | tcltest tests of the scripts (tests/tcl), the logic testbenches (tests/rtl), test inputs and fault patches (tests/cases) |
 | signoff/ | the configurations (channel, core), the locked limits and the open list (pending) |
-| doc/ | design review table, design failures, noise terms, layout, pile-up sweep, crossings, mismatch run |
+| doc/ | datasheet, model, design review table, design failures, noise terms, layout, time over threshold, pile-up sweep, crossings, mismatch run |

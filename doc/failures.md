@@ -467,3 +467,27 @@ noise (ENC in the train 152 to 162 e instead of 120 to 134 e). The found check t
 3.1 and 15.6 e at tt, ss_cold and ff_hot, but the step came out at 121 e at ss_cold (and near
 113 e at tt by the same gain), above the 95 e limit, so the reference drop went from 14 to 10.5 mV (Rref 313 to 236 um): 84.6, 91.6 and
 80.6 e. Rc went from 329 to 343 um to bring the midpoint of codes 3 and 4 back to about 1500 e at tt.
+
+## Model: isolated hits and time over threshold
+The model matches the transistors in the slot train, where its trip levels are set (9.4 e between
+the model's trimmed threshold and the whole pixel bisected at the same code, model bench, tt), but
+not for pulses of another shape. An isolated 1500 e injection at code 4 fires from 1410 e in the
+model and from 1482 e on transistors, and the model's time over threshold is 61 to 109 ns short
+at 5000 to 40000 e (tot bench, three corners). The model steps sfo at once and has no
+discriminator delay and no lag of dref, while the transistor pixel takes 40 to 100 ns to rise,
+about 25 ns to fire and 50 ns to release. The fix is a rise time and the discriminator's two
+delays as model parameters, each measured in the pulse run. Open.
+
+## Time over threshold compresses
+On transistors the hit ends through din's high-pass while sfo is still far up (about 260 mV at
+tt for 20000 e), and dref rides up on dtop, so 40000 e gives only 6 ns more than 20000 e at
+ff_hot. The model shows the same and gives 1.6 to 2.3 bits from 2000 to 40000 e against the
+4-bit stretch row. A longer high-pass costs pile-up, so the fix is a comparison on sfo or a
+second discriminator for time over threshold. Open.
+
+## Spread bench: CPU per sample
+A mismatch sample takes 136 to 221 s of CPU against the 20 s that the plan aimed at, and the 40
+samples set most of CI's CPU time. Nearly all of it is the eight bisection transients of 2.2 us
+on the extracted core, about 15 s each, since .noise and the operating point take a few seconds.
+A scratch copy of one sample's search run with a 5 ns time step limit in place of 2 ns saved 18 %
+and moved the bisected threshold by 10 e, so it was not taken. Open.

@@ -294,8 +294,9 @@ proc datasheet::number {value} {
 
 # Views of the run folders that a row's values come from
 proc datasheet::row_view {run bench folders model} {
-    if {$model eq "model"} {
-        return model
+    # views that no simulated netlist shows: the model, the logic's RTL and its routed layout
+    if {$model in {model RTL "routed layout"}} {
+        return $model
     }
     set views {}
     foreach folder $folders {
@@ -320,8 +321,8 @@ proc datasheet::template_line {line where} {
         error "$where: cannot read '$line'"
     }
     set model [lindex $fields 2]
-    if {$model ni {"" model "model against transistors"}} {
-        error "$where: '$model' is not model or model against transistors"
+    if {$model ni {"" model "model against transistors" RTL "routed layout"}} {
+        error "$where: '$model' is not model, model against transistors, RTL or routed layout"
     }
     return [list [lindex $fields 0] [lindex $fields 1] $model]
 }

@@ -269,5 +269,15 @@ test generate-5.12 {a template row that the configuration lacks} -body {
     generate norow [file join $cases datasheet_run] [dict create template $bad]
 } -returnCodes error -match glob -result {*norow.md.in line 2: row 'enc_nope' is not in the configuration}
 
+test template_line-1.1 {views that no netlist shows pass as written} -body {
+    list [datasheet::template_line "flow_violations | Violations | routed layout" here] \
+        [datasheet::template_line "logic_reset | Unknown outputs | RTL" here] \
+        [datasheet::row_view /nowhere logic {tt} RTL]
+} -result {{flow_violations Violations {routed layout}} {logic_reset {Unknown outputs} RTL} RTL}
+
+test template_line-2.1 {an unknown view} -body {
+    datasheet::template_line "enc | Noise charge | layout" here
+} -returnCodes error -result {here: 'layout' is not model, model against transistors, RTL or routed layout}
+
 file delete -force $work
 cleanupTests

@@ -27,13 +27,14 @@ parameters the benches measure on transistors at each corner and sample. The dat
 
 ## Results
 
-The figures below come from `signoff run signoff/channel.toml` in the `make test` run of a clean
-clone of this revision, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
+The figures below come from `signoff run signoff/channel.toml` in the `.ci/run` of a clean
+clone of revision f98833d, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
 (1.32 V, 70 C). The amplifier core is simulated from its extracted layout (capacitance only) and
 the other blocks from their schematics. The loop bench is the exception: it opens the feedback
-loop inside the core, so it runs csa and fbk as schematics without wiring. Power at the other corners is printed in brackets, since its limit applies at
-tt. Rows marked own are the project's own targets for this revision. Every row not met is listed
-in signoff/pending.
+loop inside the core, so it runs csa and fbk as schematics without wiring. Power at the other
+corners is printed in brackets, since its limit applies at tt. Rows marked own are the
+project's own targets for this revision. Every row not met is listed in signoff/pending, and
+the datasheet gives the same figures with their views.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -43,25 +44,43 @@ in signoff/pending.
 | 1000 e hit stays quiet after trim | quiet | quiet | quiet | quiet | met |
 | power after trim, clock stopped (uW) | at most 20 | 16.3 | (13.6) | (19.1) | met |
 | works at typical | 1 | 1 | | | met |
-| ENC, 200 fF, 1 nA, from .noise (e rms) | at most 200 | 145 | 140 | 162 | met; stretch 120 and own 100 missed |
+| ENC, 200 fF, 1 nA with its shot noise, from .noise (e rms) | at most 200 | 148.0 | 142.9 | 164.3 | met; stretch 120 and own 100 missed |
 | threshold shift 0 to 20 nA (e) | at most 200 | 38.7 | 34.4 | 38.7 | met |
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
 | phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 64.9 | 67.0 | 62.4 | met on csa and fbk without wiring; 36.9, 39.6 and 37.9 with the layout's capacitances |
 | settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 11.1 | 11.3 | 11.1 | missed (with 20 nA) |
+| model's trimmed threshold minus the transistors' (e) | at most 50 | 9.4 (code 4) | 3.1 (code 5) | 15.6 (code 3) | met |
+| trimmed spread, the model's search with noise, 40 samples (e rms) | at most 40 | 52.5 | | | missed; 26.2 without noise |
+| time over threshold, 2000 to 40000 e, on the model (bits) | stretch 4 | 2.00 | 2.32 | 1.58 | missed |
+| logic: failed checks, unknown outputs after reset | 0 | 0, 0 | | | met |
+| logic flow: violations, setup slack slow, hold slack fast (ns) | 0, at least 0 | 0, 59.39, 0.245 | | | met |
 | own: first counted slot after a four-step change minus the fourth (e) | at most 10 | 4.7 | 4.7 | 9.4 | met |
-| own: pixel bisected at the searched code minus the spread bench's estimate (e) | at most 20 | 3.1 (code 5) | 3.1 (code 5) | 15.6 (code 3) | met |
-| own: trim step in the slot train (e) | 75 to 95 | 84.6 | 91.7 | 80.6 | met |
+| own: pixel bisected at the model's code minus the per-code estimate (e) | at most 20 | 9.4 | 3.1 | 15.6 | met |
+| own: trim step of the model's thresholds in the slot train (e) | 75 to 95 | 84.6 | 91.7 | 80.6 | met |
 | own: current the trim leaves in dtop (nA) | at most 1 | -0.03 | -0.03 | 0.29 | met |
 | own: dref 400 ns after a four-step code change (mV) | at most 0.1 | 0.020 | 0.064 | 0.013 | met |
 | own: raw spread, code 3 to 4 midpoint, 40 samples (e rms) | at most 75 | 121.5 | | | missed |
 | own: samples out of the trim range | 0 | 2 of 40 | | | missed |
-| trimmed spread, Tcl stand-in of the search (e rms) | at most 40 | 66.7 | | | missed |
-| model match, logic bench and flow | | | | | not built yet |
+
+The three planted faults of the channel are caught: a trim reference resistor 100 um too long
+(step row), a fire counted at two of four (logic bench) and the stuck amplifier (pileup row).
 
 The memory bench bisects in steps of 4.7 e, so its figures are one or two such steps. The
-trimmed spread rose from 45.1 e in the mismatch run to 66.7 e here, because the spread bench now
-refers the comparison's noise to charge by the train's gain (140 to 176 e per injection instead
-of 113 to 134 e), as the design failures document explains.
+trimmed spread is now the model's: calib.sv runs its search in Icarus against the model, with
+the noise of din minus dref referred to charge (140 to 176 e in the train) on every injection.
+It gives 52.5 e where the Tcl search that the model replaced gave 66.7 e over the same kind of
+thresholds, and 26.2 e without noise. Noise also pulls the trim low, because a step needs three
+of four fires: at the corners the noisy search ends one or two codes above the noiseless one
+(codes 5, 6 and 5 against 4, 5 and 3), 86 to 162 e below the noiseless trimmed threshold.
+
+The model bench runs the model's search without noise at each corner and bisects the whole pixel
+at that code. The two agree within 15.6 e. Its code is one above the calibrate bench's
+transistor search and sweep at every corner (4, 5 and 3 against 3, 4 and 2), so the spread
+bench's train puts code 3 at 1530 e at tt while the calibrate bench's train fires it at 1500 e.
+That difference between the two benches' trains is not traced yet (open list). An isolated
+injection at the model's code fires from 1482, 1389 and 1515 e on transistors, 26, -17 and 99 e
+from the threshold in the train, and the model puts it 59 to 78 e lower, because it leaves out
+the amplifier's rise time and the discriminator's delays (model document).
 
 The raw spread was 404 e rms in the revision before, with 6 samples firing at every trial. Runs
 with mismatch on one group of the core's devices at a time traced most of it to the sense mirror
@@ -250,25 +269,22 @@ the floor plan and the matching.
 
 ## Run time
 
-Each bench run is one ngspice thread, and `signoff run` starts them side by side. Wall time of
-each run in a `make test` run on a clean clone, 8 cores (from the run folders' file times):
+Each bench run is one ngspice thread, and `signoff run` starts them side by side. The CPU time
+of each run in the clean-clone `.ci/run` of revision f98833d, 8 cores, as the benches print it
+(cpu_s) or as ngspice's runs take it:
 
 | bench | tt (s) | ss_cold (s) | ff_hot (s) |
 |---|---|---|---|
-| calibrate | 308 | 321 | 336 |
-| memory | 270 | 273 | 275 |
-| leakage | 260 | 268 | 232 |
-| spread, corner run with the found check | 239 | 247 | 228 |
-| startup | 110 | 99 | 116 |
-| trim | 76 | 74 | 72 |
-| noise | 46 | 49 | 49 |
-| loop | 50 | 47 | 37 |
-| pileup | 36 | 37 | 46 |
+| model (search run, pulse run, two bisections of its own) | 277 | 268 | 266 |
+| spread, corner run with the pulse run | 163 | 160 | 156 |
+| tot (pulse run, three detector hits) | 52 | 52 | 48 |
+| logic (no corners: Icarus benches, wall time from the run folder's file times) | 170 | | |
+| flow (no corners: stock OpenROAD flow, DRC, OpenSTA; user and system time it prints) | 117 | | |
 
-A spread mismatch sample takes 111 to 152 s of CPU in that run, against the 20 s the plan aimed
-at, and the 40 samples are most of the spec check's 21 minutes. The whole `make test` took 22 to
-24 minutes in the clean-clone runs of this revision and the one before. `make mc` took about
-70 minutes on 6 cores.
+A spread mismatch sample takes 118 to 148 s of CPU, against the 20 s the plan aimed at, and
+the 40 samples are most of the spec check's 23 minutes. The whole `.ci/run` took 29.0 minutes
+of wall time and 181.6 minutes of CPU (`time .ci/run`: 180.6 user, 1.0 system). `make mc` took
+about 70 minutes on 6 cores in the revision before.
 
 ## Layout of the repository
 

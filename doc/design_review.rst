@@ -146,9 +146,11 @@ extracted second revision. Figures name their run; "full run" is
        codes 3 to 6 and adds about 61 e rms. Transients are silent, so the spread row would
        only see quantisation.
      - high
-     - Not built yet. The model's spread run must add the corner's ENC to every injection;
-       whether to average several searches within 256 cycles follows from that run.
-     - open list (model)
+     - The spread bench runs calib.sv's three searches in Icarus against the model, with the
+       noise of din minus dref referred to charge on every injection (140 to 176 e in the
+       train): 52.5 e rms over 40 samples, 26.2 e without noise. The slot length and number of
+       searches are parameters of calib.sv, to be chosen with the model.
+     - spread bench (spread_trimmed, thr_quiet_e); open list (spread_trimmed)
    * - C2
      - Start-up is checked without leakage, so calibration can start while 20 nA holds the
        amplifier saturated.
@@ -160,9 +162,10 @@ extracted second revision. Figures name their run; "full run" is
      - model_match compares the model with the same dref estimate it was fed, so the error
        is zero by construction.
      - medium
-     - Not built yet. The model is to be fed from a bisection at one code, and model_match
-       to bisect the whole pixel at its calibrated code in a separate run.
-     - open list (model)
+     - The model is fed from a bisection at one code, and the model bench bisects the whole
+       pixel at the model's code in a train of its own, in a separate run: 9.4, 3.1 and
+       15.6 e at tt, ss_cold and ff_hot.
+     - model bench (model_match)
    * - N1
      - An injection slot leaves din off its baseline when the next slot starts 0.6 us after
        the reverse edge. With the first cut's 4:1 pair this was 1.3 to 2 mV (40 to 90 e).

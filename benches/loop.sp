@@ -1,25 +1,29 @@
 snowline-pix loop: return ratio of the Cf loop, the dc feedback loop and the trim's replica loop, 0 and 20 nA
 
 * Each loop is opened by a Tian probe (series vt, shunt it), T = (Tv*Ti - 1)/(Tv + Ti + 2) with
-* Tv = -v(d)/v(l) from vt and Ti = i(vt)/(1 - i(vt)) from it. The feedback loop is measured
-* around the amplifier with Cf in place. For the Cf loop the feedback's input is held at ac
-* ground by lbrk and cbrk, which pass its dc operating point.
+* Tv = -v(d)/v(l) from vt and Ti = i(vt)/(1 - i(vt)) from it. Both amplifier loops are opened
+* outside the drawn core, the Cf loop between cfb and in and the dc feedback loop between sfo
+* and fbs. The feedback loop is measured with Cf in place. For the Cf loop the feedback's input
+* is held at ac ground by lbrk and cbrk, which pass its dc operating point.
 
 .param ileak=0 vac_cf=0 iac_cf=0 vac_fb=0 iac_fb=0 vac_tr=0 iac_tr=0 lbrk=1p cbrk=1e-18
 
 vsup vdd 0 {vdd}
 ib vdd ibias 1u
+
+* Start the operating point near the working point. Without it the extracted core at ss_cold
+* with 20 nA lands with in below ground and sfo stuck high, because the start-up pair is off.
+.nodeset v(in)=0.25 v(sfo)=0.19
 xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk bias
 
 * detector
 cdet in 0 200f
 ileak in 0 {ileak}
 
-* amplifier with both loops opened at probes
-xcsa vdd 0 in out sfo cfd nb pf pcas ncas csa
+* amplifier core with both loops opened at probes on its ports
+xcore vdd 0 in cfd sfo sfol vdd nb pb pf pt pcas ncas vfr vlk core
 vtcf in cfd dc 0 ac {vac_cf}
 itcf 0 in dc 0 ac {iac_cf}
-xfbk vdd 0 in sfol vdd vfr vlk pb pt fbk
 vtfb sfol sfom dc 0 ac {vac_fb}
 lbrk sfom sfo {lbrk}
 cbrk sfol 0 {cbrk}

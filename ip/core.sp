@@ -1,6 +1,8 @@
 * snowline-pix amplifier core: charge amplifier with its dc feedback
 
-.subckt core vdd vss in sfo rst_n nb pb pf pt pcas ncas vfr vlk
-xcsa vdd vss in out sfo in nb pf pcas ncas csa
-xfbk vdd vss in sfo rst_n vfr vlk pb pt fbk
+* Cf's bottom plate (cfb) and the feedback's sense input (fbs) are ports of their own, so the
+* loop bench can open both loops outside the drawn cell. The pixel joins cfb to in and fbs to sfo.
+.subckt core vdd vss in cfb sfo fbs rst_n nb pb pf pt pcas ncas vfr vlk
+xcsa vdd vss in out sfo cfb nb pf pcas ncas csa
+xfbk vdd vss in fbs rst_n vfr vlk pb pt fbk
 .ends core

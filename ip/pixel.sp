@@ -3,7 +3,8 @@
 .subckt pixel vdd vss ibias vcal pad inj rst_n code2 code1 code0 hit
 
 xbias vdd vss ibias nb pb pf pt pcas ncas vfr vlk bias
-xcore vdd vss pad sfo rsti nb pb pf pt pcas ncas vfr vlk core
+* the core's two loops close here (cfb on pad, fbs on sfo)
+xcore vdd vss pad pad sfo sfo rsti nb pb pf pt pcas ncas vfr vlk core
 xacc vdd vss sfo din dtop acc
 xtrim vdd vss dtop code2i code1i code0i dref rsti nb trtop trtop trim
 xdisc vdd vss din dref hit nb disc

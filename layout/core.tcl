@@ -15,7 +15,7 @@ set devices {
     xmload   nmos   2     2     1   n   y     nb     y2    vss
     xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
     xmin     nmos   16    0.5   4   n   x     in     vss   vss
-    xcf      cmim   1.78  1.78  1   n   out   in     -     -
+    xcf      cmim   1.78  1.78  1   n   out   cfb    -     -
     dn1      nmos   0.3   4     1   n   vss   vss    vss   vss
     xmsink   nmos   0.3   4     1   n   in    na     vss   vss
     xmdiode  nmos   0.3   4     1   n   na    na     vss   vss
@@ -35,9 +35,9 @@ set devices {
     xmrd     pmos   0.5   1     1   p   rs    rs     cs    cs
     xmsd     pmos   0.5   1     1   p   ss    ss     cs    cs
     dp2      pmos   0.5   1     1   p   cs    cs     cs    cs
-    xmsense  pmos   0.5   1     1   p   na    sfo    ss    ss
-    xmbs     pmos   32    1     8   p   bd    sfo    bs    bs
-    xmoin.a  pmos   1     4     1   p   on    sfo    oa    oa
+    xmsense  pmos   0.5   1     1   p   na    fbs    ss    ss
+    xmbs     pmos   32    1     8   p   bd    fbs    bs    bs
+    xmoin.a  pmos   1     4     1   p   on    fbs    oa    oa
     xmoref.a pmos   1     4     1   p   z     vlk    ob    ob
     dp3      pmos   1     4     1   p   os    os     os    os
     xmoid.a  pmos   1     4     1   p   oa    oa     os    os
@@ -46,7 +46,7 @@ set devices {
     xmoid.b  pmos   1     4     1   p   oa    oa     os    os
     dp4      pmos   1     4     1   p   os    os     os    os
     xmoref.b pmos   1     4     1   p   z     vlk    ob    ob
-    xmoin.b  pmos   1     4     1   p   on    sfo    oa    oa
+    xmoin.b  pmos   1     4     1   p   on    fbs    oa    oa
     xmotail  pmos   0.15  40    1   p   os    pb     vdd   vdd
     xmobst   pmos   0.5   2     1   p   os    bp     vdd   vdd
     xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
@@ -61,7 +61,8 @@ set devices {
 }
 
 # channel tracks, bottom (n side) to top; nets on one track must not overlap. The tracks next
-# to in and out are free over their length, in lies five tracks from out and six from sfo.
+# to in and out are free over their length but for cfb's short stub under in, which the pixel
+# joins to in anyway. in lies five tracks from out and six from sfo and fbs.
 set tracks {
     vss
     {y2 y ncas na oa}
@@ -71,17 +72,17 @@ set tracks {
     {vlk be}
     on
     {z t1 t2 t3 t4 t5}
-    cs
+    {cfb cs}
     {in rst_n}
     pt
     {x vfr rs}
     npd
     bp
     vdd
-    {pf pcas sfo}
+    {pf pcas sfo fbs}
     bs
 }
-set ports {vdd vss in sfo rst_n nb pb pf pt pcas ncas vfr vlk}
+set ports {vdd vss in cfb sfo fbs rst_n nb pb pf pt pcas ncas vfr vlk}
 
 set output [file normalize build/layout/core.gds]
 

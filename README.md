@@ -30,8 +30,9 @@ parameters the benches measure on transistors at each corner and sample. The dat
 The figures below come from `signoff run signoff/channel.toml` in the `.ci/run` of a clean
 clone of revision f98833d, at the corners tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C) and ff_hot
 (1.32 V, 70 C). The amplifier core is simulated from its extracted layout (capacitance only) and
-the other blocks from their schematics. The loop bench is the exception: it opens the feedback
-loop inside the core, so it runs csa and fbk as schematics without wiring. Power at the other
+the other blocks from their schematics. The loop bench was the exception in that run: it opened
+the feedback loop inside the core, so it ran csa and fbk as schematics without wiring. It now
+opens both loops at pins of the drawn core (see below). Power at the other
 corners is printed in brackets, since its limit applies at tt. Rows marked own are the
 project's own targets for this revision. Every row not met is listed in signoff/pending, and
 the datasheet gives the same figures with their views.
@@ -91,11 +92,14 @@ the same 40 samples at the revision before the spread bench took the train's gai
 code equalled the sweep's in 34 of them, and the spread bench's noiseless code was higher than the
 sweep's in 20, which is how the bench's slope error showed. It has not been run again since.
 
-Drawing the core cost the feedback loop its margin, which the stability row does not show,
-because the loop bench runs csa and fbk without wiring. The layout puts 8 to 33 fF on the loop's
+Drawing the core cost the feedback loop its margin. The layout puts 8 to 33 fF on the loop's
 internal nodes (the pair's common source and wells, the mirror node), against a Cf of 5.7 fF, and
-at a few nA their poles sit at the loop's 1.2 MHz crossover. With those capacitances lumped into
-scratch copies of the schematics, the margin is 36.9, 39.6 and 37.9 degrees. On the extracted core the
+at a few nA their poles sit at the loop's 1.2 MHz crossover. The core now brings Cf's bottom
+plate (cfb) and the feedback's sense input (fbs) out as pins, which the pixel joins to in and
+sfo, and the loop bench opens both loops there on the extracted core. The dc feedback loop then
+has 41.2, 43.4 and 43.1 degrees at tt, ss_cold and ff_hot with 20 nA (loop bench on b398be3, read
+from 100 kHz), and the stability row is not measured, because the loop script stops on a return
+ratio that starts outside its window (design failures document). On the extracted core the
 transimpedance from the input to sfo peaks by 4.3 dB at 1.26 MHz at tt, where the schematic
 without wiring is flat. Three scratch attempts, which run the pair at a multiple of the return
 current, reached 47.5 and 43.1 degrees at ff_hot (design failures document). The fix changes the
@@ -252,8 +256,7 @@ transistor pixel.
 Every MOS line carries its junction areas and perimeters (as, ad, ps, pd), computed with the
 kit's own formulas for the finger count. Blocks that are not drawn keep their estimated wire
 loads in one group at their end. csa and fbk carry none, because the core's LVS refuses ideal
-elements, so the loop bench, which opens the feedback loop inside the drawn core, sees them
-without wiring.
+elements, and every bench that reaches them simulates the extracted core.
 
 ## Layout
 

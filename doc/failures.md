@@ -422,6 +422,31 @@ stay in csa and fbk either: the core's LVS refuses ideal elements in a drawn cel
 the loop bench again runs those two without wiring and the stability row passes there (64.9, 67.0
 and 62.4 degrees), while the drawn loop's margin stands open in the pending list.
 
+## Loop bench on the extracted core
+With the feedback's sense input (fbs) and Cf's bottom plate (cfb) brought out as pins, the loop
+bench opens both amplifier loops at ports of the extracted core (signoff sim of the loop bench at
+tt, ss_cold and ff_hot on b398be3). The dc feedback loop has 44.9, 47.1 and 44.6 degrees with
+0 nA and 41.2, 43.4 and 43.1 degrees with 20 nA, crossing over at 1.1 to 1.2 MHz. That is a few
+degrees above the lumped estimates (36.9 to 39.6 degrees), and still short of 60 for the reasons
+of the section above.
+
+Two things came up on the way. First, at ss_cold with 20 nA the operating point failed and the
+transient fallback left in at -0.14 V and sfo at 0.67 V, a stuck amplifier with a loop gain under
+1e-3. The start-up pair that would pull it out is off while rst_n is high. A nodeset of in and
+sfo near the working point in the deck fixed it, and it leaves the other corners unchanged.
+
+Second, the loop script stops at every corner, because two return ratios start outside 0 to -180
+degrees. The dc feedback loop with 20 nA starts at +94 degrees at 1 kHz at tt. Removing the
+extraction's couplings in halves found one capacitor that does this, 1.1 fF between out and the
+integrator's mirror node on (out's metal4 from xmcas crosses the on track). At low frequency out
+swings about a thousand times more than fbs in this measurement, so that coupling feeds the
+slow loop through a path that the fbs break does not open. Without it the scratch run starts at
+-113 degrees and gives 41.1 degrees, the same as the reading from 100 kHz. The Cf loop with 20 nA
+starts at +17 degrees at 100 kHz at ss_cold, where the script reads it from, so it needs 300 kHz
+there. The margins above are read by the script's own routine from 100 kHz (300 kHz for that Cf
+loop) in a scratch copy. Proposed fixes: keep out's route clear of on when the feedback is drawn
+again (layout), and read the dc loop from above the slow loop's corner (scripts). Open.
+
 ## Crossings: coarse threshold with the passives against the transistors
 At ff_hot_rc_wcs (ff, 1.32 V, 70 C, rppd and MIM wcs) the startup bench's closing 2000 e
 injection at code 3 stays quiet with 0 and 20 nA, so the run counts as never settled (99 us),

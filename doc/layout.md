@@ -36,7 +36,7 @@ on TopMetal1 to a TopVia1 beside the capacitor, and both are brought down to met
 
 | group | arrangement |
 |---|---|
-| Cf and the input device | Cf is placed directly beside xmin, with its bottom plate (cf, tied to in) on the input side of the gate pin |
+| Cf and the input device | Cf is placed directly beside xmin, with its bottom plate (cfb) on the input side of the gate pin |
 | feedback pair | the two diodes share the cs well between two dummies; the return side (xmret, well rs) sits at the left and the sense side (xmsense, well ss) at the right, mirror-symmetric about the diodes |
 | sense mirror | dummy, xmsink, xmdiode, dummy in one row |
 | integrator input pair | each device is drawn as two halves, common-centroid: xmoin, xmoref, then the diodes ABBA between two dummies in the os well, then xmoref, xmoin; each input half has its own well (oa or ob) |
@@ -50,23 +50,35 @@ schematic's balanced pair.
 
 ## Input, output and sfo routes
 
-The devices on in are grouped: Cf, xmin and xmsink in the NMOS row below xmleak, xmbr and xmret
-in the PMOS row. The in track is 36 um long, has free tracks on both sides over its length,
-and lies five tracks from out and six from sfo. sfo's devices are all to the right of the input
-group, and rst_n reaches only xmbe at the far right of the PMOS row.
+The devices on in are grouped: xmin and xmsink in the NMOS row below xmleak, xmbr and xmret in
+the PMOS row, with Cf beside xmin. The in track is 36 um long, has free tracks on both sides over
+its length but for cfb's stub, and lies five tracks from out and six from sfo. sfo's and fbs's devices are all to
+the right of the input group, and rst_n reaches only xmbe at the far right of the PMOS row.
 
-Wiring capacitance from `signoff extract signoff/core.toml core` on the settled netlists
-(capacitance only, every coupling counted in full):
+Cf's bottom plate (cfb) and the gates that sense sfo in the feedback (fbs: xmsense, the start-up
+pair's xmbs and the integrator's xmoin) are nets and pins of their own. The pixel joins cfb to in
+and fbs to sfo, so the circuit is the same, but the loop bench can now open the Cf loop between
+cfb and in and the dc feedback loop between sfo and fbs outside the cell, on the extracted core
+with all its wiring. Before, both loops closed inside the cell and the bench had to run csa and
+fbk as schematics, which hid the margin that the layout costs. cfb is a short stub one track
+below in's left end, and fbs shares sfo's track to the right of the follower, so neither pin
+lengthens the input route.
+
+Wiring capacitance from `signoff extract signoff/core.toml core` on b398be3 (capacitance only,
+every coupling counted in full):
 
 | net | total | largest parts |
 |---|---|---|
-| in | 16.1 fF | 7.0 fF to vss, 1.3 fF to npd, 1.3 fF to x, 0.66 fF to out |
-| out | 13.1 fF | 4.4 fF to vss, 1.9 fF to bd, 1.5 fF to x |
-| sfo | 43.6 fF | 14.2 fF to bs, 11.4 fF to vdd, 8.9 fF to vss |
-| whole core | 449 fF | |
+| in | 14.8 fF | 6.0 fF to vss, 1.4 fF to npd, 1.2 fF to x, 1.1 fF to rs |
+| cfb | 3.0 fF | 1.2 fF to vss, 1.0 fF to in, 0.48 fF to out |
+| out | 14.6 fF | 4.7 fF to vss, 2.8 fF to bd, 1.5 fF to x |
+| sfo | 8.7 fF | 4.2 fF to vss, 2.7 fF to vdd |
+| fbs | 29.3 fF | 11.8 fF to bs, 6.3 fF to vdd, 4.2 fF to vss |
+| whole core | 450 fF | |
 
-Most of the 0.66 fF between in and out is the fringe of Cf's top plate over its own bottom
-plate, which the kit's extraction counts as wiring. It adds to Cf.
+The 1.0 fF between cfb and in vanishes in the pixel, where the two are one net, so in and cfb
+together carry about 15.8 fF there. The 0.48 fF between cfb and out is mostly the fringe of Cf's
+top plate over its own bottom plate, which the kit's extraction counts as wiring. It adds to Cf.
 
 ## One cell, not two leaves
 
@@ -76,11 +88,10 @@ leaves in a parent would lose the wiring between them, because a listed parent h
 children's layout and an unlisted parent is not extracted at all.
 
 In `signoff/channel.toml`, core is therefore a listed cell with its layout and capacitance
-extraction. Every bench that reaches the core through the pixel simulates the extracted core,
-and signoff drops the copy of core that the decks include from `ip/core.sp`. csa and fbk stay
-listed as schematics for two benches that use them directly: the loop bench, which opens the
-Cf loop at csa's own cf port, and the threshold bench, which includes `ip/core.sp` itself. Those
-two benches therefore still run csa and fbk as schematics, now without wire estimates.
+extraction, and its schematic is `ip/core.sp` with `ip/csa.sp` and `ip/fbk.sp`. Every bench
+that reaches the core simulates the extracted core, and signoff drops the copy of core that the
+decks include from `ip/core.sp`. csa and fbk are not listed on their own. The loop bench
+instantiates core directly and opens its loops at cfb and fbs.
 
 ## Sign-off of the core alone
 
@@ -89,14 +100,14 @@ netgen LVS against `ip/core.sp` with `ip/csa.sp` and `ip/fbk.sp`, capacitance ex
 one row from `layout/core_bench.sp`: the core's own supply current at rest, with the bias block
 and the coupling block as schematics, a 200 fF detector and 1 nA of leakage.
 
-| check | result (signoff run signoff/core.toml) |
+| check | result (signoff run signoff/core.toml on b398be3) |
 |---|---|
 | drc | no errors |
-| lvs | match, shorted dummies dropped |
-| pex | 449 fF of wiring, capacitance only |
+| lvs | 41 devices and 15 ports match, shorted dummies dropped |
+| pex | 450 fF of wiring, capacitance only |
 | core_idd, tt | 8.50 uA (5 to 14 uA) |
 | core_idd, ss_cold | 7.97 uA |
-| core_idd, ff_hot | 9.00 uA |
+| core_idd, ff_hot | 9.01 uA |
 | cf_plates_swapped fault | caught by lvs |
 
 No locked `core.limits.toml` exists, so the corners and the row live in `signoff/core.toml`
@@ -114,7 +125,7 @@ corner at a time), against the same netlists as schematics where a schematic run
 | calibrate | cal_cycles, code (sweep), power | tt | 186 cycles, 6 (6), 16.6 uW, works = 1 | |
 | calibrate | cal_cycles, code (sweep) | ss_cold, ff_hot | 186, 6 (6); 186, 5 (5); 2000 e fires, 1000 e quiet | |
 | leakage | thr_shift_e | tt, ss_cold, ff_hot | 43 e, 47 e, 47 e | |
-| loop | phase margin (csa and fbk as schematics) | tt | | 76 deg |
+| loop | dc feedback loop's margin, 0 and 20 nA (b398be3, 20 nA read from 100 kHz on the extraction) | tt | 44.9, 41.2 deg | 65.2, 64.9 deg |
 | pileup | fire_3500 (undershoot at din) | tt, ss_cold, ff_hot | 1 (37 mV), 1 (38 mV), 1 (23 mV) | |
 
 The gain at din falls by a fifth on the extraction. Removing parasitics one net at a time in
@@ -127,4 +138,4 @@ electrons for the schematic's gain, so it must be set again for the extracted co
 
 `tests/cases/cf_plates_swapped.patch` swaps Cf's two nets in the device table, so the capacitor
 is drawn with its bottom plate on out. It is the [[fault]] of `signoff/core.toml`, rebuilt with
-`make layout`, and LVS must refuse it (top plate on in, bottom plate missing from in).
+`make layout`, and LVS must refuse it (top plate on cfb, bottom plate missing from cfb).

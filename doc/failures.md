@@ -516,3 +516,58 @@ samples set most of CI's CPU time. Nearly all of it is the eight bisection trans
 on the extracted core, about 15 s each, since .noise and the operating point take a few seconds.
 A scratch copy of one sample's search run with a 5 ns time step limit in place of 2 ns saved 18 %
 and moved the bisected threshold by 10 e, so it was not taken. Open.
+
+## Calibration with 20 nA of leakage
+The calibrate_leak bench runs the calibrate bench's start-up, search and sweep with 20 nA of
+detector leakage. The search ends one code above the sweep at tt (3 against 2) and ss_cold (4
+against 3), and matches it at ff_hot (2). Before the first slot din sits 2.33, 6.40 and 3.28 mV
+below rest at tt, ss_cold and ff_hot (calibrate_leak runs on this branch, extracted core). We
+traced it in scratch copies of those runs with more nodes saved, with 0 V sources in series with
+Cac and in the trim's dtop port, and with single changes described below. The first slot comes
+4.1 us after the reset release.
+
+| at the first slot | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sfo above its rest (mV) | 20.4 | 19.3 | 2.5 |
+| sfo's slope (mV/us) | -4.7 | -2.4 | -3.1 |
+| z below its rest (mV) | 4.5 | 4.1 | 0.25 |
+| time constant of z and sfo, quiet channel (us) | 5.5 | 7.8 | 1.2 to 1.4 |
+| dtop below rest (mV) | 1.76 | 5.22 | 2.69 |
+| din minus dtop, off its rest (mV) | -0.53 | -0.94 | -0.50 |
+| input node below rest, settling at 1.5 us (mV) | 0.43 | 0.62 | 0.36 |
+
+The leakage integrator is what is still moving. After the release z sits 4 to 6 mV below its
+final level, so the leakage source falls short and the pair makes up the rest with sfo about
+20 mV high. z then returns at the integrator's own slow pace, and at tt and ss_cold it is still
+doing so through the first two searches. In the train, sfo minus vlk before each slot drifts
+from +3 to -12 mV over the search at tt, while in the sweep it holds within 0.5 mV, so the
+search's first steps see another train offset than the sweep does. At ff_hot z returns in
+1.2 us and the search equals the sweep. sfo's slope also drives 3.6 nA (tt) and 5.5 nA
+(ss_cold) through Cac into din, the feed and the divider, and 0.64 to 1.1 Mohm turn it into
+din's offset. Most of that offset lies on dtop and therefore on dref too, which is why din minus
+dtop is only 0.5 to 0.9 mV off.
+
+The trim is not the cause with 20 nA. At ss_cold its replica loop is within 1 mV of its final
+state before the release, and then the 44 mV dip of dtop that sfo's release step pushes through
+Cac knocks it off. It settles again in about 1.7 us and puts only 0.4 to 0.5 nA into dtop at the
+first slot, about 0.3 mV. Cancelling that current with a controlled source moved din at ss_cold
+from -6.1 to -5.3 mV only. Over a whole run with that current cancelled, the search at ss_cold
+did end at the sweep's code 3 with the baseline at 5.5 mV, so the trim's part sits at the margin
+of that corner's code, but that run also removes the trim's currents at every code change. A
+start-up path held by reset, as the earlier entry proposed, cannot help because the disturbance
+comes after the release.
+
+With the logic's reset released 20 us after the pixel's, so that the search starts on a settled
+channel, the search equals the sweep at tt (2) and ss_cold (3), and din is 0.12 and 0.31 mV from
+rest before the first slot. So the channel calibrates correctly with 20 nA once it has settled.
+With z held at its final value from the start, din at ss_cold is still 3.95 mV off, because the
+input node and sfo with it settle at 1.5 us at every corner and the acc network turns that slope
+into an offset as well. A held z also moves the sweep's code (3 instead of 2 at tt, 4 instead of
+3 at ss_cold), since the integrator follows the train a little, so those runs say nothing about
+the code.
+
+No fix was tried, because the cause lies in the feedback, which is being redesigned. With 20 nA
+at every corner, the feedback must bring sfo within about 3 mV of its final level by the first
+slot (z within about 0.6 mV) and leave it moving by less than about 0.8 mV/us. That means either
+an integrator that returns from the release with a time constant near 0.6 us or less, or one that
+comes out of reset already that close, together with a smaller step of sfo at the release. Open.

@@ -5,8 +5,11 @@ The plan was reviewed before design work, and a second set of cases came in late
 gives the failing case, its severity, what we changed (or why nothing yet) and the run that
 now covers it. R1 to R15 follow the plan review's order, C1 to C3 are the second review's
 cases, N1 to N6 are faults we found ourselves, R16 to R25 come from the review of the first
-cut and of the plan's second revision, and R26 to R33 from the review of the drawn and
-extracted second revision. Figures name their run; "full run" is
+cut and of the plan's second revision, R26 to R33 from the review of the drawn and
+extracted second revision, R34 to R38 from the review of the plan's third revision, and S1 to
+S8 from one reviewer who read only the specification and the split return's plan (the feedback
+document) and worked its cases with first-order models and single-device operating points.
+Figures name their run; "full run" is
 ``signoff run signoff/channel.toml`` of this revision.
 
 .. list-table::
@@ -311,10 +314,13 @@ extracted second revision. Figures name their run; "full run" is
      - The stability row is met only on csa and fbk without wiring; the drawn loop has 37 to 40
        degrees and the extracted core peaks 4.3 dB at 1.26 MHz.
      - high
-     - Open. The loop must be opened at ports of the drawn core and the feedback's internal
-       nodes moved above three times the crossover, in a revised feedback that is reviewed
-       before it is built.
-     - open: pending row loop-extracted
+     - The core has pins of its own for Cf's bottom plate (cfb) and the feedback's sense input
+       (fbs), joined in the pixel, and the loop bench opens both loops there on the extracted
+       core; csa and fbk left the channel's cells. That bench first measured the old feedback
+       drawn: 41.2 to 47.1 degrees. The feedback was then split (feedback document), so that
+       its only loop node is the small pair's common source, driven by about twenty times the
+       loop's transconductance; 71.3 to 83.4 degrees on the schematic.
+     - loop bench on the extracted core, every corner, 0 and 20 nA (stability)
    * - R28
      - Three noisy searches leave 66.7 e of trimmed spread, because the noise per injection in
        the train is 140 to 176 e and the train keeps 0.8 of an isolated hit's gain.
@@ -361,3 +367,93 @@ extracted second revision. Figures name their run; "full run" is
      - Open. make mc is to be run again on the revision that closes R26 to R31, each miss
        traced.
      - open: pending row mc-record
+   * - R34
+     - A large pair that is off at rest must first charge its common node to the knee; at 10 to
+       33 fF that takes 0.25 to 0.8 us, and the 20000 e hit returns at the small pair's current
+       for its last 6000 e, so pile-up fails.
+     - high
+     - The electron pair's devices are 0.5u/0.5u with their body on vdd, so cp carries no well
+       (about 3 fF, 54 ns to the knee at tt). The 3500 e hit fires at every corner.
+     - pileup bench on the extracted core, every corner
+   * - R35
+     - The leakage source cannot fall below 1.77 nA at ff_hot with no leakage, so a small pair
+       must sink it and sits steered most of the way.
+     - high
+     - A constant sink of about 3 nA, more than the return unit's rest current plus the floor,
+       keeps the leakage source in control at 0 nA; the source's control is a stack of two
+       long nmos. sfo rests 4 mV above vlk at ff_hot with 0 nA.
+     - leakage bench at ff_hot (sfo_base at 0 nA); calibrate rows at ff_hot
+   * - R36
+     - With a split return every recovery of the sink's sign runs at the small pair's current,
+       so start-up and the release step take several microseconds.
+     - medium
+     - A hole pair that adds its tail to the constant sink once sfo falls 150 mV below rest. The
+       start-up is still slower than 10 us (pending row startup).
+     - startup bench; calibrate_leak bench
+   * - R37
+     - The noise target cannot be met with the split return alone; tau_HP near 0.1 us, K = 4
+       at S = 3 and a stiff dref are needed as well.
+     - high
+     - tau_HP is 0.1 us (din feed of four 43 um pieces). The slot timing and dref belong to the
+       search's revision. ENC on the schematic is 136.2, 134.6 and 141.5 e, so enc_target stays
+       open.
+     - noise bench (enc, enc_target)
+   * - S1
+     - Time over threshold at din is not linear in charge: 41 to 253 ns from 2000 to 40000 e at
+       tt with tau_HP at 0.1 us, and equal for 20000 and 40000 e at ss_cold, where sfo sits at
+       the amplifier's limit.
+     - high
+     - Open. A linear time over threshold needs a long high-pass or a return driven from a node
+       of higher gain, against the short high-pass that pile-up and the parallel noise want.
+       It stays with the stretch row tot_bits.
+     - tot bench (tot_bits), pending
+   * - S2
+     - The large pairs' idle current adds to the loop's transconductance and shortens tau_f
+       channel to channel (116 to 327 ns at ff_hot with three sigma of offset), and the rppd
+       knees move the wrong way with n UT.
+     - medium
+     - The hole pair now reaches the input only through the constant sink's filtered gate, so
+       its idle current adds no transconductance; the electron pair idles at 0.06 nA at
+       ff_hot. The knees still come from rppd; a chain fed from a current proportional to
+       absolute temperature is not built.
+     - loop bench (crossover printed); feedback document
+   * - S3
+     - The two-device control stack still passes 0.80 nA at ff_hot, and the electron pair's
+       idle current is sourced too, so at 0 nA the small pair would sink up to 0.76 nA.
+     - medium
+     - The constant sink (R35) takes more than the floor and the electron pair's idle current
+       together.
+     - leakage bench at ff_hot with 0 nA
+   * - S4
+     - Start-up with 20 nA at ss_cold waits on the integrator, which must walk z to 0.42 V on
+       its 1 nA tail, and the large pairs cannot make up a 20 nA deficit.
+     - medium
+     - The integrator's tail is boosted while rst_n is low, independent of sfo, so z can settle
+       within the reset time. Start-up is still open (pending row startup).
+     - startup bench, 0 and 20 nA; calibrate_leak bench
+   * - S5
+     - The noise arithmetic assumed a peak factor of 0.85; a 50 ns peak with tau_HP at 0.1 us
+       means about 0.6, and every term grows by 1.4.
+     - medium
+     - The peak is taken from the noise bench's transient (gain at din), which the ENC figure
+       uses, not from the arithmetic.
+     - noise bench (gain_uv_per_e, enc)
+   * - S6
+     - The noise table counted the hole pair's idle current twice instead of three times and
+       the leakage source's current without the pairs' idle currents.
+     - low
+     - The table is taken again from the built circuit's operating point.
+     - feedback document
+   * - S7
+     - The integrator's zero moves up with the leakage (its control stack's gm grows 8 times at
+       20 nA), and the margin at 20 nA and ff_hot falls.
+     - low
+     - The loop bench measures 20 nA at every corner. In the first schematic of the split the
+       dc loop at ff_hot fell from 79 to 54 degrees at 20 nA; the one-in-six split raised the
+       crossover and gave 71.3 degrees.
+     - loop bench at 20 nA
+   * - S8
+     - 1500 e is 33.7 mV at sfo, not 38 mV, and the small pair is 7.6 % compressed there.
+     - low
+     - Corrected in the feedback document.
+     - feedback document

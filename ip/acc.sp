@@ -5,15 +5,15 @@
 * coupling capacitor, bottom plate on the driven side
 xcac din sfo cap_cmim w=25.8u l=25.8u
 
-* baseline divider, half of vdd from eight 333 kohm units (0.45 uA)
-xrd1 vdd d1 vss rppd w=0.5u l=655u
-xrd2 d1 d2 vss rppd w=0.5u l=655u
-xrd3 d2 d3 vss rppd w=0.5u l=655u
-xrd4 d3 dtop vss rppd w=0.5u l=655u
-xrd5 dtop d5 vss rppd w=0.5u l=655u
-xrd6 d5 d6 vss rppd w=0.5u l=655u
-xrd7 d6 d7 vss rppd w=0.5u l=655u
-xrd8 d7 vss vss rppd w=0.5u l=655u
+* baseline divider, half of vdd from eight 83 kohm units (1.8 uA)
+xrd1 vdd d1 vss rppd w=0.5u l=164u
+xrd2 d1 d2 vss rppd w=0.5u l=164u
+xrd3 d2 d3 vss rppd w=0.5u l=164u
+xrd4 d3 dtop vss rppd w=0.5u l=164u
+xrd5 dtop d5 vss rppd w=0.5u l=164u
+xrd6 d5 d6 vss rppd w=0.5u l=164u
+xrd7 d6 d7 vss rppd w=0.5u l=164u
+xrd8 d7 vss vss rppd w=0.5u l=164u
 
 * Split decoupling, about equal to each rail once the resistor substrate capacitance is
 * counted, so dtop follows a supply ramp at once instead of after a few microseconds. About

@@ -4,5 +4,5 @@
 * loop bench can open both loops outside the drawn cell. The pixel joins cfb to in and fbs to sfo.
 .subckt core vdd vss in cfb sfo fbs rst_n nb pb pf pt pcas ncas vfr vlk vhi vlo
 xcsa vdd vss in out sfo cfb nb pf pcas ncas csa
-xfbk vdd vss in fbs rst_n vfr vlk vhi vlo pb pt fbk
+xfbk vdd vss in fbs rst_n vfr vlk vhi vlo nb pb pt fbk
 .ends core

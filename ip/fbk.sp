@@ -1,6 +1,6 @@
 * snowline-pix dc feedback: constant-current return and a slow loop that sources the leakage
 
-.subckt fbk vdd vss in sfo rst_n vfr vlk vhi vlo pb pt
+.subckt fbk vdd vss in sfo rst_n vfr vlk vhi vlo nb pb pt
 
 * small pair tail: two pt units in series, 25 nA
 xmst1 st1 pt vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -80,15 +80,17 @@ xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=
 * working point little of its tail reaches the input.
 xmbe be rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbt bs pb be vdd sg13_lv_pmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-xmbs bd sfo bs bs sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xmbs vss sfo bs bs sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmbr in vfr bs bs sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* A quarter of the sfo side's current boosts the integrator, so z walks fast only once the
-* amplifier has left the rail and cannot wind up while the input is still low. The MIM on bp
-* lets the boost fade at release instead of dropping at once, which kicked z by several mV.
-xmbdn bd bd vss vss sg13_lv_nmos w=2u l=2u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
-xmbcn bp bd vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* integrator boost, held by reset
+* While rst_n is low the integrator's tail gets about 7 nA more, so z settles within the reset
+* time at every leakage and the search starts on a settled amplifier. After release the boost
+* fades as bp's small node charges through the diode.
+xmrin rstb rst_n vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrip rstb rst_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmbcn bp nb bq vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmbsw bq rstb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbpd bp bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmobst os bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcbp vdd bp cap_cmim w=5u l=5u
 
 .ends fbk

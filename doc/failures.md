@@ -571,3 +571,35 @@ at every corner, the feedback must bring sfo within about 3 mV of its final leve
 slot (z within about 0.6 mV) and leave it moving by less than about 0.8 mV/us. That means either
 an integrator that returns from the release with a time constant near 0.6 us or less, or one that
 comes out of reset already that close, together with a smaller step of sfo at the release. Open.
+
+## Split return: mirrors at ff_hot
+The first schematic of the split return (feedback document) had an 8:1 nmos sense mirror in
+the small pair and a 1:1 nmos mirror behind the hole pair. At ff_hot an lv nmos diode at a few
+nA sits at 2 to 10 mV, far out of saturation, while its copy has 0.3 V across it. The sense
+mirror then copied 0.46 of its input instead of 0.125, and the hole pair's mirror copied 21
+times its 0.1 nA idle current, so the leakage source carried 4 to 5 nA at rest and the ENC at
+ff_hot rose from 149 to 172 e (noise bench, schematic, scratch). The small pair's return is
+now single-ended (one of six vlk units into the input) against a constant sink built from
+stacks of 0.15u/20u nmos, which stay saturated at ff_hot, and the hole pair feeds that sink's
+diode.
+
+## Split return: the slow loop at 20 nA
+With the small pair's crossover near 0.55 MHz the leakage integrator came close to it at 20 nA
+and ff_hot, where the control stack's gm is several times that at 1 nA: 54 degrees (loop
+bench, schematic). A four times larger integrator capacitor gave 75 degrees but made start-up
+with 20 nA at ss_cold fail, since z then walks four times slower. A one-in-six split in place
+of one-in-eight raised the crossover to 0.67 MHz at that corner and gave 71 degrees with the
+original capacitor.
+
+## Split return: start-up
+1. The constant sink's gate first had a 10u x 10u MIM. Its 3 nA source needed more than 10 us
+   to charge it after a supply ramp, and start-up took 12.3 us at ss_cold. The MIM is now
+   3u x 3u, which still filters the sink's noise above about 250 kHz.
+2. The old integrator boost followed the booster's sfo side and faded through a MIM as 1/t. A
+   boost held by rst_n alone, of about 7 nA, was too slow to walk z to its 20 nA level at
+   ss_cold within reset, and the 2000 e hit after start-up stayed quiet there. At about 30 nA
+   the integrator rang with the amplifier during reset. About 15 nA settles it.
+3. din then still lagged sfo by 2 to 3 us, because every move of sfo reaches dtop through Cac
+   and decays with the divider's 667 kohm and about 1.3 pF. The divider now runs at 1.8 uA
+   (167 kohm), and din follows sfo within about 1 us. With both changes the startup bench on
+   the schematic gives 9.1, 10.5 and 8.7 us at tt, ss_cold and ff_hot.

@@ -14,14 +14,14 @@ ib vdd ibias 1u
 * Start the operating point near the working point. Without it the extracted core at ss_cold
 * with 20 nA lands with in below ground and sfo stuck high, because the start-up pair is off.
 .nodeset v(in)=0.25 v(sfo)=0.19
-xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk bias
+xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk vhi vlo bias
 
 * detector
 cdet in 0 200f
 ileak in 0 {ileak}
 
 * amplifier core with both loops opened at probes on its ports
-xcore vdd 0 in cfd sfo sfol vdd nb pb pf pt pcas ncas vfr vlk core
+xcore vdd 0 in cfd sfo sfol vdd nb pb pf pt pcas ncas vfr vlk vhi vlo core
 vtcf in cfd dc 0 ac {vac_cf}
 itcf 0 in dc 0 ac {iac_cf}
 vtfb sfol sfom dc 0 ac {vac_fb}

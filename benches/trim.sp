@@ -10,7 +10,7 @@ vsup vdd 0 {vdd}
 vsupt vddt 0 {vdd}
 vsupd vddd 0 {vdd}
 ib vdd ibias 1u
-xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk bias
+xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk vhi vlo bias
 
 * follower stand-in at its resting level
 vsfo sfos 0 0.25

@@ -22,13 +22,13 @@ xrd8 d7 vss vss rppd w=0.5u l=655u
 xcdp vdd dtop cap_cmim w=11u l=11u
 xcdn dtop vss cap_cmim w=9.5u l=9.5u
 
-* Feed to din. The divider sits behind 278 kohm, so it is this resistor with Cac and the
-* disc gate that sets the 0.17 us high-pass, and the divider can run at low current.
+* Feed to din, about 87 kohm. With Cac and the disc gate it sets a 0.1 us high-pass, shorter
+* than the feedback's small-signal decay (about 0.3 us), so the coupling shapes the pulse.
 * Four pieces spread the resistor's substrate capacitance along the line.
-xrf1 dtop f1 vss rppd w=0.5u l=74u
-xrf2 f1 f2 vss rppd w=0.5u l=74u
-xrf3 f2 f3 vss rppd w=0.5u l=74u
-xrf4 f3 din vss rppd w=0.5u l=74u
+xrf1 dtop f1 vss rppd w=0.5u l=43u
+xrf2 f1 f2 vss rppd w=0.5u l=43u
+xrf3 f2 f3 vss rppd w=0.5u l=43u
+xrf4 f3 din vss rppd w=0.5u l=43u
 
 * wire estimates
 cwdtop dtop vss 3f

@@ -1,6 +1,6 @@
 * snowline-pix bias: every branch mirrors the bench's 1 uA
 
-.subckt bias vdd vss ibias nb pb pf pt pcas ncas vfr vlk
+.subckt bias vdd vss ibias nb pb pf pt pcas ncas vfr vlk vhi vlo
 
 * nmos reference, 1 uA in W/L 2u/2u
 xmref ibias ibias vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -51,12 +51,15 @@ xmnref ncd ncd vss vss sg13_lv_nmos w=0.2u l=4u as=0.068p ad=0.068p ps=1.08u pd=
 xmrnc ncas vdd ncd vss sg13_lv_nmos w=0.15u l=3.3u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xcnc ncas vss cap_cmim w=14u l=14u
 
-* feedback reference sets the follower output: 0.4 uA into 500 kohm gives 0.2 V, so the
-* follower sink keeps its headroom at ff and hot, where an nmos vgs would fall to 80 mV.
-* vlk, a fifth of the way down, is where the leakage integrator holds sfo (pair split 4:1).
-xmfgen vfr pb vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+* feedback references: 0.4 uA into one rppd chain. vfr (0.24 V) keeps the follower sink's
+* headroom at ff and hot and sets the start-up booster's trip, vlk is where the leakage
+* integrator holds sfo, and vhi and vlo, 180 and 150 mV either side of it, are the knees of
+* the feedback's two large pairs.
+xmfgen vhi pb vdd vdd sg13_lv_pmos w=3.2u l=2u as=1.088p ad=1.088p ps=7.08u pd=7.08u
+xrfh vhi vfr vss rppd w=0.5u l=577u
 xrfr1 vfr vlk vss rppd w=0.5u l=192u
-xrfr2 vlk vss vss rppd w=0.5u l=768u
+xrfr2 vlk vlo vss rppd w=0.5u l=576u
+xrfl vlo vss vss rppd w=0.5u l=192u
 
 * wire estimates
 cw1 nb vss 5f

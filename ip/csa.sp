@@ -16,7 +16,7 @@ xmload y nb y2 vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmload2 y2 nb vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * feedback capacitor, bottom plate towards the input where its substrate capacitance is harmless.
-* The core ties cf to in; it is a port of its own so the loop bench can open the Cf loop.
+* The pixel ties cf to in; it is a port of its own so the loop bench can open the Cf loop.
 xcf out cf cap_cmim w=1.78u l=1.78u
 
 * follower, 1.5 uA: it drives the 0.5 pF coupling capacitor, and its output pole sits inside

@@ -1,31 +1,51 @@
 * snowline-pix dc feedback: constant-current return and a slow loop that sources the leakage
 
-.subckt fbk vdd vss in sfo rst_n vfr vlk pb pt
+.subckt fbk vdd vss in sfo rst_n vfr vlk vhi vlo pb pt
 
-* tail: six units in series on pt
-xmt1 t1 pt vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt2 t2 pt t1 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt3 t3 pt t2 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt4 t4 pt t3 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt5 t5 pt t4 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmt6 cs pt t5 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* small pair tail: two pt units in series, 25 nA
+xmst1 st1 pt vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmst2 cs pt st1 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* balanced pair
-* Each side is a diode over its input device, each in its own well, so the pair needs twice
-* the swing of a plain one and its gm is Ifb/(4 n UT). The integrator holds sfo at vlk, so
-* each side idles at Ifb/2 and a hit of either sign returns at Ifb.
-xmsd ss ss cs cs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsense na sfo ss ss sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrd rs rs cs cs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmret in vlk rs rs sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* small pair
+* The input gets one sixth of the vlk side and nothing of the sfo side, so no mirror node sits
+* in the loop and cs is driven by about twenty times the loop's transconductance. Bodies on
+* vdd keep wells off cs.
+xmsn vss sfo cs vdd sg13_lv_pmos w=3u l=1u ng=6 as=0.7p ad=0.6p ps=7.7u pd=6.6u
+xmret in vlk cs vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdump vss vlk cs vdd sg13_lv_pmos w=2.5u l=1u ng=5 as=0.6p ad=0.5p ps=6.6u pd=5.5u
 
-* sense mirror
-* 0.3u/4u for matching. The minimum devices it replaces had 32 mV of offset (one sigma) between
-* them, which in weak inversion moves the copy by a factor of 2.5 either way, and they set most
-* of the threshold spread in the slot train; these have 5 mV. The diode sits at 59 mV at ff_hot,
-* short of saturation, so the copy runs a little above the sense current there.
-xmdiode na na vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmsink in na vss vss sg13_lv_nmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* constant sink, about 3 nA against the return unit's 2.1 nA at rest
+* A pt unit 16 times longer feeds a stacked nmos mirror, long enough to stay saturated at
+* ff_hot, where a short lv nmos at nA sits at a few mV and copies several times its current.
+* The MIM on the gate filters the diode's and the source's noise above about 250 kHz, well
+* under the shaping band. A larger one held the sink's gate for 10 us after a supply ramp.
+xmcs kd pt vdd vdd sg13_lv_pmos w=0.5u l=33u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmcd1 kd kd kd1 vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmcd2 kd1 kd vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmco1 in kd ko1 vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmco2 ko1 kd vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xckg kd vss cap_cmim w=3u l=3u
+
+* electron pair: off until sfo passes vhi, then sources its 10 nA tail into the input.
+* Small devices keep cp near 3 fF, so the node climbs to the knee within about 60 ns.
+xmpt1 pt1 pt vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpt2 pt2 pt pt1 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpt3 pt3 pt pt2 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpt4 pt4 pt pt3 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpt5 cp pt pt4 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmps vss sfo cp vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpr in vhi cp vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* hole pair: off until sfo falls below vlo, then adds its tail to the constant sink's diode.
+* Through that filtered mirror it acts within about 0.5 us, which the events it serves (the
+* input's overshoot at start-up, the step at reset release) allow.
+xmmt1 mt1 pt vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmmt2 mt2 pt mt1 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmmt3 mt3 pt mt2 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmmt4 mt4 pt mt3 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmmt5 cm pt mt4 vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmms kd sfo cm vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmmr vss vlo cm vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * leakage integrator
 * The tail is small (1.4 nA at tt), so a 20000 e hit, which drives the pair hard for 0.3 us,
@@ -48,7 +68,8 @@ xcz z vss cap_cmim w=10u l=10u
 * leakage source
 * A 1:1 copy: at ff_hot the long nmos still passes about 1 nA with z at 40 mV, and a doubled
 * copy held the leakage source at 4 nA, which the pair then had to sink.
-xmgm npd z vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmgm npd z gm1 vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmgm2 gm1 z vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmpd npd npd vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 

@@ -2,9 +2,9 @@
 
 .subckt pixel vdd vss ibias vcal pad inj rst_n code2 code1 code0 hit
 
-xbias vdd vss ibias nb pb pf pt pcas ncas vfr vlk bias
+xbias vdd vss ibias nb pb pf pt pcas ncas vfr vlk vhi vlo bias
 * the core's two loops close here (cfb on pad, fbs on sfo)
-xcore vdd vss pad pad sfo sfo rsti nb pb pf pt pcas ncas vfr vlk core
+xcore vdd vss pad pad sfo sfo rsti nb pb pf pt pcas ncas vfr vlk vhi vlo core
 xacc vdd vss sfo din dtop acc
 xtrim vdd vss dtop code2i code1i code0i dref rsti nb trtop trtop trim
 xdisc vdd vss din dref hit nb disc

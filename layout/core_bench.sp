@@ -11,8 +11,8 @@ ib vdd ibias 1u
 vrst rsts 0 {vdd}
 rrst rsts rst_n 1k
 
-xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk bias
-xcore vddc 0 in in sfo sfo rst_n nb pb pf pt pcas ncas vfr vlk core
+xbias vdd 0 ibias nb pb pf pt pcas ncas vfr vlk vhi vlo bias
+xcore vddc 0 in in sfo sfo rst_n nb pb pf pt pcas ncas vfr vlk vhi vlo core
 xacc vdd 0 sfo din dtop acc
 
 * detector: 200 fF, leakage and the hit both draw current out of the input

@@ -5,38 +5,59 @@
 # Rows: n below the wiring channel, p above it. Neighbouring p devices with the same bulk
 # share one well. Caps give their top plate first. Dummies tie every terminal to one net.
 # Units named .a and .b are halves of one schematic device, which LVS merges again.
+# Blank lines separate blocks, which the row alignment below keeps together.
+# Where the drawn drain and source are swapped against the schematic (xmin, xmfold, xmleak),
+# the inner contacts carry the node that the schematic's junction areas put there; xmpr's are
+# swapped so that in and cp leave at opposite ends.
 set devices {
-    xmomd    nmos   0.15  10    1   n   on    on     vss   vss
+    xcf      cmim   1.78  1.78  1   n   out   cfb    -     -
+    xmsf     nmos   4     0.5   1   n   vdd   out    sfo   vss
+    xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
+    xmload   nmos   2     2     1   n   y     nb     y2    vss
+    xmload2  nmos   2     2     1   n   y2    nb     vss   vss
+    xmsfb    nmos   3     2     1   n   sfo   nb     vss   vss
+
+    xmin     nmos   16    0.5   4   n   vss   in     x     vss
+    xmco1    nmos   0.15  20    1   n   in    kd     ko1   vss
+    xmco2    nmos   0.15  20    1   n   ko1   kd     vss   vss
+    xmcd1    nmos   0.15  20    1   n   kd    kd     kd1   vss
+    xmcd2    nmos   0.15  20    1   n   kd1   kd     vss   vss
+    xckg     cmim   3     3     1   n   kd    vss    -     -
+    xmgm     nmos   0.15  20    1   n   npd   z      gm1   vss
+    xmgm2    nmos   0.15  20    1   n   gm1   z      vss   vss
+    xcz      cmim   10    10    1   n   z     vss    -     -
     xmomo    nmos   0.15  10    1   n   z     on     vss   vss
-    xmgm     nmos   0.15  20    1   n   npd   z      vss   vss
+    xmomd    nmos   0.15  10    1   n   on    on     vss   vss
     xmbdn    nmos   2     2     4   n   bd    bd     vss   vss
     xmbcn    nmos   0.5   2     1   n   bp    bd     vss   vss
-    xmload2  nmos   2     2     1   n   y2    nb     vss   vss
-    xmload   nmos   2     2     1   n   y     nb     y2    vss
-    xmlcas   nmos   4     0.5   1   n   out   ncas   y     vss
-    xmin     nmos   16    0.5   4   n   x     in     vss   vss
-    xcf      cmim   1.78  1.78  1   n   out   cfb    -     -
-    dn1      nmos   0.3   4     1   n   vss   vss    vss   vss
-    xmsink   nmos   0.3   4     1   n   in    na     vss   vss
-    xmdiode  nmos   0.3   4     1   n   na    na     vss   vss
-    dn2      nmos   0.3   4     1   n   vss   vss    vss   vss
-    xmsf     nmos   4     0.5   1   n   vdd   out    sfo   vss
-    xmsfb    nmos   3     2     1   n   sfo   nb     vss   vss
-    xcz      cmim   10    10    1   n   z     vss    -     -
     xcbp     cmim   5     5     1   n   vdd   bp     -     -
 
-    xmfold   pmos   10    8     10  p   x     pf     vdd   vdd
+    xmfold   pmos   10    8     10  p   vdd   pf     x     vdd
+
     xmcas    pmos   8     1     1   p   out   pcas   x     vdd
-    xmpd     pmos   1     2     2   p   npd   npd    vdd   vdd
-    xmleak   pmos   1     2     2   p   in    npd    vdd   vdd
+    xmpt5    pmos   0.5   2     1   p   cp    pt     pt4   vdd
+    xmps     pmos   0.5   0.5   1   p   vss   fbs    cp    vdd
+    xmpr     pmos   0.5   0.5   1   p   cp    vhi    in    vdd
+    xmleak   pmos   1     2     2   p   vdd   npd    in    vdd
     xmbr     pmos   0.3   1     1   p   in    vfr    bs    bs
-    xmret    pmos   0.5   1     1   p   in    vlk    rs    rs
-    dp1      pmos   0.5   1     1   p   cs    cs     cs    cs
-    xmrd     pmos   0.5   1     1   p   rs    rs     cs    cs
-    xmsd     pmos   0.5   1     1   p   ss    ss     cs    cs
-    dp2      pmos   0.5   1     1   p   cs    cs     cs    cs
-    xmsense  pmos   0.5   1     1   p   na    fbs    ss    ss
-    xmbs     pmos   32    1     8   p   bd    fbs    bs    bs
+    xmret    pmos   0.5   1     1   p   in    vlk    cs    vdd
+    xmst2    pmos   0.5   2     1   p   cs    pt     st1   vdd
+    xmdump   pmos   2.5   1     5   p   vss   vlk    cs    vdd
+    xmsn     pmos   3     1     6   p   vss   fbs    cs    vdd
+    xmst1    pmos   0.5   2     1   p   st1   pt     vdd   vdd
+    xmpt4    pmos   0.5   2     1   p   pt4   pt     pt3   vdd
+    xmpt3    pmos   0.5   2     1   p   pt3   pt     pt2   vdd
+    xmpt2    pmos   0.5   2     1   p   pt2   pt     pt1   vdd
+    xmpt1    pmos   0.5   2     1   p   pt1   pt     vdd   vdd
+    xmcs     pmos   0.5   33    1   p   kd    pt     vdd   vdd
+    xmmr     pmos   0.5   0.5   1   p   vss   vlo    cm    vdd
+    xmms     pmos   0.5   0.5   1   p   kd    fbs    cm    vdd
+    xmmt5    pmos   0.5   2     1   p   cm    pt     mt4   vdd
+    xmmt4    pmos   0.5   2     1   p   mt4   pt     mt3   vdd
+    xmmt3    pmos   0.5   2     1   p   mt3   pt     mt2   vdd
+    xmmt2    pmos   0.5   2     1   p   mt2   pt     mt1   vdd
+    xmmt1    pmos   0.5   2     1   p   mt1   pt     vdd   vdd
+    xmpd     pmos   1     2     2   p   npd   npd    vdd   vdd
     xmoin.a  pmos   1     4     1   p   on    fbs    oa    oa
     xmoref.a pmos   1     4     1   p   z     vlk    ob    ob
     dp3      pmos   1     4     1   p   os    os     os    os
@@ -52,37 +73,38 @@ set devices {
     xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
     xmbe     pmos   0.6   0.5   1   p   be    rst_n  vdd   vdd
     xmbt     pmos   1.25  2     1   p   bs    pb     be    vdd
-    xmt1     pmos   0.5   2     1   p   t1    pt     vdd   vdd
-    xmt2     pmos   0.5   2     1   p   t2    pt     t1    vdd
-    xmt3     pmos   0.5   2     1   p   t3    pt     t2    vdd
-    xmt4     pmos   0.5   2     1   p   t4    pt     t3    vdd
-    xmt5     pmos   0.5   2     1   p   t5    pt     t4    vdd
-    xmt6     pmos   0.5   2     1   p   cs    pt     t5    vdd
+    xmbs     pmos   32    1     8   p   bd    fbs    bs    bs
 }
 
-# channel tracks, bottom (n side) to top; nets on one track must not overlap. The tracks next
-# to in and out are free over their length but for cfb's short stub under in, which the pixel
-# joins to in anyway. in lies five tracks from out and six from sfo and fbs.
+# devices drawn with their gate pin at the left and their source pin at the right
+set mirrored {xmfold xmcas xmsf xmlcas xmpr xmbr xmret}
+
+# nets whose wells are joined over the p row instead of in the channel: bs follows fbs, so it is
+# kept out of the channel beside the input
+set overtop {bs}
+
+# Pairs of n and p devices whose left edges are aligned, so that out's and in's devices in the
+# two rows sit over each other. The row that reaches its anchor first gets a gap before the
+# anchor's block.
+set align {xmsf xmcas}
+
+# channel tracks, bottom (n side) to top; nets on one track must not overlap
 set tracks {
     vss
-    {y2 y ncas na oa}
-    {nb os}
-    bd
-    {out ss ob pb}
-    {vlk be}
-    on
-    {z t1 t2 t3 t4 t5}
-    {cfb cs}
-    {in rst_n}
-    pt
-    {x vfr rs}
-    npd
-    bp
+    {out y2 ko1 kd1 gm1 bd}
+    {cfb ncas y nb kd on}
+    {sfo bp bs}
+    fbs
+    {pt4 oa}
+    {pt ob}
+    {npd os}
+    {vlk pb}
+    {x st1 z}
     vdd
-    {pf pcas sfo fbs}
-    bs
+    {vhi in pt3 pt1 cm mt3 mt1 be}
+    {pf pcas cp vfr cs pt2 vlo mt4 mt2 rst_n}
 }
-set ports {vdd vss in cfb sfo fbs rst_n nb pb pf pt pcas ncas vfr vlk}
+set ports {vdd vss in cfb sfo fbs rst_n nb pb pf pt pcas ncas vfr vlk vhi vlo}
 
 set output [file normalize build/layout/core.gds]
 
@@ -173,19 +195,21 @@ proc extent {values} {
     return [list [lindex $sorted 0] [lindex $sorted end]]
 }
 
-# pins: list of {net x y} on metal2, facing the channel
+# pins: list of {net x y kind} on metal2, facing the channel; kind is g for a gate
 set pins {}
-proc pin {net x y} {
+proc pin {net x y {kind -}} {
     global pins
-    lappend pins [list $net [ongrid $x] [ongrid $y]]
+    lappend pins [list $net [ongrid $x] [ongrid $y] $kind]
 }
 
 # MOS device at origin (ox, oy): gates joined on metal1 at the channel side, drains on a
 # metal2 bar beyond them, sources on a metal1 bar on the far side. Pins: source at the left,
-# drain in the middle, gate at the right. dir is +1 when the channel lies above.
+# drain in the middle, gate at the right, or the other way round when mirrored. On a short
+# device with one drain contact the drain pin sits next to the gate pin, as far as it can get
+# from the source. dir is +1 when the channel lies above.
 # Each drain contact drops its via on the far side, because a via on a narrow contact
 # leaves its metal1 too close to the gate contact (M1.b).
-proc mos {info ox oy dir d g s} {
+proc mos {info ox oy dir d g s {mirrored 0}} {
     lassign [dict get $info box] bx0 by0 bx1 by1
     lassign [extent [dict get $info cy]] cy0 cy1
     lassign [extent [dict get $info gy]] gy0 gy1
@@ -206,11 +230,19 @@ proc mos {info ox oy dir d g s} {
     set dbar [expr {$gate + $dir * 0.65}]
     set left [expr {$ox + $bx0 - 0.6}]
     set right [expr {$ox + $bx1 + 0.6}]
+    if {$mirrored} {
+        set gatepin $left
+        set sourcepin $right
+    } else {
+        set gatepin $right
+        set sourcepin $left
+    }
 
     # gates, on a bar clear of the contacts: narrow devices have their gate contact close
-    rect metal1 [expr {$ox + $gx0 - 0.2}] [expr {$oy + $gy0}] [expr {$right + 0.15}] [expr {$oy + $gy1}]
-    via via1 $right $gate
-    pin $g $right $gate
+    rect metal1 [expr {min($ox + $gx0 - 0.2, $gatepin - 0.15)}] [expr {$oy + $gy0}] \
+        [expr {max($ox + $gx1 + 0.2, $gatepin + 0.15)}] [expr {$oy + $gy1}]
+    via via1 $gatepin $gate
+    pin $g $gatepin $gate g
 
     # drains
     set dx {}
@@ -222,6 +254,9 @@ proc mos {info ox oy dir d g s} {
         wire metal2 $x $dvia $x $dbar
     }
     set x [lindex [lsort -real $dx] [expr {[llength $dx] / 2}]]
+    if {[llength $dx] == 1 && $bx1 - $bx0 < 2.5} {
+        set x [expr {$mirrored ? $left + 0.9 : $right - 0.9}]
+    }
     set x [expr {min(max($x, $left + 0.9), $right - 0.9)}]
     lassign [extent [concat $dx $x]] dx0 dx1
     wire metal2 $dx0 $dbar $dx1 $dbar
@@ -232,14 +267,20 @@ proc mos {info ox oy dir d g s} {
         set x [expr {$ox + [lindex $point 0]}]
         rect metal1 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] $far
     }
-    wire metal1 $left $far [expr {$ox + $bx1 - 0.1}] $far
-    via via1 $left $far
-    wire metal2 $left $far $left $dbar
-    pin $s $left $dbar
+    if {$mirrored} {
+        wire metal1 [expr {$ox + $bx0 + 0.1}] $far $right $far
+    } else {
+        wire metal1 $left $far [expr {$ox + $bx1 - 0.1}] $far
+    }
+    via via1 $sourcepin $far
+    wire metal2 $sourcepin $far $sourcepin $dbar
+    pin $s $sourcepin $dbar
 }
 
 # MIM capacitor at origin (ox, oy): the bottom plate leaves on a metal5 tab to the left, the
-# top plate on TopMetal1 to a TopVia1 pad at the right; both come down to metal2.
+# top plate on TopMetal1 to a TopVia1 pad at the right; both come down to metal2. The pad sits
+# 2.6 um clear of the bottom plate, which takes a quarter off the coupling between the plates'
+# wiring (0.35 to 0.29 fF on Cf, a lone cell extracted in Magic).
 proc mim {info ox oy dir top bottom} {
     lassign [dict get $info box] bx0 by0 bx1 by1
     set y [expr {$oy + ($dir > 0 ? $by1 + 0.6 : $by0 - 0.6)}]
@@ -250,7 +291,7 @@ proc mim {info ox oy dir top bottom} {
     wire metal2 [expr {$x + 0.15}] $oy [expr {$x + 0.15}] $y
     pin $bottom [expr {$x + 0.15}] $y
 
-    set x [expr {$ox + $bx1 + 0.6}]
+    set x [expr {$ox + $bx1 + 2.6}]
     rect metal6 [expr {$ox - 0.82}] [expr {$oy - 0.82}] [expr {$x + 1.64}] [expr {$oy + 0.82}]
     rect via5 [expr {$x + 0.25}] [expr {$oy - 0.57}] [expr {$x + 1.39}] [expr {$oy + 0.57}]
     rect metal5 [expr {$x + 0.15}] [expr {$oy - 0.67}] [expr {$x + 1.49}] [expr {$oy + 0.67}]
@@ -276,6 +317,11 @@ load core -silent
 snap internal
 set generator {nmos sg13g2::sg13_lv_nmos pmos sg13g2::sg13_lv_pmos cmim sg13g2::cap_cmim}
 set names {}
+set block 0
+foreach line [split $devices \n] {
+    if {[string trim $line] eq ""} {incr block; continue}
+    set blockof([lindex $line 0]) $block
+}
 foreach {name kind w l nf row net1 net2 net3 net4} $devices {
     lappend names $name
     set params [list w [expr {double($w) / $nf}] l $l nf $nf doports 1]
@@ -306,10 +352,11 @@ foreach row {n p} {
             set x [expr {$x + 0.9}]
             set previous $bulk
         }
+        set start($name) $x
         if {$kind eq "cmim"} {
             set x [expr {$x + 0.9}]
             set origin($name) [expr {$x - $bx0}]
-            set x [expr {$x + $bx1 - $bx0 + 2.4 + $margin}]
+            set x [expr {$x + $bx1 - $bx0 + 4.4 + $margin}]
         } else {
             set origin($name) [expr {$x + $margin - $bx0}]
             set x [expr {$x + $bx1 - $bx0 + 2 * $margin}]
@@ -321,41 +368,62 @@ foreach row {n p} {
     set width($row) $x
 }
 
-# rows in y: the n row's device centres at y = 0, the channel above it, then the p row
-set top 0
-foreach name $names {
-    lassign $device($name) kind row cell info
-    if {$row ne "n"} continue
-    lassign [dict get $info box] bx0 by0 bx1 by1
-    set top [expr {max($top, $by1 + 1.0)}]
+# align each pair of anchors in turn: every device of the row that reaches its anchor first
+# moves right from there by the difference
+foreach {nanchor panchor} $align {
+    set left(n) [expr {$origin($nanchor) + [lindex [dict get [lindex $device($nanchor) 3] box] 0]}]
+    set left(p) [expr {$origin($panchor) + [lindex [dict get [lindex $device($panchor) 3] box] 0]}]
+    set row [expr {$left(p) > $left(n) ? "n" : "p"}]
+    set shift [expr {abs($left(p) - $left(n))}]
+    set anchor [expr {$row eq "n" ? $nanchor : $panchor}]
+    set from $start($anchor)
+    foreach name $names {
+        if {$blockof($name) == $blockof($anchor)} {set from [expr {min($from, $start($name))}]}
+    }
+    foreach name $names {
+        lassign $device($name) kind r
+        if {$r eq $row && $start($name) >= $from} {
+            set origin($name) [expr {$origin($name) + $shift}]
+            set start($name) [expr {$start($name) + $shift}]
+        }
+    }
+    set width($row) [expr {$width($row) + $shift}]
+    if {$row eq "p"} {
+        set moved {}
+        foreach island $islands(p) {
+            lassign $island bulk x0 members
+            if {$x0 >= $from - 0.9 - 1e-6} {set x0 [expr {$x0 + $shift}]}
+            lappend moved [list $bulk $x0 $members]
+        }
+        set islands(p) $moved
+    }
 }
-set channel0 [expr {$top + 1.2}]
+
+# rows in y: every device's channel-side edge on one line, so that small devices beside tall
+# ones keep their pins close to the channel; the n row's edge at y = 0, the channel above it,
+# then the p row
+set channel0 2.2
 set channel1 [expr {$channel0 + $pitch * ([llength $tracks] - 1)}]
-set bottom 0
-foreach name $names {
-    lassign $device($name) kind row cell info
-    if {$row ne "p"} continue
-    lassign [dict get $info box] bx0 by0 bx1 by1
-    set bottom [expr {max($bottom, 1.0 - $by0)}]
-}
-set prow [expr {$channel1 + 1.4 + $bottom}]
+set pedge [expr {$channel1 + 2.4}]
 
 # devices and their local wiring
 set nfar 0
-set pfar 0
+set pfar $pedge
 foreach name $names {
     lassign $device($name) kind row cell info net1 net2 net3 net4
-    set oy [expr {$row eq "n" ? 0 : $prow}]
+    lassign [dict get $info box] bx0 by0 bx1 by1
+    set oy [expr {$row eq "n" ? -$by1 : $pedge - $by0}]
+    set offset($name) $oy
     set dir [expr {$row eq "n" ? 1 : -1}]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [ongrid $origin($name)] [ongrid $oy]
     if {$kind eq "cmim"} {
         mim $info $origin($name) $oy $dir $net1 $net2
     } else {
-        mos $info $origin($name) $oy $dir $net1 $net2 $net3
+        mos $info $origin($name) $oy $dir $net1 $net2 $net3 [expr {$name in $mirrored}]
         lassign [extent [dict get $info cy]] cy0 cy1
-        set nfar [expr {min($nfar, $cy0)}]
-        set pfar [expr {max($pfar, $cy1)}]
+        set nfar [expr {min($nfar, $oy + $cy0)}]
+        set pfar [expr {max($pfar, $oy + $cy1)}]
     }
 }
 
@@ -363,8 +431,8 @@ foreach name $names {
 set y [expr {$nfar - 2.0}]
 set x [tapstrip psd psc 0.6 $width(n) $y]
 wire metal2 $x $y $x [expr {$channel0 - 1.0}]
-pin vss $x [expr {$channel0 - 1.0}]
-set y [expr {$prow + $pfar + 2.0}]
+pin vss $x [expr {$channel0 - 1.0}] t
+set y [expr {$pfar + 2.0}]
 foreach island $islands(p) {
     lassign $island bulk x0 members
     set x1 0
@@ -372,12 +440,46 @@ foreach island $islands(p) {
     foreach name $members {
         lassign [dict get [lindex $device($name) 3] box] bx0 by0 bx1 by1
         set x1 [expr {max($x1, $origin($name) + $bx1)}]
-        set wy0 [expr {min($wy0, $prow + $by0)}]
+        set wy0 [expr {min($wy0, $offset($name) + $by0)}]
     }
     rect nwell [expr {$x0 - 0.4}] $wy0 [expr {$x1 + 0.4}] [expr {$y + 0.6}]
-    set x [tapstrip nsd nsc [expr {$x0 + 0.15}] [expr {$x1 - 0.15}] $y]
+    tapstrip nsd nsc [expr {$x0 + 0.15}] [expr {$x1 - 0.15}] $y
+
+    # A mirrored device at the island's right end with its source on the well's own net takes
+    # the tie on its source column, so that a well on a node of the feedback (bs) adds no wire
+    # into the middle of the input's devices.
+    set last [lindex $members end]
+    lassign $device($last) kind row cell info d g s
+    if {$last in $mirrored && $s eq $bulk} {
+        set x [expr {$origin($last) + [lindex [dict get $info box] 2] + 0.6}]
+        wire metal1 [expr {$x1 - 0.15}] $y $x $y
+        via via1 $x $y
+        lassign [extent [dict get $info cy]] cy0 cy1
+        wire metal2 $x $y $x [expr {$offset($last) + $cy1 + 1.05}]
+        if {$bulk in $overtop} {
+            set pins [lmap item $pins {
+                if {[lindex $item 0] eq $bulk && abs([lindex $item 1] - $x) < 0.01} continue
+                set item
+            }]
+        }
+        continue
+    }
+    set x [expr {$x0 + 0.15}]
     wire metal2 $x $y $x [expr {$channel1 + 1.0}]
-    pin $bulk $x [expr {$channel1 + 1.0}]
+    pin $bulk $x [expr {$channel1 + 1.0}] t
+}
+
+# wells joined over the p row on metal3, along their tie strips
+foreach net $overtop {
+    set ends {}
+    foreach island $islands(p) {
+        lassign $island bulk x0
+        if {$bulk ne $net} continue
+        via via2 [expr {$x0 + 0.15}] $y
+        lappend ends [expr {$x0 + 0.15}]
+    }
+    lassign [extent $ends] x0 x1
+    wire metal3 $x0 $y $x1 $y
 }
 
 # channel: metal3 tracks; n pins come down on metal2, p pins on metal4
@@ -389,6 +491,40 @@ foreach entry $tracks {
     }
     incr index
 }
+# A gate or well tie pin and the next pin in its row, when they are of one net and close, are
+# joined by a metal2 jog, so that the pair needs one wire into the channel. The jog runs at the
+# gate's height, or at the other pin's height beside a tie, which both columns reach.
+set routed {}
+foreach row {n p} {
+    set side [lsort -real -index 1 [lmap item $pins {
+        lassign $item net x y
+        if {($y < $channel0) != ($row eq "n")} continue
+        set item
+    }]]
+    set skip -1
+    for {set i 0} {$i < [llength $side]} {incr i} {
+        if {$i == $skip} continue
+        set item [lindex $side $i]
+        set next [lindex $side [expr {$i + 1}]]
+        lassign $item net x y kind
+        lassign $next nextnet nextx nexty nextkind
+        if {[llength $next] && $nextnet eq $net && $nextx - $x < 1.3
+                && ($kind in {g t} || $nextkind in {g t})} {
+            if {$kind eq "g"} {
+                set jy $y
+            } elseif {$nextkind eq "g"} {
+                set jy $nexty
+            } else {
+                set jy [expr {$kind eq "t" ? $nexty : $y}]
+            }
+            wire metal2 $x $jy $nextx $jy
+            if {$y != $jy} {wire metal2 $x $y $x $jy}
+            set skip [expr {$i + 1}]
+        }
+        lappend routed $item
+    }
+}
+set pins $routed
 foreach item $pins {
     lassign $item net x y
     if {![info exists span($net)]} {error "net $net has no track"}
@@ -402,6 +538,12 @@ foreach net $ports {
     if {[info exists span($net)] && [llength $span($net)] == 0} {
         set span($net) [list [expr {$last + 1.0}] [expr {$last + 2.0}]]
     }
+}
+# each net's span, for whoever assigns the tracks
+foreach net [lsort [array names span]] {
+    if {[llength $span($net)] == 0} continue
+    lassign [extent $span($net)] x0 x1
+    puts [format "span %-6s %8.2f %8.2f" $net $x0 $x1]
 }
 foreach entry $tracks {
     set end -1e9
@@ -432,6 +574,19 @@ foreach item $pins {
         via {via2 via3} $x $y
         wire metal4 $x $y $x $ty
         via via3 $x $ty
+    }
+    lappend landings($net) $x
+}
+
+# landing pads of one net closer than a pad's width leave notches in metal3 (M3.b): fill them
+foreach net [array names landings] {
+    set ty $trackY($net)
+    set previous ""
+    foreach x [lsort -real $landings($net)] {
+        if {$previous ne "" && $x - $previous < 0.7} {
+            rect metal3 [expr {$previous - 0.225}] [expr {$ty - 0.225}] [expr {$x + 0.225}] [expr {$ty + 0.225}]
+        }
+        set previous $x
     }
 }
 

@@ -79,6 +79,9 @@ set devices {
 # devices drawn with their gate pin at the left and their source pin at the right
 set mirrored {xmfold xmcas xmsf xmlcas xmpr xmbr xmret}
 
+# nets that run beside another as its shield (shield, net)
+set shields {sfo out}
+
 # nets whose wells are joined over the p row instead of in the channel: bs follows fbs, so it is
 # kept out of the channel beside the input
 set overtop {bs}
@@ -91,8 +94,8 @@ set align {xmsf xmcas}
 # channel tracks, bottom (n side) to top; nets on one track must not overlap
 set tracks {
     vss
-    {out y2 ko1 kd1 gm1 bd}
-    {cfb ncas y nb kd on}
+    {cfb ncas y nb ko1 kd1 gm1 bd}
+    {out y2 kd on}
     {sfo bp bs}
     fbs
     {pt4 oa}
@@ -291,7 +294,7 @@ proc mim {info ox oy dir top bottom} {
     wire metal2 [expr {$x + 0.15}] $oy [expr {$x + 0.15}] $y
     pin $bottom [expr {$x + 0.15}] $y
 
-    set x [expr {$ox + $bx1 + 2.6}]
+    set x [expr {$ox + $bx1 + 4.6}]
     rect metal6 [expr {$ox - 0.82}] [expr {$oy - 0.82}] [expr {$x + 1.64}] [expr {$oy + 0.82}]
     rect via5 [expr {$x + 0.25}] [expr {$oy - 0.57}] [expr {$x + 1.39}] [expr {$oy + 0.57}]
     rect metal5 [expr {$x + 0.15}] [expr {$oy - 0.67}] [expr {$x + 1.49}] [expr {$oy + 0.67}]
@@ -356,7 +359,7 @@ foreach row {n p} {
         if {$kind eq "cmim"} {
             set x [expr {$x + 0.9}]
             set origin($name) [expr {$x - $bx0}]
-            set x [expr {$x + $bx1 - $bx0 + 4.4 + $margin}]
+            set x [expr {$x + $bx1 - $bx0 + 6.4 + $margin}]
         } else {
             set origin($name) [expr {$x + $margin - $bx0}]
             set x [expr {$x + $bx1 - $bx0 + 2 * $margin}]
@@ -545,6 +548,55 @@ foreach net [lsort [array names span]] {
     lassign [extent $span($net)] x0 x1
     puts [format "span %-6s %8.2f %8.2f" $net $x0 $x1]
 }
+# Bootstrap shields: the shield net (sfo, which follows out) runs on both tracks beside the
+# shielded net over its length, so that most of out's track and the pins' wires see sfo rather
+# than the substrate. On the shield net's own track its span grows; on the other track a piece
+# is drawn between the neighbours there and joined to a pin wire of the shield net crossing it.
+set pieces {}
+foreach {shield net} $shields {
+    lassign [extent $span($net)] a b
+    set lo [expr {$a - 0.5}]
+    set hi [expr {$b + 0.5}]
+    set index [lsearch -exact [lmap entry $tracks {expr {$net in $entry}}] 1]
+    foreach t [list [expr {$index - 1}] [expr {$index + 1}]] {
+        set entry [lindex $tracks $t]
+        if {$shield in $entry} {
+            set span($shield) [concat $span($shield) $lo $hi]
+            continue
+        }
+        set ty [expr {$channel0 + $pitch * $t}]
+        set crossing ""
+        foreach item $pins {
+            lassign $item pnet px py
+            if {$pnet ne $shield || $px < $lo || $px > $hi} continue
+            if {($py < $ty && $trackY($shield) > $ty) || ($py > $ty && $trackY($shield) < $ty)} {
+                set crossing $px
+            }
+        }
+        if {$crossing eq ""} {error "no wire of $shield crosses track $t to hold its shield"}
+        set x0 $lo
+        set x1 $hi
+        foreach other $entry {
+            if {[llength $span($other)] == 0} continue
+            lassign [extent $span($other)] c d
+            if {$d < $x0 - 0.8 || $c > $x1 + 0.8} continue
+            if {$c > $crossing} {
+                set x1 [expr {min($x1, $c - 0.8)}]
+            } elseif {$d < $crossing} {
+                set x0 [expr {max($x0, $d + 0.8)}]
+            } else {
+                error "$other leaves no room for the shield on track $t"
+            }
+        }
+        lappend pieces [list $shield $x0 $x1 $ty $crossing]
+    }
+}
+foreach piece $pieces {
+    lassign $piece shield x0 x1 ty crossing
+    wire metal3 $x0 $ty $x1 $ty
+    via [expr {$ty < $trackY($shield) ? "via2" : "via3"}] $crossing $ty
+}
+
 foreach entry $tracks {
     set end -1e9
     foreach net [lsort -command {apply {{a b} {

@@ -79,19 +79,20 @@ set devices {
 # devices drawn with their gate pin at the left and their source pin at the right
 set mirrored {xmfold xmcas xmsf xmlcas xmpr xmbr xmret}
 
-# nets that run beside another as its shield (shield, net)
+# shield and shielded net: sfo follows out, so sfo beside out's track takes capacitance off out
 set shields {sfo out}
 
-# nets whose wells are joined over the p row instead of in the channel: bs follows fbs, so it is
-# kept out of the channel beside the input
+# wells joined over the p row instead of in the channel: bs follows fbs, and its wire would
+# otherwise cross in's track
 set overtop {bs}
 
-# Pairs of n and p devices whose left edges are aligned, so that out's and in's devices in the
-# two rows sit over each other. The row that reaches its anchor first gets a gap before the
-# anchor's block.
+# Pairs of n and p devices whose left edges are aligned, so that out's devices in the two rows
+# sit over each other. The row that reaches its anchor first gets a gap before the anchor's block.
 set align {xmsf xmcas}
 
-# channel tracks, bottom (n side) to top; nets on one track must not overlap
+# Channel tracks, bottom (n side) to top; nets on one track must not overlap. in runs on the
+# second track from the top with vdd below it, and cp and cs on the top track end beyond in's
+# ends. out runs on the third track, between sfo and a shield piece of sfo.
 set tracks {
     vss
     {cfb ncas y nb ko1 kd1 gm1 bd}
@@ -115,6 +116,7 @@ set output [file normalize build/layout/core.gds]
 set pitch 1.0
 set margin 1.1
 set wellgap 2.0
+set padgap 4.6
 
 proc ongrid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -282,9 +284,10 @@ proc mos {info ox oy dir d g s {mirrored 0}} {
 
 # MIM capacitor at origin (ox, oy): the bottom plate leaves on a metal5 tab to the left, the
 # top plate on TopMetal1 to a TopVia1 pad at the right; both come down to metal2. The pad sits
-# 2.6 um clear of the bottom plate, which takes a quarter off the coupling between the plates'
-# wiring (0.35 to 0.29 fF on Cf, a lone cell extracted in Magic).
+# padgap clear of the bottom plate: on Cf, a lone cell extracted in Magic has 0.35 fF between
+# the plates' wiring with 0.6 um and 0.26 fF with 4.6 um, and 0.13 fF of that is the bare cell's.
 proc mim {info ox oy dir top bottom} {
+    global padgap
     lassign [dict get $info box] bx0 by0 bx1 by1
     set y [expr {$oy + ($dir > 0 ? $by1 + 0.6 : $by0 - 0.6)}]
 
@@ -294,7 +297,7 @@ proc mim {info ox oy dir top bottom} {
     wire metal2 [expr {$x + 0.15}] $oy [expr {$x + 0.15}] $y
     pin $bottom [expr {$x + 0.15}] $y
 
-    set x [expr {$ox + $bx1 + 4.6}]
+    set x [expr {$ox + $bx1 + $padgap}]
     rect metal6 [expr {$ox - 0.82}] [expr {$oy - 0.82}] [expr {$x + 1.64}] [expr {$oy + 0.82}]
     rect via5 [expr {$x + 0.25}] [expr {$oy - 0.57}] [expr {$x + 1.39}] [expr {$oy + 0.57}]
     rect metal5 [expr {$x + 0.15}] [expr {$oy - 0.67}] [expr {$x + 1.49}] [expr {$oy + 0.67}]
@@ -359,7 +362,7 @@ foreach row {n p} {
         if {$kind eq "cmim"} {
             set x [expr {$x + 0.9}]
             set origin($name) [expr {$x - $bx0}]
-            set x [expr {$x + $bx1 - $bx0 + 6.4 + $margin}]
+            set x [expr {$x + $bx1 - $bx0 + $padgap + 1.8 + $margin}]
         } else {
             set origin($name) [expr {$x + $margin - $bx0}]
             set x [expr {$x + $bx1 - $bx0 + 2 * $margin}]
@@ -542,12 +545,13 @@ foreach net $ports {
         set span($net) [list [expr {$last + 1.0}] [expr {$last + 2.0}]]
     }
 }
-# each net's span, for whoever assigns the tracks
+# each net's span into the log, for assigning the tracks
 foreach net [lsort [array names span]] {
     if {[llength $span($net)] == 0} continue
     lassign [extent $span($net)] x0 x1
     puts [format "span %-6s %8.2f %8.2f" $net $x0 $x1]
 }
+
 # Bootstrap shields: the shield net (sfo, which follows out) runs on both tracks beside the
 # shielded net over its length, so that most of out's track and the pins' wires see sfo rather
 # than the substrate. On the shield net's own track its span grows; on the other track a piece

@@ -28,9 +28,10 @@ set devices {
     xcz      cmim   10    10    1   n   z     vss    -     -
     xmomo    nmos   0.15  10    1   n   z     on     vss   vss
     xmomd    nmos   0.15  10    1   n   on    on     vss   vss
-    xmbdn    nmos   2     2     4   n   bd    bd     vss   vss
-    xmbcn    nmos   0.5   2     1   n   bp    bd     vss   vss
-    xcbp     cmim   5     5     1   n   vdd   bp     -     -
+
+    xmbsw    nmos   0.3   0.5   1   n   bq    rstb   vss   vss
+    xmbcn    nmos   0.3   20    1   n   bp    nb     bq    vss
+    xmrin    nmos   0.15  0.5   1   n   rstb  rst_n  vss   vss
 
     xmfold   pmos   10    8     10  p   vdd   pf     x     vdd
 
@@ -73,7 +74,8 @@ set devices {
     xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
     xmbe     pmos   0.6   0.5   1   p   be    rst_n  vdd   vdd
     xmbt     pmos   1.25  2     1   p   bs    pb     be    vdd
-    xmbs     pmos   32    1     8   p   bd    fbs    bs    bs
+    xmbs     pmos   32    1     8   p   vss   fbs    bs    bs
+    xmrip    pmos   0.15  0.5   1   p   rstb  rst_n  vdd   vdd
 }
 
 # devices drawn with their gate pin at the left and their source pin at the right
@@ -95,9 +97,11 @@ set align {xmsf xmcas}
 # ends. out runs on the third track, between sfo and a shield piece of sfo.
 set tracks {
     vss
-    {cfb ncas y nb ko1 kd1 gm1 bd}
+    {cfb ncas y ko1 kd1 gm1 bq}
+    nb
     {out y2 kd on}
     {sfo bp bs}
+    rstb
     fbs
     {pt4 oa}
     {pt ob}

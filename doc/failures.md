@@ -445,7 +445,12 @@ slow loop through a path that the fbs break does not open. Without it the scratc
 starts at +17 degrees at 100 kHz at ss_cold, where the script reads it from, so it needs 300 kHz
 there. The margins above are read by the script's own routine from 100 kHz (300 kHz for that Cf
 loop) in a scratch copy. Proposed fixes: keep out's route clear of on when the feedback is drawn
-again (layout), and read the dc loop from above the slow loop's corner (scripts). Open.
+again (layout), and read the dc loop from above the slow loop's corner (scripts).
+
+The split feedback's drawing (eff1c0a) keeps on at the far right of the core, away from out, and
+the loop script reads every return ratio at every corner: the dc feedback loop has 81.9 to 86.6
+degrees and the Cf loop 78.6 to 82.1 degrees with 0 and 20 nA (loop bench at tt, ss_cold and
+ff_hot).
 
 ## Crossings: coarse threshold with the passives against the transistors
 At ff_hot_rc_wcs (ff, 1.32 V, 70 C, rppd and MIM wcs) the startup bench's closing 2000 e
@@ -516,3 +521,52 @@ samples set most of CI's CPU time. Nearly all of it is the eight bisection trans
 on the extracted core, about 15 s each, since .noise and the operating point take a few seconds.
 A scratch copy of one sample's search run with a 5 ns time step limit in place of 2 ns saved 18 %
 and moved the bisected threshold by 10 e, so it was not taken. Open.
+
+## Layout: input coupled to the feedback's common nodes
+The first drawing of the split feedback grouped every device on in within 22 um above xmin, and
+the gain at din came to 10.4 uV/e on the extracted core against 16.5 uV/e on the schematic
+(noise bench, tt). In scratch copies of the noise deck (transient only, tt), grounding one
+coupling at a time gave 11.9 uV/e for in to bs (0.72 fF), 11.1 for in to cp (0.43 fF), 10.8 for
+in to cs (0.53 fF) and 10.8 for in to fbs (0.11 fF), and grounding every coupling of in and cfb
+gave 15.6. On the schematic, 10 fF from in to ground costs 0.6 % of the gain and 0.5 fF from in
+to out 7 %. cp, cs and bs follow sfo, because their pairs have a gate on fbs (bs floats at rest
+and follows fbs through xmbs's gate), so capacitance to them adds to Cf. The fix keeps these
+nodes away from in: cp and cs leave the input devices at the outer ends, on the track above in,
+bs joins its wells over the PMOS row on metal3, fbs has no pin within in's span, and every
+device's channel-side edge is on one line. in's coupling to cp, bs, cs and fbs fell to 0.22,
+0.20, 0.15 and 0.09 fF.
+
+## Layout: well tie over a device
+The first rule for well ties put a tie at the island's right end when a pin of the well's net
+was nearer there. At xmpd the tie's metal2 crossed the drain contact, and LVS found npd shorted
+to vdd (34 PMOS devices against 35). A tie now goes to the right end only as the source column
+of a mirrored device whose source is the well's net (xmbr), and to the left end otherwise.
+
+## Layout: notches between landing pads
+Two pins of vss landed 0.58 um apart on the vss track, a metal2 pin from below and a metal4 pin
+from above, and their pads left two M3.b notches (KLayout DRC of signoff run). The script now
+fills metal3 between landing pads of one net closer than 0.7 um.
+
+## Layout: the plate fault did not build
+With cfb and out on one track, the cf_plates_swapped patch moved cfb's pin into out's span and
+the script stopped on the overlap, so signoff counted no catch. cfb now has a track of its own
+below out's, and the swapped drawing builds and fails LVS.
+
+## Layout: gain at din against the 0.95 target
+After the input was cleaned up, the gain at din on the extracted core stayed near 0.9 of the
+schematic's 16.52 uV/e at tt. Figures below are from scratch copies of the noise deck (transient
+only, tt) on each drawing's extraction. The last equals the noise bench on eff1c0a.
+
+| attempt | change | gain at din | ratio |
+|---|---|---|---|
+| 1 | floor plan around the input (previous entry), 13 tracks | 14.89 uV/e | 0.901 |
+| 2 | sfo on both tracks beside out's, as a bootstrapped shield | 14.97 uV/e | 0.906 |
+| 3 | Cf's top plate pad 4.6 um clear of the bottom plate (0.31 to 0.26 fF between the plates' wiring) | 15.04 uV/e | 0.910 |
+
+Two more variants were dropped: the follower with its pins the other way round (sfo beside Cf's
+top pin) gave 15.02 uV/e, and xmcas drawn as two 4 um fingers with out on the middle contact
+gave 15.08 uV/e but needs a finger count the schematic does not have. With every coupling of out removed from the extraction of attempt 1 the deck
+gives the schematic's 16.52 uV/e, and with only the coupling between Cf's plates' wiring removed
+15.53 uV/e. So what is left is out's wiring: 0.26 fF between Cf's plates' wiring, of which the
+generated cell alone has 0.13 fF in Magic's extraction, and 8.4 fF to everything else, about
+2 fF of it on xmcas's 8 um drain. The target is missed and stands in the open list.

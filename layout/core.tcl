@@ -200,7 +200,7 @@ proc extent {values} {
     return [list [lindex $sorted 0] [lindex $sorted end]]
 }
 
-# pins: list of {net x y kind} on metal2, facing the channel; kind is g for a gate
+# pins: list of {net x y kind} on metal2, facing the channel; kind is g for a gate, t for a tie
 set pins {}
 proc pin {net x y {kind -}} {
     global pins

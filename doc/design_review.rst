@@ -306,10 +306,14 @@ Figures name their run; "full run" is
        ss_cold, because din sits 2.5 and 6.3 mV off rest before the first slot; start-up with
        20 nA takes 11.1 to 11.3 us.
      - high
-     - Open. The search must start on a settled channel with 0 and 20 nA; this belongs to the
-       feedback's revision, which also shortens the release transient.
-     - open: startup row (pending); a calibrate run with 20 nA at every corner is planned with
-       the feedback's revision
+     - A calibrate bench with 20 nA of its own (calibrate_leak, rows cal_code_leak and
+       cal_baseline_leak) traced the offset to the leakage integrator, still settling with a
+       time constant of 5.5 to 7.8 us at the first slot, and to dtop, which every move of sfo
+       pushes through Cac. The integrator's tail is now boosted while rst_n is low and the
+       baseline divider runs at 1.8 uA. On the schematic the search equals the sweep at every
+       corner with din within 0.26 to 1.04 mV of rest; on the extracted core the search is one
+       code high at ss_cold and din is 1.05 to 3.86 mV off, so both rows stay open.
+     - calibrate_leak bench, every corner (cal_code_leak, cal_baseline_leak); startup row
    * - R27
      - The stability row is met only on csa and fbk without wiring; the drawn loop has 37 to 40
        degrees and the extracted core peaks 4.3 dB at 1.26 MHz.
@@ -325,10 +329,12 @@ Figures name their run; "full run" is
      - Three noisy searches leave 66.7 e of trimmed spread, because the noise per injection in
        the train is 140 to 176 e and the train keeps 0.8 of an isolated hit's gain.
      - high
-     - The search now runs in calib.sv against the real-number model, with the train's noise on
+     - The search runs in calib.sv against the real-number model, with the train's noise on
        every injection, and calib.sv takes the slot length and the number of searches as
-       parameters, so that they can be chosen by the model's noisy spread. The quieter return
-       and the choice of timing are open.
+       parameters. The return is split (feedback document): its idle current at the input is
+       2.1 nA and a 3 nA sink against the old 2q times 16 nA, which took ENC at ff_hot from
+       164 to about 134 e on the extracted core; the series terms now lead. The choice of
+       timing is open.
      - spread bench through the model (spread_trimmed, thr_quiet_e beside it); enc_target
    * - R29
      - The threshold that isolated hits see after the trim was estimated from the train's
@@ -343,9 +349,11 @@ Figures name their run; "full run" is
      - Extraction costs a fifth of the gain at din (17.6 to 14.4 uV/e), because the core is
        one long row and the input net spans the fold.
      - medium
-     - Open. A floor plan around the input node is planned when the core is drawn again with
-       the feedback's revision.
-     - open: pending row layout
+     - The core is drawn again around its input (layout document): the input device, Cf, the
+       return, the sink and the leakage source sit at one cluster, and no node that follows sfo
+       crosses the input's wiring. The gain at din is 0.91 of the schematic's at tt, against
+       0.82 before and 0.95 aimed at, after three attempts (design failures document).
+     - noise bench, extracted and schematic (gain_uv_per_e); pending row layout
    * - R31
      - The coarse threshold drifts across the trim range at the crossings, and at ss, 1.08 V,
        70 C the search ends at code 7; in_range is judged at tt only.

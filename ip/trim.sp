@@ -90,11 +90,11 @@ xcopy4_20 cp4_19 nb vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd
 xpd pd pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xpr ref pd vdd vdd sg13_lv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* Reference drop over ten units, 13.2 mV at tt, hung from t4, for a step of about 85 e in
+* Reference drop over ten units, 11.4 mV at tt, hung from t4, for a step of about 85 e in
 * the slot train. Iref then leaves t4 through Rc into dtop, so Rc alone sets the coarse
 * offset: 1 um of it moves the threshold in the train by about 3.5 e at tt.
-xrref ref t4 vss rppd w=0.5u l=296u
-xrc t4 dtop vss rppd w=0.5u l=380u
+xrref ref t4 vss rppd w=0.5u l=256u
+xrc t4 dtop vss rppd w=0.5u l=335u
 
 * sink of Iref at dtop, a copy of the reference stack
 xsink1_1 dtop nb dk1_1 vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

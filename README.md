@@ -92,18 +92,18 @@ the same 40 samples at the revision before the spread bench took the train's gai
 code equalled the sweep's in 34 of them, and the spread bench's noiseless code was higher than the
 sweep's in 20, which is how the bench's slope error showed. It has not been run again since.
 
-Drawing the core cost the feedback loop its margin. The layout puts 8 to 33 fF on the loop's
-internal nodes (the pair's common source and wells, the mirror node), against a Cf of 5.7 fF, and
-at a few nA their poles sit at the loop's 1.2 MHz crossover. The core now brings Cf's bottom
-plate (cfb) and the feedback's sense input (fbs) out as pins, which the pixel joins to in and
-sfo, and the loop bench opens both loops there on the extracted core. The dc feedback loop then
-has 41.2, 43.4 and 43.1 degrees at tt, ss_cold and ff_hot with 20 nA (loop bench on b398be3, read
-from 100 kHz), and the stability row is not measured, because the loop script stops on a return
-ratio that starts outside its window (design failures document). On the extracted core the
-transimpedance from the input to sfo peaks by 4.3 dB at 1.26 MHz at tt, where the schematic
-without wiring is flat. Three scratch attempts, which run the pair at a multiple of the return
-current, reached 47.5 and 43.1 degrees at ff_hot (design failures document). The fix changes the
-feedback's architecture and is to be reviewed before it is built.
+Drawing the core cost the old feedback loop its margin (37 to 47 degrees), so the feedback
+was split into a small pair whose only loop node is driven by about twenty times the loop's
+transconductance, and two large pairs that are off at rest (feedback document, reviewed before
+it was built; design review rows S1 to S8). The core brings Cf's bottom plate (cfb) and the
+feedback's sense input (fbs) out as pins, which the pixel joins to in and sfo, and the loop
+bench opens both loops there on the extracted core: the worst loop has 77.95 degrees (clean-clone
+CI run of 5e8530a). The core was drawn again around its input, and the gain at din on the
+extracted core is 0.91 of the schematic's (15.04 against 16.52 uV/e at tt), against 0.82
+before. The table above still gives the run of f98833d; the CI run of 5e8530a gave ENC of 129.0,
+127.2 and 134.0 e, a threshold shift of 43.0 to 51.6 e between 0 and 20 nA, start-up of 9.9 to
+12.4 us, a trimmed spread of 78.0 e and a raw spread of 137.8 e, with the trim's resistors set
+again afterwards for the extracted core's gain (signoff/pending lists every row still open).
 
 The gain at din for a detector pulse is 14.4, 13.8 and 14.7 uV/e on the extracted core (noise
 bench), against 17.6, 16.8 and 18.1 uV/e on the schematic in the revision before. In the

@@ -83,9 +83,9 @@ xmbt bs pb be vdd sg13_lv_pmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18
 xmbs vss sfo bs bs sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmbr in vfr bs bs sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * integrator boost, held by reset
-* While rst_n is low the integrator's tail gets about 7 nA more, so z settles within the reset
-* time at every leakage and the search starts on a settled amplifier. After release the boost
-* fades as bp's small node charges through the diode.
+* While rst_n is low the integrator's tail gets about 15 nA more, so z can walk to its 20 nA
+* level within the reset time. After release the boost fades as bp's small node charges
+* through the diode.
 xmrin rstb rst_n vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmrip rstb rst_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmbcn bp nb bq vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u

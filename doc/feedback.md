@@ -58,8 +58,8 @@ source's transconductance grows with its current (S7): with 20 nA at ff_hot the 
 degrees against 0 nA in the plan's circuit. The small pair's crossover at about 0.7 to 0.9 MHz
 keeps the integrator's effect under 12 degrees.
 
-Loop bench on the schematic (revision bc06f67, `signoff sim signoff/channel.toml loop
---schematic`, scratch runs):
+Loop bench on the schematic (`signoff sim signoff/channel.toml loop --schematic`, scratch
+runs of the first built split, before the start-up changes):
 
 | corner | dc loop, 0 nA | dc loop, 20 nA | Cf loop | trim loop |
 |---|---|---|---|---|
@@ -68,7 +68,9 @@ Loop bench on the schematic (revision bc06f67, `signoff sim signoff/channel.toml
 | ff_hot | 82.4 deg at 0.88 MHz | 71.3 deg at 0.67 MHz | 81.8 deg | 71.2 deg |
 
 The crossover is above the 0.51 MHz of the arithmetic because the return unit carries 2.1 nA at
-rest, not the 1.56 nA of an exact split, and the drawn core's capacitance has yet to be added.
+rest, not the 1.56 nA of an exact split. On the drawn and extracted core the worst loop has
+77.95 degrees (clean-clone CI run of 5e8530a, stability row), with the dc loop at 81 to 85
+degrees and the trim's replica loop the worst (scratch runs of the same revision).
 
 ## Noise at rest
 
@@ -91,10 +93,11 @@ peak factor squared. The peak factor is taken from the noise bench's transient (
 assumed. The series terms hardly move, because the integration time is close to the old one
 (73 ns).
 
-Noise bench on the schematic (revision bc06f67, scratch runs): 136.2, 134.6 and 141.5 e rms at
+Noise bench on the schematic (scratch runs of the first built split): 136.2, 134.6 and 141.5 e rms at
 tt, ss_cold and ff_hot, against 135.5, 132.0 and 149.1 e for the second revision. The split
 return brings ff_hot down by 8 e and leaves tt and ss_cold where they were, so the series terms
-and the leakage source now lead. The 100 e target is not reached. The reviewer's estimate of
+and the leakage source now lead. On the extracted core the clean-clone CI run of 5e8530a gives
+129.0, 127.2 and 134.0 e, against 148.0, 142.9 and 164.3 e for the second revision drawn. The 100 e target is not reached. The reviewer's estimate of
 about 95 e for the series terms alone at ff_hot (S5) agrees with that.
 
 The high-pass moves to tau_HP = 0.1 us by a shorter din feed (four rppd pieces of 43 um in

@@ -25,7 +25,7 @@ vstb strobe 0 pwl(0 0 34.45u 0 34.451u {vdd} 34.65u {vdd} 34.651u 0
 .control
 set num_threads=1
 save v(vdd) i(vsup) v(inj) v(hit) v(done) v(range) v(c2d) v(c1d) v(c0d) v(xpix.din) v(xpix.sfo)
-tran 5n 59.2u uic
+tran 5n 59.2u 0 1n uic
 .include benches/calibrate_codes.sp
 
 * Every slot of the search. The train holds din above its rest by the tail of the slots before,
@@ -72,6 +72,7 @@ let power_uw = -1e6*i_idle*vdd_v
 
 let works = (cal_cycles le 256) and (code_error eq 0) and (fire_2000 eq 1) and (fire_1000 eq 0)
 print cal_cycles search_slots code range_flag sweep_code code_error
+print search1 search2 search3 search_error
 print baseline_mv train_mv train_tail_mv
 print fire_2000 fire_1000 power_uw works
 .endc

@@ -16,7 +16,7 @@ vrun run 0 pwl(0 0 1u {vdd} 32.5u {vdd} 32.501u 0)
 .control
 set num_threads=1
 save v(vdd) v(inj) v(hit) v(done) v(range) v(c2d) v(c1d) v(c0d) v(xpix.din)
-tran 5n 53u uic
+tran 5n 53u 0 1n uic
 .include benches/calibrate_codes.sp
 let code_offset = code - sweep_code
 
@@ -38,6 +38,7 @@ end
 let first_us = 1e6*t_first
 
 print cal_cycles code range_flag sweep_code code_offset
+print search1 search2 search3 search_error
 print first_us baseline_mv
 .endc
 .end

@@ -1,9 +1,9 @@
 snowline-pix calibrate_leak: start-up, trim search and code sweep with 20 nA of detector leakage
 
 * The calibrate bench's channel and timing, without the test hits and the power window, so the
-* run ends after the sweep. The sweep starts 4 us after the longest search (32.0 us).
+* run ends after the sweep. The sweep starts 4 us after the longest search (47.0 us).
 
-.param ileak=20n trel=7u tsweep=36u tcode=2u
+.param ileak=20n trel=22u tsweep=51u tcode=2u
 
 .include benches/calibrate_channel.sp
 
@@ -11,12 +11,12 @@ vcalsrc vcals 0 {1500/epv}
 vstb strobe 0 0
 
 * The clock stops once the longest search is over, since the sweep is driven by the bench.
-vrun run 0 pwl(0 0 1u {vdd} 32.5u {vdd} 32.501u 0)
+vrun run 0 pwl(0 0 1u {vdd} 47.5u {vdd} 47.501u 0)
 
 .control
 set num_threads=1
 save v(vdd) v(inj) v(hit) v(done) v(range) v(c2d) v(c1d) v(c0d) v(xpix.din)
-tran 5n 53u 0 1n uic
+tran 5n 68u 0 1n uic
 .include benches/calibrate_codes.sp
 let code_offset = code - sweep_code
 

@@ -29,7 +29,7 @@ rc1 c1s code1 1k
 rc0 c0s code0 1k
 vinj injs 0 pwl(0 0 14u 0 14.001u {vdd} 14.6u {vdd} 14.601u 0)
 rinj injs inj 1k
-* reset released 6 us after the ramp, as the calibrate bench does
+* reset released 6 us after the ramp, before the power-on timer would end the start-up path
 vrst rsts 0 pwl(0 0 7u 0 7.001u {vdd})
 rrst rsts rst_n 1k
 

@@ -8,7 +8,8 @@ cases, N1 to N6 are faults we found ourselves, R16 to R25 come from the review o
 cut and of the plan's second revision, R26 to R33 from the review of the drawn and
 extracted second revision, R34 to R38 from the review of the plan's third revision, and S1 to
 S8 from one reviewer who read only the specification and the split return's plan (the feedback
-document) and worked its cases with first-order models and single-device operating points.
+document) and worked its cases with first-order models and single-device operating points, and
+P1 from one reviewer of the power-on timer's plan.
 Figures name their run; "full run" is
 ``signoff run signoff/channel.toml`` of this revision.
 
@@ -465,3 +466,9 @@ Figures name their run; "full run" is
      - low
      - Corrected in the feedback document.
      - feedback document
+   * - P1
+     - The reset release ended the start-up path, so the search ran on a settling integrator
+       (tt, 1 nA: 5 against 4).
+     - high
+     - A power-on timer ends the path first, and rst_n is held 21 us.
+     - calibrate and calibrate_leak benches

@@ -73,24 +73,53 @@ xmgm2 gm1 z vss vss sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0
 xmpd npd npd vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 xmleak in npd vdd vdd sg13_lv_pmos w=1u l=2u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 
-* start-up, held by reset
-* While rst_n is low, a second pair sources current into the input whenever sfo sits above
+* start-up path enable
+* The path runs while rst_n is low and the power-on timer runs (su high, sub low). It ends at
+* whichever of the two ends first, and the later one finds su already low, so it moves nothing.
+xmrin rstb rst_n vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmrip rstb rst_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsp1 sub rstb vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsp2 sub porb vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsn1 sub rstb sx vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsn2 sx porb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmsui su sub vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmsup su sub vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* start-up pair
+* While the path runs, a second pair sources current into the input whenever sfo sits above
 * vfr, which happens only while the amplifier is stuck high with its input below the working
 * point. Its sfo side is a hundred times wider and vfr sits about 45 mV above vlk, so at the
 * working point little of its tail reaches the input.
-xmbe be rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbe be sub vdd vdd sg13_lv_pmos w=0.6u l=0.5u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmbt bs pb be vdd sg13_lv_pmos w=1.25u l=2u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 xmbs vss sfo bs bs sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 xmbr in vfr bs bs sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* integrator boost, held by reset
-* While rst_n is low the integrator's tail gets about 15 nA more, so z can walk to its 20 nA
-* level within the reset time. After release the boost fades as bp's small node charges
-* through the diode.
-xmrin rstb rst_n vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmrip rstb rst_n vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* integrator boost
+* While the path runs, the integrator's tail gets about 15 nA more, so z can walk to its 20 nA
+* level before the path ends.
 xmbcn bp nb bq vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmbsw bq rstb vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmbsw bq su vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbpd bp bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmobst os bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* power-on timer
+* Ending the path at the reset release knocked z off its level, and the integrator took longer
+* to return than the logic waits before its search. The timer ends the path 8 to 11 us after
+* the supply ramp instead, so a reset held past that is released on a settled channel. A pt
+* unit 10 times longer charges ton, which a pmos pair compares with vhi.
+xmtc ton pt vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xctm ton vss cap_cmim w=9u l=9u
+xmkt kcs pt vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmkp ka ton kcs vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkr kb vhi kcs vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkd ka ka vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmkm kb ka vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* timer output, porb high while the timer runs
+* A long nmos against a pt unit four times longer: a short one leaked as much as a weaker load
+* at ff_hot, and porb sat at 0.7 V.
+xmtn porb kb vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmtu porb pt vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 .ends fbk

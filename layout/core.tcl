@@ -29,9 +29,17 @@ set devices {
     xmomo    nmos   0.15  10    1   n   z     on     vss   vss
     xmomd    nmos   0.15  10    1   n   on    on     vss   vss
 
-    xmbsw    nmos   0.3   0.5   1   n   bq    rstb   vss   vss
+    xmbsw    nmos   0.3   0.5   1   n   bq    su     vss   vss
     xmbcn    nmos   0.3   20    1   n   bp    nb     bq    vss
     xmrin    nmos   0.15  0.5   1   n   rstb  rst_n  vss   vss
+    xmsn1    nmos   0.3   0.5   1   n   sub   rstb   sx    vss
+    xmsn2    nmos   0.3   0.5   1   n   sx    porb   vss   vss
+    xmsui    nmos   0.15  0.5   1   n   su    sub    vss   vss
+
+    xmkd     nmos   0.3   2     1   n   ka    ka     vss   vss
+    xmkm     nmos   0.3   2     1   n   kb    ka     vss   vss
+    xmtn     nmos   0.15  4     1   n   porb  kb     vss   vss
+    xctm     cmim   9     9     1   n   ton   vss    -     -
 
     xmfold   pmos   10    8     10  p   vdd   pf     x     vdd
 
@@ -72,10 +80,18 @@ set devices {
     xmotail  pmos   0.15  40    1   p   os    pb     vdd   vdd
     xmobst   pmos   0.5   2     1   p   os    bp     vdd   vdd
     xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
-    xmbe     pmos   0.6   0.5   1   p   be    rst_n  vdd   vdd
+    xmbe     pmos   0.6   0.5   1   p   be    sub    vdd   vdd
     xmbt     pmos   1.25  2     1   p   bs    pb     be    vdd
     xmbs     pmos   32    1     8   p   vss   fbs    bs    bs
     xmrip    pmos   0.15  0.5   1   p   rstb  rst_n  vdd   vdd
+    xmsp1    pmos   0.15  0.5   1   p   sub   rstb   vdd   vdd
+    xmsp2    pmos   0.15  0.5   1   p   sub   porb   vdd   vdd
+    xmsup    pmos   0.15  0.5   1   p   su    sub    vdd   vdd
+    xmtc     pmos   0.5   20    1   p   ton   pt     vdd   vdd
+    xmkt     pmos   0.5   8     1   p   kcs   pt     vdd   vdd
+    xmkp     pmos   1     1     1   p   ka    ton    kcs   vdd
+    xmkr     pmos   1     1     1   p   kb    vhi    kcs   vdd
+    xmtu     pmos   0.5   8     1   p   porb  pt     vdd   vdd
 }
 
 # devices drawn with their gate pin at the left and their source pin at the right
@@ -94,23 +110,31 @@ set align {xmsf xmcas}
 
 # Channel tracks, bottom (n side) to top; nets on one track must not overlap. in runs on the
 # second track from the top with vdd below it, and cp and cs on the top track end beyond in's
-# ends. out runs on the third track, between sfo and a shield piece of sfo.
+# ends. out runs between sfo and a shield piece of sfo. The start-up path's logic lines and the
+# timer's ka and kb run beside vss, away from fbs, the integrator, the references and bp, which
+# floats once the boost is off: near bp, rstb's fall at the reset release and ka's and kb's
+# swing at the timer's end each moved the integrator for tens of us.
 set tracks {
-    vss
-    {cfb ncas y ko1 kd1 gm1 bq}
+    {vss kcs}
+    ka
+    kb
+    rstb
+    {porb sx}
+    {cfb ncas y ko1 kd1 gm1 bq sub}
     nb
     {out y2 kd on}
     {sfo bp bs}
-    rstb
+    su
     fbs
-    {pt4 oa}
-    {pt ob}
+    {pt4 oa ton}
+    pt
     {npd os}
     {vlk pb}
     {x st1 z}
+    vhi
     vdd
-    {vhi in pt3 pt1 cm mt3 mt1 be}
-    {pf pcas cp vfr cs pt2 vlo mt4 mt2 rst_n}
+    {in pt3 pt1 cm mt3 mt1 be}
+    {pf pcas cp vfr cs pt2 vlo mt4 mt2 ob rst_n}
 }
 set ports {vdd vss in cfb sfo fbs rst_n nb pb pf pt pcas ncas vfr vlk vhi vlo}
 

@@ -155,7 +155,7 @@ plots, and the IHP SG13G2 kit under `$PDK_ROOT`.
 | vcal | in | injection level, up to 0.5 V; 1500 e is 0.112 V at tt |
 | pad | in | detector bump; electrons and leakage leave the pad |
 | inj | in | 1 injects electrons (vcal to vss), 0 holds the plate at vcal |
-| rst_n | in | low from power-up until 6 us after the supply is up; holds the start-up path on |
+| rst_n | in | low from power-up until at least 21 us after the supply is up, for a calibration on a settled channel; the start-up path runs while it is low and the power-on timer runs |
 | code2..code0 | in | trim code; 0 is the highest threshold |
 | hit | out | high while din is above dref |
 
@@ -196,17 +196,19 @@ line pf, and a cascoded load of two nb units in series at 0.45 uA; the follower 
 In the feedback, a balanced PMOS pair compares sfo with vlk. Each side is a diode over its input
 device, so the pair takes twice the swing of a plain one. The vlk side feeds the input and the
 sfo side feeds a 0.3u/4u mirror that sinks the same current from the input. A hit that switches
-the pair over returns at the full tail current Ifb, so its time over threshold grows linearly
-with charge. A 1500 e injection moves sfo by only about 35 mV, inside the pair's linear range,
-and returns more slowly. The mirror is long for matching, since a pair of minimum devices there
-set most of the threshold spread. Ifb is ibias/120 by an exact ratio of unit stacks (8.1 nA
-at tt, 7.5 nA at ss_cold, 8.7 nA at ff_hot), so ff_hot no longer pays in noise for ss_cold's
-pile-up margin. A slow transconductor holds sfo at vlk by steering a 1:1 PMOS copy into the
-input, which sources the detector leakage (0 to about 50 nA) and keeps the pair balanced. While
-rst_n is low, a second pair with a hundred times wider sfo side sources up to 150 nA into the
-input whenever the amplifier is stuck high with its input low. The noise terms are in the noise
-document: at ff_hot the return current's shot noise (87 e), the input device (77 e), the fold
-(52 e) and the leakage source (45 e) lead.
+the pair over returns at the full tail current Ifb. A 1500 e injection moves sfo by only about
+35 mV, inside the pair's linear range, and returns more slowly. The mirror is long for matching,
+since a pair of minimum devices there set most of the threshold spread. Ifb is ibias/120 by an
+exact ratio of unit stacks (8.1 nA at tt, 7.5 nA at ss_cold, 8.7 nA at ff_hot), so ff_hot no
+longer pays in noise for ss_cold's pile-up margin. A slow transconductor holds sfo at vlk by
+steering a 1:1 PMOS copy into the input, which sources the detector leakage (0 to about 50 nA)
+and keeps the pair balanced. While rst_n is low and a power-on timer runs (8 to 11 us after the
+supply ramp), a second pair with a hundred times wider sfo side sources up to 150 nA into the
+input whenever the amplifier is stuck high with its input low, and the integrator's tail gets
+about 15 nA more. With rst_n held as the port table asks, the timer rather than the reset
+release ends that path, so the search starts on a settled channel. The noise terms are in the
+noise document: at ff_hot the return current's shot noise (87 e), the input device (77 e), the
+fold (52 e) and the leakage source (45 e) lead.
 
 The AC coupling hangs din from the divider node dtop through 148 kohm, with a 1 pF MIM from sfo,
 so the high-pass time constant is about 0.17 us. The trim is a chain of PMOS units at full gate

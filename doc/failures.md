@@ -657,3 +657,42 @@ gives the schematic's 16.52 uV/e, and with only the coupling between Cf's plates
 15.53 uV/e. So what is left is out's wiring: 0.26 fF between Cf's plates' wiring, of which the
 generated cell alone has 0.13 fF in Magic's extraction, and 8.4 fF to everything else, about
 2 fF of it on xmcas's 8 um drain. The target is missed and stands in the open list.
+
+## Search during the settling after reset release
+With a 1 ns maximum time step in the calibrate bench, the search at tt with 1 nA ended at codes
+5, 5 and 4 and applied 5, where the sweep found 4. The start-up path (the booster pair and the
+integrator's boost) was switched off by the reset release. As the boosted tail stopped, the
+integrator's mirror node on fell by about 170 mV, which pulled z down, and the bare integrator
+returned from that with time constants of 5 to 17 us. The first counted slot comes 4.2 us after
+the release, so sfo was still 63 mV above its rest there. The runs below are scratch copies of
+the calibrate_leak deck on the extracted core of ad18981 with the 1 ns step, at 1 and 20 nA and
+the three corners, unless they name a signoff sim run.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | vfr 80 mV above vlk, so the booster's rest current falls, and rst_n released at 17 us | 0 and 1 nA right at every corner, 20 nA right at ss_cold and ff_hot; at tt with 20 nA the first search one code high. Start-up slower by construction |
+| 2 | boost into os through a reset switch, with sinks of half the boost at on and z | at ff_hot on sits at 15 to 60 mV, the sinks leave saturation and z drifts; the sweep's codes moved |
+| 3 | a scaled mirror for the integrator during reset | the large nmos leaked at ff_hot, the sweep's codes moved, ss_cold with 20 nA unsettled |
+| 4 | a separate boost transconductor with an output switch | overshoot, and the main integrator's tail starved |
+| 5 | the boost faded over about 1 us after the release through an RC on its cascode's gate, and vfr raised | 8 of 9 cases right, tt with 20 nA one code high; start-up at ff_hot 12.4 us |
+| 6 | half the boost | ss_cold with 20 nA ends at code 7 |
+| 7 | a smaller MIM on pcas | the gain moved, and with it the sweep's codes |
+| 8 | the start-up path driven by an ideal signal at 12 us, rst_n released at 20 us | every search right at the three corners with 1 and 20 nA, din within 0.23 mV of rest before the first slot |
+| 9 | a power-on timer: ton charged by a long pt unit, tripping an nmos | the trip followed the nmos threshold: 5.5 us at tt, and at ff_hot porb never rose, so the path never ran and z was still walking at 26 us with 20 nA |
+| 10 | the timer's ton compared with vhi by a pmos pair; series switches gated by the timer; rst_n at 22 us | trips at 9.7, 10.7 and 8.5 us at tt, ss_cold and ff_hot; 1 nA right, 20 nA one code high in the first search at tt and ss_cold, and din 2 mV from rest at ss_cold and ff_hot. rst_n at 26 or 30 us or a slower timer changed nothing |
+| 11 | as 10, with rst_n's and rstb's wiring capacitances taken out of the extraction | every case right, din within 0.14 mV of rest. rstb's track ran beside bp (5.6 fF) and fbs (7.1 fF), and bp floats once the boost is off, so rstb's fall at the release turned the boost back on for a moment |
+| 12 | rstb and the timer's lines moved beside vss, and bp clamped to vdd by the timer and by rstb (signoff sim, extracted) | 20 nA right at every corner, but 1 nA one code high in the first search at tt and ss_cold, and the startup bench at ff_hot 10.8 us: the clamp removed the off switch's leakage that had held the integrator's tail up at ff_hot, and the timer's end after an early release still changed the path |
+
+The fix is attempt 12 without the clamps, with a single enable: su is high while rst_n is low
+and the timer runs (a NAND of rstb and porb and an inverter), and it drives the old single
+switches of the booster and the boost. Whichever of the two ends first ends the path, and the
+later one finds su already low and changes nothing. The timer's comparator output kb had 3 fF
+to bp and its mirror node ka 1.3 fF, and each moved the integrator at the trip, so both now run
+beside vss. su, which switches once, keeps the track beside bp and fbs that rstb had, so the
+path ends at an early release with the same wiring kick as before. rst_n is now held until
+21 us after the supply ramp in the calibrate benches, which the datasheet asks. Results of the
+final revision are in the open list and the README (calibrate, calibrate_leak and startup
+benches). Scratch copies of the final calibrate_leak deck (layout one step before the last
+track change) gave every search at the sweep's code with 0 and 1 nA, with ibias rising over the
+supply ramp at 1 nA, and with ibias rising and 20 nA flowing before the supply (a transient from
+the operating point with vdd at 0), at tt and ss_cold, with din 0.01 to 0.11 mV from rest.

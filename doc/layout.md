@@ -10,24 +10,25 @@ signs it off alone with `signoff/core.toml` and then reruns `make typ` on its ex
 
 ## Floor plan
 
-The core has two device rows with a wiring channel of 13 tracks between them. NMOS devices sit
-in the row below the channel on the substrate, with a substrate tie strip along its bottom
-edge. PMOS devices sit in the row above it. Neighbouring PMOS devices with the same bulk share
-one n-well, which gets its own tie strip along its top edge, and wells of different nets are
-2 um apart. Each MIM capacitor sits in the NMOS row like a device. Every device has its
-channel-side edge on one line, so a small device beside a tall one (xmcas is 8 um tall, xcz
-11 um) still has its pins next to the channel. The cell is 437 um by 39 um (16924 um2 by
-signoff's area figure). Its width is set by the PMOS row, where the fold source (ten 8 um
-fingers), the constant sink's 33 um source, the integrator and its 40 um tail lie end to end.
+The core has two device rows with a wiring channel of 20 tracks between them. NMOS devices sit
+in the row below the channel on the substrate, with a substrate tie strip along its bottom edge.
+PMOS devices sit in the row above it. Neighbouring PMOS devices with the same bulk share one
+n-well, which gets its own tie strip along its top edge, and wells of different nets are 2 um
+apart. Each MIM capacitor sits in the NMOS row like a device. Every device has its channel-side
+edge on one line, so a small device beside a tall one (xmcas is 8 um tall, xcz 11 um) still has
+its pins next to the channel. The cell is 512 um by 46 um (23397 um2 by signoff's area figure).
+Its width is set by the PMOS row, where the fold source (ten 8 um fingers), the constant sink's
+33 um source, the integrator and its 40 um tail and the power-on timer's long sources lie end to
+end.
 
 From left to right the PMOS row holds the fold, the cascode xmcas, xmpt5 and xmps of the
 electron pair, the input devices, the small pair with its tail, the rest of the electron pair's
 tail, the constant sink's source xmcs, the hole pair, the leakage mirror's diode xmpd, the
-integrator and the start-up devices. The NMOS row holds Cf, the follower and the cascoded load
-under xmcas, then xmin and the constant sink's copy xmco1/xmco2 under the input devices, then
-the sink's diode stack and its MIM, the leakage control, the integrator's mirror and the
-start-up devices. The NMOS row is empty under the fold, since none of its devices has to sit
-left of Cf.
+integrator, the start-up devices and the power-on timer. The NMOS row holds Cf, the follower and
+the cascoded load under xmcas, then xmin and the constant sink's copy xmco1/xmco2 under the
+input devices, then the sink's diode stack and its MIM, the leakage control, the integrator's
+mirror, the start-up devices and the timer's nmos devices with its MIM. The NMOS row is empty
+under the fold, since none of its devices has to sit left of Cf.
 
 Every device comes from the table at the top of the script: name, kind, total width, length,
 fingers, row and the nets of its terminals. Devices are placed left to right in table order,
@@ -42,7 +43,9 @@ pin sits next to the gate pin, as far from the source as it gets.
 
 The channel holds one metal3 track for each net, and nets whose spans do not overlap share a
 track. NMOS pins come up to their track on metal2 and PMOS pins come down on metal4. The track
-table in the script is written by hand. The script prints every net's span into
+table in the script is written by hand. The lines that switch while the channel settles (rstb,
+su, sub, porb and the timer's ka and kb) have tracks beside vss, away from fbs, bp, the integrator and
+the references, because bp floats once the boost is off. The script prints every net's span into
 `build/layout/magic.log` and stops if two nets on one track overlap. A gate pin or a well tie
 next to a pin of its own net is joined to it by a metal2 jog, so the pair takes one wire into
 the channel (the integrator's well ties take the pins beside them, for example).
@@ -140,14 +143,14 @@ netgen LVS against `ip/core.sp` with `ip/csa.sp` and `ip/fbk.sp`, capacitance ex
 one row from `layout/core_bench.sp`: the core's own supply current at rest, with the bias block
 and the coupling block as schematics, a 200 fF detector and 1 nA of leakage.
 
-| check | result (signoff run signoff/core.toml on 65e77da) |
+| check | result (signoff run signoff/core.toml in the clean-clone CI run of XREV) |
 |---|---|
 | drc | no errors |
-| lvs | 72 devices and 47 nets match uniquely, 17 ports, shorted dummies dropped |
-| pex | 475 fF of wiring, capacitance only |
-| core_idd, tt | 8.54 uA (5 to 14 uA) |
-| core_idd, ss_cold | 8.00 uA |
-| core_idd, ff_hot | 9.06 uA |
+| lvs | 71 devices and 17 ports match |
+| pex | 681 fF of wiring, capacitance only |
+| core_idd, tt | 8.55 uA (5 to 14 uA) |
+| core_idd, ss_cold | 8.02 uA |
+| core_idd, ff_hot | 9.09 uA |
 | cf_plates_swapped fault | caught by lvs |
 
 The corners come from the locked `signoff/core.limits.toml`, and the row lives in

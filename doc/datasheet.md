@@ -12,7 +12,7 @@ e and searches the trim code for the smallest threshold that these injections st
 
 The IP is delivered as SPICE subcircuits, the calibration logic in SystemVerilog, a real-number
 SystemVerilog model and a Magic layout of the amplifier core. The figures below come from
-the clean-clone CI run of revision f98833d. Each names the bench that made it and says whether it comes from the schematic, from an
+the clean-clone CI run of revision f4fb46a. Each names the bench that made it and says whether it comes from the schematic, from an
 extracted layout or from the model. Where the core is extracted, the other blocks are simulated
 from their schematics with estimated wire loads.
 
@@ -95,28 +95,30 @@ because the simulator has no periodic noise analysis and its devices are silent 
 |---|---|---|---|---|---|---|---|---|---|---|
 | Calibration length from reset release | cal_cycles | 229 | 229 | 229 | cycles | tt, ss_cold, ff_hot | at most 256 | met | calibrate | extracted core, other blocks schematic |
 | Searched code minus the lowest code that fires in a sweep | cal_code | 0 | 0 | 0 | codes | tt, ss_cold, ff_hot | at most 0 | met | calibrate | extracted core, other blocks schematic |
+| Searched code minus the sweep's, 20 nA of leakage | cal_code_leak | 0 | 0 | 0 | codes | tt, ss_cold, ff_hot | at least 0, at most 0 (own) | met | calibrate_leak | extracted core, other blocks schematic |
+| din from its rest before the first slot, 20 nA of leakage | cal_baseline_leak | 0.0608 | 0.0637 | 0.2895 | mV | tt, ss_cold, ff_hot | at most 1 (own) | met | calibrate_leak | extracted core, other blocks schematic |
 | 2000 e injection after the trim fires (1 = fired) | fire_2000 | 1 | 1 | 1 |  | tt, ss_cold, ff_hot | at least 1 | met | calibrate | extracted core, other blocks schematic |
 | 1000 e injection after the trim fires (0 = quiet) | quiet_1000 | 0 | 0 | 0 |  | tt, ss_cold, ff_hot | at most 0 | met | calibrate | extracted core, other blocks schematic |
 | Whole channel works at typical (1 = works) | works_typ |  | 1 |  |  | tt | at least 1 | met | calibrate | extracted core, other blocks schematic |
-| Power after the trim, clock stopped | power |  | 16.27 |  | uW | tt | at most 20 | met | calibrate | extracted core, other blocks schematic |
-| Equivalent noise charge, 200 fF, 1 nA | enc | 142.9 | 148 | 164.3 | e rms | tt, ss_cold, ff_hot | at most 200 | met | noise | extracted core, other blocks schematic |
-| Equivalent noise charge, stretch | enc_stretch | 142.9 | 148 | 164.3 | e rms | tt, ss_cold, ff_hot | at most 120 | unmet (stretch) | noise | extracted core, other blocks schematic |
-| Equivalent noise charge, own target | enc_target | 142.9 | 148 | 164.3 | e rms | tt, ss_cold, ff_hot | at most 100 (own) | unmet | noise | extracted core, other blocks schematic |
-| Threshold shift as leakage rises from 0 to 20 nA | leak_shift | 34.38 | 38.68 | 38.68 | e | tt, ss_cold, ff_hot | at most 200 | met | leakage | extracted core, other blocks schematic |
+| Power after the trim, clock stopped | power |  | 17.94 |  | uW | tt | at most 20 | met | calibrate | extracted core, other blocks schematic |
+| Equivalent noise charge, 200 fF, 1 nA | enc | 127.1 | 128.9 | 133.9 | e rms | tt, ss_cold, ff_hot | at most 200 | met | noise | extracted core, other blocks schematic |
+| Equivalent noise charge, stretch | enc_stretch | 127.1 | 128.9 | 133.9 | e rms | tt, ss_cold, ff_hot | at most 120 | unmet (stretch) | noise | extracted core, other blocks schematic |
+| Equivalent noise charge, own target | enc_target | 127.1 | 128.9 | 133.9 | e rms | tt, ss_cold, ff_hot | at most 100 (own) | unmet | noise | extracted core, other blocks schematic |
+| Threshold shift as leakage rises from 0 to 20 nA | leak_shift | 34.37 | 34.37 | 42.95 | e | tt, ss_cold, ff_hot | at most 200 | met | leakage | extracted core, other blocks schematic |
 | 3500 e hit 1 us after a 20000 e hit fires (1 = fired) | pileup | 1 | 1 | 1 |  | tt, ss_cold, ff_hot | at least 1 | met | pileup | extracted core, other blocks schematic |
-| Phase margin, worst feedback loop, 0 and 20 nA | stability | 62.38 | 64.88 | 66.98 | deg | tt, ss_cold, ff_hot | at least 60 | met | loop | schematic |
-| Settling after a supply ramp, 0 and 20 nA | startup | 11.09 | 11.09 | 11.29 | us | tt, ss_cold, ff_hot | at most 10 | unmet | startup | extracted core, other blocks schematic |
-| Threshold spread after the trim | spread_trimmed |  | 52.51 |  | e rms | tt, sigma of 40 samples | at most 40 | unmet | spread | extracted core, other blocks schematic |
-| Threshold spread before the trim | spread_untrimmed |  | 121.5 |  | e rms | tt, sigma of 40 samples | no limit | printed (stretch) | spread | extracted core, other blocks schematic |
-| Threshold spread before the trim, own target | raw_spread |  | 121.5 |  | e rms | tt, sigma of 40 samples | at most 75 (own) | unmet | spread | extracted core, other blocks schematic |
+| Phase margin, worst feedback loop, 0 and 20 nA | stability | 79.39 | 81.29 | 82.88 | deg | tt, ss_cold, ff_hot | at least 60 | met | loop | extracted core, other blocks schematic |
+| Settling after a supply ramp, 0 and 20 nA | startup | 10.15 | 10.15 | 11.72 | us | tt, ss_cold, ff_hot | at most 10 | unmet | startup | extracted core, other blocks schematic |
+| Threshold spread after the trim | spread_trimmed |  | 51.98 |  | e rms | tt, sigma of 40 samples | at most 40 | unmet | spread | extracted core, other blocks schematic |
+| Threshold spread before the trim | spread_untrimmed |  | 111.2 |  | e rms | tt, sigma of 40 samples | no limit | printed (stretch) | spread | extracted core, other blocks schematic |
+| Threshold spread before the trim, own target | raw_spread |  | 111.2 |  | e rms | tt, sigma of 40 samples | at most 75 (own) | unmet | spread | extracted core, other blocks schematic |
 | Sample out of the trim range (1 = out) | in_range | 0 |  | 1 |  | 40 samples at tt | at most 0 (own) | unmet | spread | extracted core, other blocks schematic |
-| Trim step in the slot train | step_range | 80.6 | 84.62 | 91.69 | e | tt, ss_cold, ff_hot | at least 75, at most 95 (own) | met | spread | extracted core, other blocks schematic |
-| Trimmed threshold, model against transistors | model_match | 3.12 | 9.38 | 15.62 | e | tt, ss_cold, ff_hot | at most 50 | met | model | model against transistors (extracted core, other blocks schematic) |
-| Pixel bisected at the model's code minus the per-code estimate | found_check | 3.11 | 9.37 | 15.63 | e | tt, ss_cold, ff_hot | at most 20 (own) | met | model | extracted core, other blocks schematic |
-| First counted slot after a four-step code change minus the fourth | slot_memory | 4.69 | 4.69 | 9.38 | e | tt, ss_cold, ff_hot | at most 10 (own) | met | memory | extracted core, other blocks schematic |
-| Current the trim leaves in dtop | trim_imbalance | -0.03344 | -0.03344 | 0.2868 | nA | tt, ss_cold, ff_hot | at least -1, at most 1 (own) | met | trim | schematic |
-| dref error 400 ns after a four-step code change | dref_settle | 0.01297 | 0.01996 | 0.06398 | mV | tt, ss_cold, ff_hot | at most 0.1 (own) | met | trim | schematic |
-| Time-over-threshold resolution, 2000 to 40000 e | tot_bits | 1.58 | 2 | 2.32 | bits | tt, ss_cold, ff_hot | at least 4 | unmet (stretch) | tot | model |
+| Trim step in the slot train | step_range | 82.93 | 84.73 | 92.29 | e | tt, ss_cold, ff_hot | at least 75, at most 95 (own) | met | spread | extracted core, other blocks schematic |
+| Trimmed threshold, model against transistors | model_match | 9.38 | 9.38 | 21.88 | e | tt, ss_cold, ff_hot | at most 50 | met | model | model against transistors (extracted core, other blocks schematic) |
+| Pixel bisected at the model's code minus the per-code estimate | found_check | 9.36 | 9.39 | 21.86 | e | tt, ss_cold, ff_hot | at most 20 (own) | unmet | model | extracted core, other blocks schematic |
+| First counted slot after a four-step code change minus the fourth | slot_memory | 0 | 0 | 4.69 | e | tt, ss_cold, ff_hot | at most 10 (own) | met | memory | extracted core, other blocks schematic |
+| Current the trim leaves in dtop | trim_imbalance | -0.0213 | -0.007514 | 0.3305 | nA | tt, ss_cold, ff_hot | at least -1, at most 1 (own) | met | trim | schematic |
+| dref error 400 ns after a four-step code change | dref_settle | 0.01874 | 0.01874 | 0.03291 | mV | tt, ss_cold, ff_hot | at most 0.1 (own) | met | trim | schematic |
+| Time-over-threshold resolution, 2000 to 40000 e | tot_bits | 1 | 1 | 1.58 | bits | tt, ss_cold, ff_hot | at least 4 | unmet (stretch) | tot | model |
 | Failed checks of the logic's testbenches around the model | logic_bench |  | 0 |  |  | tt | at most 0 | met | logic | RTL |
 | Logic outputs unknown after reset | logic_reset |  | 0 |  |  | tt | at most 0 | met | logic | RTL |
 | Routing, DRC and antenna violations of the logic's layout | flow_violations |  | 0 |  |  | tt | at most 0 | met | flow | routed layout |
@@ -126,22 +128,22 @@ because the simulator has no periodic noise analysis and its devices are silent 
 Rows not met, with the reasons from the open list:
 
 - enc_stretch: a stretch row, printed and gating nothing.
-- enc_target: own row: 148.0, 142.9 and 164.3 e at tt, ss_cold and ff_hot (noise bench, extracted core, the detector's leakage now a diode with its shot noise, about 28.5 e of it), against 100 e; the return current's shot noise, fixed by the Ifb that pile-up needs, and the input device set a floor near 115 e at ff_hot, and the extraction's lower gain at din adds the rest; three shaping attempts are in the design failures document
-- startup: the slower of din and sfo settles in 11.1, 11.3 and 11.2 us at tt, ss_cold and ff_hot with 20 nA (startup bench, extracted core, clean-clone run; 10 at most; 6.4, 8.5 and 10.0 us without leakage): sfo steps about 130 mV at reset release and din and dtop recover with about 1.2 us; sixteen attempts are in the design failures document
-- spread_trimmed: 52.5 e rms over 40 samples at tt (spread bench, the model's search in calib.sv with the noise of din minus dref on every injection, extracted core), against 40 e; the noiseless search over the same thresholds leaves 26.2 e, so the noise per injection in the train (140 to 176 e) sets most of it, and the raw spread (121 e) and that noise both have to fall
-- raw_spread: own row: 121.5 e rms over 40 samples at tt (spread bench, extracted core, clean-clone run), against 75 e; it was 404 e before the sense mirror grew from 0.15u/0.2u to 0.3u/4u (design failures document), and the discriminator's pulse offset and the nb reference lead what is left; five discriminator variants are in the design failures document
-- in_range: own row: 2 of 40 samples at tt are out of the trim range (sample 7 at 1832 e and sample 27 at 1203 e untrimmed, against a reach of 3.5 steps of 85 e either side; spread bench, clean-clone run), so the raw spread must shrink further
+- enc_target: own row: 129.0, 127.2 and 134.0 e at tt, ss_cold and ff_hot (clean-clone CI run of 5e8530a, extracted core), against 100 e; the split return took ff_hot down from 164.3 e, and the series terms (input device, fold, cascode and load, bias lines) now lead; the bias lines are not filtered at the gates, the input device's current is unchanged, and the noise term table has not been taken again on the extracted core
+- startup: the slower of din and sfo settles in 10.1, 10.9 and 11.7 us at tt, ss_cold and ff_hot with 0 and 20 nA (clean-clone CI run of f4fb46a, extracted core), against 10 us; the revision before gave 11.6, 12.4 and 9.9 us, so ff_hot no longer holds; with the timer held off the same layout gives 11.2 us at ff_hot, so the change comes with the start-up path's new enable and its wiring, and it is not traced further; the integrator is boosted while the path runs and the baseline divider runs at 1.8 uA
+- spread_trimmed: 78.0 e rms over 40 samples at tt (clean-clone CI run of 5e8530a, extracted core, before the trim's reference and coarse resistors were set again for the extracted core's gain), against 40 e; 52.5 e before the feedback's split; the noise per injection and a raw spread of 137.8 e both have to fall, and the search's timing is not chosen yet
+- raw_spread: own row: 137.8 e rms over 40 samples at tt (clean-clone CI run of 5e8530a, extracted core), against 75 e; 121.5 e before the feedback's split; the discriminator's pulse offset and the nb reference lead, and the trim's revision over corners is to take it on
+- in_range: own row: 5 of 40 samples at tt are out of the trim range (clean-clone CI run of 5e8530a, extracted core, with the coarse threshold then two codes high on the extracted core; the coarse resistor has been set again since), so the raw spread must shrink
+- found_check: own row: 21.89 e at ss_cold against 20 e, 3.11 e at best (clean-clone CI run of 88113d1, model bench, extracted core); with the trim's reference resistor at 262 um a scratch run gave 15.6 e at ss_cold, and the 256 um of this revision moved it past the limit; the model carries one return slope, while the split return has two
 - tot_bits: a stretch row, printed and gating nothing.
 
-The stability row is met on csa and fbk without wiring, because the loop bench opens the
-feedback loop inside the drawn core. With the layout's capacitances lumped into copies of the
-schematics, the dc feedback loop has only 36.9 to 39.6 degrees, and the extracted core's
-transimpedance peaks by 4.3 dB near 1.26 MHz at tt. This is open in the pending list. The
+The loop bench opens both amplifier loops at pins of the drawn core (Cf's bottom plate cfb and
+the feedback's sense input fbs, joined in the pixel), so the stability row judges the extracted
+core with 0 and 20 nA, together with the trim's replica loop. The
 logic's DRC leaves out the kit's global density rules, which belong to the chip after its fill.
 
 ![Equivalent noise charge at each corner](ds_enc.png)
 
-*Equivalent noise charge with 200 fF and 1 nA at each corner, an estimate from .noise (noise bench, extracted core, other blocks schematic, the clean-clone CI run of revision f98833d).*
+*Equivalent noise charge with 200 fF and 1 nA at each corner, an estimate from .noise (noise bench, extracted core, other blocks schematic, the clean-clone CI run of revision f4fb46a).*
 
 ## Calibration
 
@@ -170,7 +172,7 @@ is shown below.
 
 ![Threshold against trim code](ds_thresholds.png)
 
-*Threshold in the search's slot train against trim code at tt, ss_cold, ff_hot (spread bench, extracted core, other blocks schematic, the clean-clone CI run of revision f98833d).*
+*Threshold in the search's slot train against trim code at tt, ss_cold, ff_hot (spread bench, extracted core, other blocks schematic, the clean-clone CI run of revision f4fb46a).*
 
 ## Threshold after the trim
 
@@ -183,11 +185,11 @@ threshold lies 59 to 79 e below the transistors' in this run.
 
 | Figure | Name | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
-| Code found by the model's search without noise | model_code | 4 | 5 | 3 | extracted core, other blocks schematic |
-| Threshold in the slot train, transistors (e) | thr_transistor_e | 1455 | 1406 | 1416 | extracted core, other blocks schematic |
-| Threshold in the slot train, model (e) | thr_model_e | 1446 | 1409 | 1432 | model |
-| Threshold for an isolated hit, transistors (e) | thr_iso_transistor_e | 1482 | 1389 | 1515 | extracted core, other blocks schematic |
-| Threshold for an isolated hit, model (e) | thr_iso_e | 1410 | 1330 | 1436 | model |
+| Code found by the model's search without noise | model_code | 4 | 5 | 4 | extracted core, other blocks schematic |
+| Threshold in the slot train, transistors (e) | thr_transistor_e | 1491 | 1435 | 1429 | extracted core, other blocks schematic |
+| Threshold in the slot train, model (e) | thr_model_e | 1481 | 1457 | 1420 | model |
+| Threshold for an isolated hit, transistors (e) | thr_iso_transistor_e | 1549 | 1446 | 1516 | extracted core, other blocks schematic |
+| Threshold for an isolated hit, model (e) | thr_iso_e | 1503 | 1424 | 1463 | model |
 
 ## Threshold spread
 
@@ -196,7 +198,7 @@ injection, over per-code thresholds measured on the transistors in the slot trai
 
 ![Threshold before and after the trim over the mismatch samples](ds_spread.png)
 
-*Threshold halfway between codes 3 and 4 (untrimmed) and at the searched code (trimmed) for each of 40 mismatch samples at tt. The search is the model's, over per-code thresholds from the spread bench (extracted core, other blocks schematic, the clean-clone CI run of revision f98833d).*
+*Threshold halfway between codes 3 and 4 (untrimmed) and at the searched code (trimmed) for each of 40 mismatch samples at tt. The search is the model's, over per-code thresholds from the spread bench (extracted core, other blocks schematic, the clean-clone CI run of revision f4fb46a).*
 
 ## Time over threshold
 

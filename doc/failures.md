@@ -692,7 +692,21 @@ beside vss. su, which switches once, keeps the track beside bp and fbs that rstb
 path ends at an early release with the same wiring kick as before. rst_n is now held until
 21 us after the supply ramp in the calibrate benches, which the datasheet asks. Results of the
 final revision are in the open list and the README (calibrate, calibrate_leak and startup
-benches). Scratch copies of the final calibrate_leak deck (layout one step before the last
-track change) gave every search at the sweep's code with 0 and 1 nA, with ibias rising over the
-supply ramp at 1 nA, and with ibias rising and 20 nA flowing before the supply (a transient from
-the operating point with vdd at 0), at tt and ss_cold, with din 0.01 to 0.11 mV from rest.
+benches). Scratch copies of the calibrate_leak deck on the layout two track changes before the
+final one (ka and su moved since) gave every search at the sweep's code at tt, ss_cold and ff_hot
+with 0 and 1 nA, with ibias rising over the supply ramp at 1 nA, and with ibias rising and 20 nA
+flowing before the supply (a transient from the operating point with vdd at 0), with din 0.01
+to 0.44 mV from rest.
+
+The startup bench, which releases rst_n at 7 us before the timer ends, moved from 11.6, 12.4 and
+9.9 us to 10.1, 10.9 and 11.7 us at tt, ss_cold and ff_hot (signoff sim of the final layout), so
+ff_hot no longer meets 10 us. With su on a track beside vss in place of rstb's old one, ff_hot
+gave 11.2 us and tt 11.6 us. With the timer held off in a scratch copy of the final layout,
+ff_hot still gives 11.2 us, so the timer's trip is not the cause; the new enable and its wiring
+change how the path ends at the release. That is open.
+
+In the clean-clone CI run of f4fb46a the third search at ss_cold with 20 nA ended at code 4
+against the sweep's 5 (its code-4 step fired 4 of 4, the sweep's none), while on the layout two
+track changes before all three had ended at 5. The applied code is right, but the issue's aim of
+every search at the sweep's code is missed there, and the cause is not traced. That is open.
+

@@ -143,7 +143,7 @@ netgen LVS against `ip/core.sp` with `ip/csa.sp` and `ip/fbk.sp`, capacitance ex
 one row from `layout/core_bench.sp`: the core's own supply current at rest, with the bias block
 and the coupling block as schematics, a 200 fF detector and 1 nA of leakage.
 
-| check | result (signoff run signoff/core.toml in the clean-clone CI run of XREV) |
+| check | result (signoff run signoff/core.toml in the clean-clone CI run of f4fb46a) |
 |---|---|
 | drc | no errors |
 | lvs | 71 devices and 17 ports match |

@@ -110,10 +110,11 @@ set align {xmsf xmcas}
 
 # Channel tracks, bottom (n side) to top; nets on one track must not overlap. in runs on the
 # second track from the top with vdd below it, and cp and cs on the top track end beyond in's
-# ends. out runs between sfo and a shield piece of sfo. The start-up path's logic lines and the
-# timer's ka and kb run beside vss, away from fbs, the integrator, the references and bp, which
-# floats once the boost is off: near bp, rstb's fall at the reset release and ka's and kb's
-# swing at the timer's end each moved the integrator for tens of us.
+# ends. out runs between sfo and a shield piece of sfo. rstb, sub, porb and the timer's ka and kb
+# run beside vss, away from fbs, the integrator, the references and bp, which floats once the
+# boost is off: near bp, rstb's fall at the reset release and ka's and kb's swing at the timer's
+# end each moved the integrator for tens of us. su, which switches only when the path ends,
+# keeps rstb's old track beside bp and fbs.
 set tracks {
     {vss kcs}
     ka

@@ -153,9 +153,10 @@ the bare integrator returns from that with time constants of 5 to 17 us. When th
 the reset release, the search began 4.2 us later on a channel still settling, and its first
 steps ended a code high. With rst_n held until 21 us after the supply ramp, the timer ends the
 path 10 us or more before the release, and the release itself moves nothing in the core. The
-lines that switch (rst_n's inverse rstb, su, sub, porb, and the timer's ka and kb) are kept off the
-tracks beside bp, fbs and the integrator, since bp floats once the boost is off and a few fF
-from a switching line turned the boost back on for a moment.
+lines that switch while the channel settles (rst_n's inverse rstb, sub, porb, and the timer's ka
+and kb) are kept off the tracks beside bp, fbs and the integrator, since bp floats once the
+boost is off and a few fF from a switching line turned the boost back on for a moment. su
+switches only when the path ends and keeps rstb's old track beside bp and fbs.
 
 The integrator still sets the end of start-up with 20 nA (S4): after reset release it must walk
 z on its 1 nA tail. The kd MIM was first 10u x 10u, and the sink's gate then needed more than 10

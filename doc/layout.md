@@ -44,11 +44,12 @@ pin sits next to the gate pin, as far from the source as it gets.
 The channel holds one metal3 track for each net, and nets whose spans do not overlap share a
 track. NMOS pins come up to their track on metal2 and PMOS pins come down on metal4. The track
 table in the script is written by hand. The lines that switch while the channel settles (rstb,
-su, sub, porb and the timer's ka and kb) have tracks beside vss, away from fbs, bp, the integrator and
-the references, because bp floats once the boost is off. The script prints every net's span into
-`build/layout/magic.log` and stops if two nets on one track overlap. A gate pin or a well tie
-next to a pin of its own net is joined to it by a metal2 jog, so the pair takes one wire into
-the channel (the integrator's well ties take the pins beside them, for example).
+sub, porb and the timer's ka and kb) have tracks beside vss, away from fbs, bp, the integrator
+and the references, because bp floats once the boost is off. su, which switches only when the
+start-up path ends, keeps the track beside bp and fbs that rstb had. The script prints every
+net's span into `build/layout/magic.log` and stops if two nets on one track overlap. A gate pin
+or a well tie next to a pin of its own net is joined to it by a metal2 jog, so the pair takes
+one wire into the channel (the integrator's well ties take the pins beside them, for example).
 
 ## The input
 

@@ -1,9 +1,10 @@
 snowline-pix calibrate: whole channel from a supply ramp, with the trim search acting in ngspice
 
 * calib.sv runs in Icarus through d_cosim. The supply ramps from 0 and reset is released 21 us
-* later, after the power-on timer has ended the start-up path and the channel has settled. After the search come a 2000 e and a 1000 e hit through the injection path (strobe), the
-* clock stopped for the power window, then a sweep of all eight codes driven by the bench through
-* a digital mux, in the search's own train: 400 ns slots back to back, each code change followed
+* later, after the power-on timer has ended the start-up path and the channel has settled.
+* After the search come a 2000 e and a 1000 e hit through the injection path (strobe), the clock
+* stopped for the power window, then a sweep of all eight codes driven by the bench through a
+* digital mux, in the search's own train: 400 ns slots back to back, each code change followed
 * by one uncounted lead-in slot and four counted ones.
 
 * reset release, and the start of the sweep with its 2 us per code

@@ -96,16 +96,19 @@ xmbs vss sfo bs bs sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=3
 xmbr in vfr bs bs sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * integrator boost
-* While the path runs, the integrator's tail gets about 15 nA more, so z can walk to its 20 nA
+* While the path runs, the integrator's tail gets about 12 nA more, so z can walk to its 20 nA
 * level before the path ends.
 xmbcn bp nb bq vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbsw bq su vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbpd bp bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmobst os bp vdd vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 3 nA pull-up on bp: the diode alone let the boost fade as 1/t, and its tail still moved the
+* threshold by a few electrons during the search 30 us after the path ended
+xmbl bp pt vdd vdd sg13_lv_pmos w=0.5u l=33u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-on timer
 * Ending the path at the reset release knocked z off its level, and the integrator took longer
-* to return than the logic waits before its search. The timer ends the path 8 to 11 us after
+* to return than the logic waits before its search. The timer ends the path 11 to 14 us after
 * the supply ramp instead, so a reset held past that is released on a settled channel. A pt
 * unit 10 times longer charges ton, which a pmos pair compares with vhi.
 xmtc ton pt vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -114,12 +117,14 @@ xmkt kcs pt vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmkp ka ton kcs vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkr kb vhi kcs vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkd ka ka vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmkm kb ka vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* mirror twice the diode, so kb stays low while ton and vhi both come up from zero
+xmkm kb ka vss vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=2.28u pd=2.28u
 
 * timer output, porb high while the timer runs
-* A long nmos against a pt unit four times longer: a short one leaked as much as a weaker load
-* at ff_hot, and porb sat at 0.7 V.
+* An inverter on kb, so porb follows the supply ramp. A pt-biased load held it below the NAND's
+* threshold until 3 to 4 us after the ramp at ss_cold, and the path started that late. A long
+* nmos: a short one leaked enough at ff_hot to hold porb at 0.7 V against a weak load.
 xmtn porb kb vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmtu porb pt vdd vdd sg13_lv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtu porb kb vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends fbk

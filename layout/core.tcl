@@ -37,7 +37,7 @@ set devices {
     xmsui    nmos   0.15  0.5   1   n   su    sub    vss   vss
 
     xmkd     nmos   0.3   2     1   n   ka    ka     vss   vss
-    xmkm     nmos   0.3   2     1   n   kb    ka     vss   vss
+    xmkm     nmos   0.6   2     1   n   kb    ka     vss   vss
     xmtn     nmos   0.15  4     1   n   porb  kb     vss   vss
     xctm     cmim   9     9     1   n   ton   vss    -     -
 
@@ -80,6 +80,7 @@ set devices {
     xmotail  pmos   0.15  40    1   p   os    pb     vdd   vdd
     xmobst   pmos   0.5   2     1   p   os    bp     vdd   vdd
     xmbpd    pmos   0.5   2     1   p   bp    bp     vdd   vdd
+    xmbl     pmos   0.5   33    1   p   bp    pt     vdd   vdd
     xmbe     pmos   0.6   0.5   1   p   be    sub    vdd   vdd
     xmbt     pmos   1.25  2     1   p   bs    pb     be    vdd
     xmbs     pmos   32    1     8   p   vss   fbs    bs    bs
@@ -91,7 +92,7 @@ set devices {
     xmkt     pmos   0.5   8     1   p   kcs   pt     vdd   vdd
     xmkp     pmos   1     1     1   p   ka    ton    kcs   vdd
     xmkr     pmos   1     1     1   p   kb    vhi    kcs   vdd
-    xmtu     pmos   0.5   8     1   p   porb  pt     vdd   vdd
+    xmtu     pmos   0.15  2     1   p   porb  kb     vdd   vdd
 }
 
 # devices drawn with their gate pin at the left and their source pin at the right
@@ -111,10 +112,10 @@ set align {xmsf xmcas}
 # Channel tracks, bottom (n side) to top; nets on one track must not overlap. in runs on the
 # second track from the top with vdd below it, and cp and cs on the top track end beyond in's
 # ends. out runs between sfo and a shield piece of sfo. rstb, sub, porb and the timer's ka and kb
-# run beside vss, away from fbs, the integrator, the references and bp, which floats once the
-# boost is off: near bp, rstb's fall at the reset release and ka's and kb's swing at the timer's
-# end each moved the integrator for tens of us. su, which switches only when the path ends,
-# keeps rstb's old track beside bp and fbs.
+# run beside vss, away from fbs, the integrator, the references and bp, which only a 3 nA
+# pull-up holds once the boost is off: near bp, rstb's fall at the reset release and ka's and
+# kb's swing at the timer's end each moved the integrator for tens of us. su, which switches
+# only when the path ends, keeps rstb's old track beside bp and fbs.
 set tracks {
     {vss kcs}
     ka

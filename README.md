@@ -212,10 +212,10 @@ since a pair of minimum devices there set most of the threshold spread. Ifb is i
 exact ratio of unit stacks (8.1 nA at tt, 7.5 nA at ss_cold, 8.7 nA at ff_hot), so ff_hot no
 longer pays in noise for ss_cold's pile-up margin. A slow transconductor holds sfo at vlk by
 steering a 1:1 PMOS copy into the input, which sources the detector leakage (0 to about 50 nA)
-and keeps the pair balanced. While rst_n is low and a power-on timer runs (8 to 11 us after the
+and keeps the pair balanced. While rst_n is low and a power-on timer runs (11 to 14 us after the
 supply ramp), a second pair with a hundred times wider sfo side sources up to 150 nA into the
 input whenever the amplifier is stuck high with its input low, and the integrator's tail gets
-about 15 nA more. With rst_n held as the port table asks, the timer rather than the reset
+about 12 nA more. With rst_n held as the port table asks, the timer rather than the reset
 release ends that path, so the search starts on a settled channel. The noise terms are in the
 noise document: at ff_hot the return current's shot noise (87 e), the input device (77 e), the
 fold (52 e) and the leakage source (45 e) lead.

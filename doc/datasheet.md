@@ -69,7 +69,7 @@ The calibration logic (calib.sv):
 | detector leakage, sourced by the feedback | 0 | 1 | 20 | nA |
 
 At power-up the supply ramps from 0 and ibias flows from the start or rises with the supply. A
-power-on timer in the feedback ends the start-up path 8 to 11 us after the supply ramp, and
+power-on timer in the feedback ends the start-up path 11 to 14 us after the supply ramp, and
 rst_n must stay low until at least 21 us after the supply is up, so that the channel has settled
 before the search. The timer starts from a discharged node: after a supply dip that leaves ton
 charged, the start-up path does not run again until ton has discharged, which is not

@@ -710,3 +710,51 @@ against the sweep's 5 (its code-4 step fired 4 of 4, the sweep's none), while on
 track changes before all three had ended at 5. The applied code is right, but the issue's aim of
 every search at the sweep's code is missed there, and the cause is not traced. That is open.
 
+
+## Start-up path after the timer
+Scratch copies of the startup and calibrate_leak decks on the extracted core of the timer
+revision showed three more faults of the start-up path.
+
+porb rose late. Its load was a pt unit four times longer, and during the supply ramp kb sat at
+160 to 200 mV while ton and vhi both came up from zero, so porb passed the NAND's threshold only
+2.5 us (ff_hot) to 4 us (ss_cold) after the ramp, and the path started that late. porb now comes
+from an inverter on kb, and the comparator's mirror is twice its diode, so kb stays low until
+ton passes vhi by about 25 mV. su rises 0.5 to 0.7 us into the ramp, and the timer trips at 12.0,
+13.3 and 10.9 us at tt, ss_cold and ff_hot. A first try kept the 0.5/8 pmos as the inverter's
+load; its gate coupled kb up with the ramp, and the path started only at 1.3 to 2.5 us.
+
+The integrator's boost faded as 1/t after the path, because bp charged through the diode alone.
+xmobst kept a fraction of a nA in the integrator's tail for tens of us (bp still rose at 68 us
+at ss_cold), and the threshold crept up through the calibration. With 20 nA at ss_cold, where
+1500 e sits on the code-4 boundary, the pulse's peak above dref in the code-4 step was 4.74 mV in
+the first search, 4.87 mV in the third and 4.84 mV in the sweep, and hit peaked at 0.60 to
+0.76 V in the third search against 0.23 to 0.53 V in the sweep, so the third search ended at 4.
+A 3 nA pull-up on bp (xmbl, sized like the constant sink's pt unit) now ends the boost within a
+few us. It also removes the off switch's leakage that held the tail up at ff_hot, and the ff_hot
+sweep's code moved from 3 to 4 with it.
+
+The startup bench, which releases rst_n at 7 us, is not mended. The table gives the slower of
+din and sfo, worst of 0 and 20 nA (scratch copies, extracted core of the timer revision, where
+the bench gave 10.1, 10.9 and 11.7 us).
+
+| change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| porb from an inverter on kb (the first try above), 20 nA only | 12.1 | 12.6 | 11.1 |
+| an inverter with a 0.15/1 load, and xmtc half as long (trip at 6.8 us at tt) | 12.1 | 12.6 | 11.4 |
+| the same with twice the integrator's boost | 12.6 | 12.7 | 12.6 |
+| vfr 100 mV above vlk instead of 45 mV | 11.4 | 12.5 | 12.8 |
+| vfr 140 mV above vlk | 11.7 | 12.7 | 12.8 |
+| bp clamped to vdd when su falls, 20 nA only | 12.7 | 12.5 | 11.4 |
+| the integrator's boost into a pair that feeds z while sfo is above vhi, three variants | 12.4, 12.7 or no hit | no hit | 11.2 to 12.9, or no hit |
+| a third device on the booster's tail into the integrator's tail or into z, six variants | no hit | no hit | 10.8 to 12.7 |
+| the final change (inverter, mirror and pull-up), signoff sim of its layout | 12.1 | 12.5 | 11.4 |
+
+"No hit" means the bench's closing 2000 e injection did not fire with 20 nA. The two runs below
+trace the cause. With the integrator's boost left on and the booster ended at the release, the
+loop went into a limit cycle (sfo from 10 to 500 mV, period about 2 us), also with a third or a
+half of the boost. With the booster left on and only the boost ended, din settled in 7.6 to
+8.3 us with 20 nA at every corner. So the boosted loop rings while the path runs, held down only
+by the booster's current near the working point (about 0.5 nA with vfr 45 mV above vlk), and
+ending the path removes that current at whatever phase the ringing has reached. The unboosted
+loop then needs 4 to 5 us, and the figure follows the phase at the release more than any one
+change. A boost that keeps the loop damped is still to be found, and the row stays open.

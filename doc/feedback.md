@@ -29,9 +29,9 @@ tt, 30.6 mV at ss_cold and 38.5 mV at ff_hot, follower gain A = 0.8, Cf = 5.7 fF
 | hole pair L- | tail xmmt1 to xmmt5; xmms on fbs into kd, xmmr on vlo into vss | off at rest, adds its tail to the constant sink's diode once sfo falls below vlo | 10 nA tail |
 | leakage integrator | as before, holds sfo at vlk | its output z drives the leakage source | 1 nA tail |
 | leakage source | z on the stack xmgm, xmgm2, 1:1 pmos mirror xmpd, xmleak | sources the detector leakage, 0 to 50 nA | |
-| start-up path | booster pair xmbe, xmbt, xmbs, xmbr; integrator boost xmbcn, xmbsw, xmbpd, xmobst | while su is high, sources up to 150 nA into in when the amplifier is stuck high, and adds about 15 nA to the integrator's tail | off at rest |
+| start-up path | booster pair xmbe, xmbt, xmbs, xmbr; integrator boost xmbcn, xmbsw, xmbpd, xmobst, with the pull-up xmbl on bp | while su is high, sources up to 150 nA into in when the amplifier is stuck high, and adds about 12 nA to the integrator's tail; after the path bp rises within a few us | off at rest |
 | path enable | xmrin, xmrip (rstb); NAND xmsp1, xmsp2, xmsn1, xmsn2 (sub); xmsui, xmsup (su) | su is high while rst_n is low and the power-on timer runs | no static current |
-| power-on timer | xmtc (a pt unit 10 times longer) charging the MIM xctm (ton); pmos pair xmkp, xmkr with tail xmkt and mirror xmkd, xmkm against vhi; output stage xmtn, xmtu (porb) | porb falls once ton passes vhi, 8 to 11 us after the supply ramp | about 20 nA |
+| power-on timer | xmtc (a pt unit 10 times longer) charging the MIM xctm (ton); pmos pair xmkp, xmkr with tail xmkt and mirror xmkd, xmkm (twice the diode) against vhi; inverter xmtn, xmtu on kb (porb) | porb follows the supply ramp and falls once ton passes vhi, 11 to 14 us after the supply ramp | about 20 nA |
 | knees | vhi and vlo on the bias block's reference chain with vfr and vlk | vhi = vlk + 180 mV, vlo = vlk - 150 mV | 0.4 uA |
 
 Every pmos device of the feedback has its body on vdd. Without the old pair's diodes the small
@@ -152,11 +152,11 @@ the integrator's mirror node on as its boosted tail stops, which pulls z down by
 the bare integrator returns from that with time constants of 5 to 17 us. When the path ended at
 the reset release, the search began 4.2 us later on a channel still settling, and its first
 steps ended a code high. With rst_n held until 21 us after the supply ramp, the timer ends the
-path 10 us or more before the release, and the release itself moves nothing in the core. The
+path 8 us or more before the release, and the release itself moves nothing in the core. The
 lines that switch while the channel settles (rst_n's inverse rstb, sub, porb, and the timer's ka
-and kb) are kept off the tracks beside bp, fbs and the integrator, since bp floats once the
-boost is off and a few fF from a switching line turned the boost back on for a moment. su
-switches only when the path ends and keeps rstb's old track beside bp and fbs.
+and kb) are kept off the tracks beside bp, fbs and the integrator, since bp is held only by a
+3 nA pull-up once the boost is off, and a few fF from a switching line turned the boost back on
+for a moment. su switches only when the path ends and keeps rstb's old track beside bp and fbs.
 
 The integrator still sets the end of start-up with 20 nA (S4): after reset release it must walk
 z on its 1 nA tail. The kd MIM was first 10u x 10u, and the sink's gate then needed more than 10

@@ -16,7 +16,7 @@ PMOS devices sit in the row above it. Neighbouring PMOS devices with the same bu
 n-well, which gets its own tie strip along its top edge, and wells of different nets are 2 um
 apart. Each MIM capacitor sits in the NMOS row like a device. Every device has its channel-side
 edge on one line, so a small device beside a tall one (xmcas is 8 um tall, xcz 11 um) still has
-its pins next to the channel. The cell is 512 um by 46 um (23397 um2 by signoff's area figure).
+its pins next to the channel. The cell is 543 um by 46 um (24793 um2 by signoff's area figure).
 Its width is set by the PMOS row, where the fold source (ten 8 um fingers), the constant sink's
 33 um source, the integrator and its 40 um tail and the power-on timer's long sources lie end to
 end.
@@ -45,7 +45,7 @@ The channel holds one metal3 track for each net, and nets whose spans do not ove
 track. NMOS pins come up to their track on metal2 and PMOS pins come down on metal4. The track
 table in the script is written by hand. The lines that switch while the channel settles (rstb,
 sub, porb and the timer's ka and kb) have tracks beside vss, away from fbs, bp, the integrator
-and the references, because bp floats once the boost is off. su, which switches only when the
+and the references, because bp is held only by a 3 nA pull-up once the boost is off. su, which switches only when the
 start-up path ends, keeps the track beside bp and fbs that rstb had. The script prints every
 net's span into `build/layout/magic.log` and stops if two nets on one track overlap. A gate pin
 or a well tie next to a pin of its own net is joined to it by a metal2 jog, so the pair takes
@@ -147,7 +147,7 @@ and the coupling block as schematics, a 200 fF detector and 1 nA of leakage.
 | check | result (signoff run signoff/core.toml in the clean-clone CI run of f4fb46a) |
 |---|---|
 | drc | no errors |
-| lvs | 71 devices and 17 ports match |
+| lvs | 72 devices and 17 ports match |
 | pex | 681 fF of wiring, capacitance only |
 | core_idd, tt | 8.55 uA (5 to 14 uA) |
 | core_idd, ss_cold | 8.02 uA |

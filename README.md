@@ -40,16 +40,16 @@ the datasheet gives the same figures with their views.
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | trim search length (cycles) | at most 256 | 229 | 229 | 229 | met |
-| search code minus sweep code | 0 | 0 (code 4) | 0 (code 5) | 0 (code 3) | met, clean-clone CI run of f4fb46a, with each of the three searches at the sweep's code with 1 nA |
+| search code minus sweep code | 0 | 0 (code 4) | 0 (code 5) | 0 (code 4) | met, clean-clone CI run of 7c73755, with each of the three searches at the sweep's code with 1 and 20 nA |
 | 2000 e hit fires after trim | fires | fires | fires | fires | met |
 | 1000 e hit stays quiet after trim | quiet | quiet | quiet | quiet | met |
 | power after trim, clock stopped (uW) | at most 20 | 16.3 | (13.6) | (19.1) | met |
-| works at typical | 1 | 1 | | | met, clean-clone CI run of f4fb46a |
+| works at typical | 1 | 1 | | | met, clean-clone CI run of 7c73755 |
 | ENC, 200 fF, 1 nA with its shot noise, from .noise (e rms) | at most 200 | 148.0 | 142.9 | 164.3 | met; stretch 120 and own 100 missed |
 | threshold shift 0 to 20 nA (e) | at most 200 | 38.7 | 34.4 | 38.7 | met |
 | 3500 e hit 1 us after 20000 e | fires | fires | fires | fires | met |
 | phase margin, worst of every loop, 0 and 20 nA (deg) | at least 60 | 64.9 | 67.0 | 62.4 | met on csa and fbk without wiring; 36.9, 39.6 and 37.9 with the layout's capacitances |
-| settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 10.1 | 10.9 | 11.7 | missed, clean-clone CI run of f4fb46a |
+| settling after a supply ramp, 0 and 20 nA (us) | at most 10 | 12.1 | 12.5 | 11.4 | missed, clean-clone CI run of 7c73755 |
 | model's trimmed threshold minus the transistors' (e) | at most 50 | 9.4 (code 4) | 3.1 (code 5) | 15.6 (code 3) | met |
 | trimmed spread, the model's search with noise, 40 samples (e rms) | at most 40 | 52.5 | | | missed; 26.2 without noise |
 | time over threshold, 2000 to 40000 e, on the model (bits) | stretch 4 | 2.00 | 2.32 | 1.58 | missed |
@@ -105,15 +105,14 @@ before. The table above still gives the run of f98833d; the CI run of 5e8530a ga
 12.4 us, a trimmed spread of 78.0 e and a raw spread of 137.8 e, with the trim's resistors set
 again afterwards for the extracted core's gain (signoff/pending lists every row still open).
 
-The clean-clone CI run of f4fb46a, with the power-on timer, gives the three rows marked with it
-above. The calibrate benches run with a 1 ns time step limit and release rst_n 21 us after the
-supply ramp, after the timer has ended the start-up path. With 1 nA (calibrate) every one of the
-three searches ends at the sweep's code at tt, ss_cold and ff_hot, and din sits 0.21 to 0.33 mV
-from rest before the first slot. With 20 nA (calibrate_leak) the searches end at 4, 4, 4 and
-3, 3, 3 against sweeps of 4 and 3 at tt and ff_hot, but at ss_cold at 5, 5 and 4 against 5: the
-third search's code-4 step fires 4 of 4 where the sweep's fires none, so the applied code is
-right and the third search is not (open list). Start-up improved at tt and ss_cold and got worse
-at ff_hot, where it was 9.9 us (design failures document). The datasheet is generated from that run.
+The clean-clone CI run of 7c73755 gives the three rows marked with it above. The calibrate
+benches run with a 1 ns time step limit and release rst_n 21 us after the supply ramp, after the
+power-on timer has ended the start-up path. Each of the three searches ends at the sweep's code
+at tt, ss_cold and ff_hot with 1 nA (calibrate, codes 4, 5 and 4) and with 20 nA (calibrate_leak,
+the same codes), and din sits 0.13 to 0.44 mV from rest before the first slot with 1 nA and 0.01
+to 0.16 mV with 20 nA. Start-up misses 10 us at every corner: the startup bench releases rst_n at
+7 us, while the boosted leakage integrator still rings, and the unboosted loop needs 4 to 5 us
+from there (design failures document). The datasheet is generated from that run.
 
 The gain at din for a detector pulse is 14.4, 13.8 and 14.7 uV/e on the extracted core (noise
 bench), against 17.6, 16.8 and 18.1 uV/e on the schematic in the revision before. In the

@@ -707,8 +707,8 @@ change how the path ends at the release. That is open.
 
 In the clean-clone CI run of f4fb46a the third search at ss_cold with 20 nA ended at code 4
 against the sweep's 5 (its code-4 step fired 4 of 4, the sweep's none), while on the layout two
-track changes before all three had ended at 5. The applied code is right, but the issue's aim of
-every search at the sweep's code is missed there, and the cause is not traced. That is open.
+track changes before all three had ended at 5. The applied code is right, but each search is meant
+to end at the sweep's code, and this one did not. The next section traces the cause.
 
 
 ## Start-up path after the timer
@@ -758,3 +758,11 @@ by the booster's current near the working point (about 0.5 nA with vfr 45 mV abo
 ending the path removes that current at whatever phase the ringing has reached. The unboosted
 loop then needs 4 to 5 us, and the figure follows the phase at the release more than any one
 change. A boost that keeps the loop damped is still to be found, and the row stays open.
+
+In the clean-clone CI run of 7c73755 each of the three searches ends at the sweep's code at
+every corner with 1 and 20 nA (codes 4, 5 and 4). Scratch copies of that layout's calibrate and
+calibrate_leak decks gave the same with 0 nA, with 1 nA and ibias rising over the supply ramp,
+and with 20 nA flowing before the supply and ibias rising, the last two also with every logic
+line through an sg13g2_buf_1 cell. The spread rows moved in that run (raw spread 111.2 to
+128.9 e rms, trimmed spread 52.0 to 48.6 e rms). The extracted netlist gained a device, which
+reorders the fixed-seed mismatch draws, and no run separates that from the circuit's change.

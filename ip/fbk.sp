@@ -122,8 +122,8 @@ xmkm kb ka vss vss sg13_lv_nmos w=0.6u l=2u as=0.204p ad=0.204p ps=2.28u pd=2.28
 
 * timer output, porb high while the timer runs
 * An inverter on kb, so porb follows the supply ramp. A pt-biased load held it below the NAND's
-* threshold until 3 to 4 us after the ramp at ss_cold, and the path started that late. A long
-* nmos: a short one leaked enough at ff_hot to hold porb at 0.7 V against a weak load.
+* threshold until 3 to 4 us after the ramp at ss_cold, and the path started that late. xmtn
+* stays long: against that load, a short one leaked enough at ff_hot to hold porb at 0.7 V.
 xmtn porb kb vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmtu porb kb vdd vdd sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -45,11 +45,12 @@ The channel holds one metal3 track for each net, and nets whose spans do not ove
 track. NMOS pins come up to their track on metal2 and PMOS pins come down on metal4. The track
 table in the script is written by hand. The lines that switch while the channel settles (rstb,
 sub, porb and the timer's ka and kb) have tracks beside vss, away from fbs, bp, the integrator
-and the references, because bp is held only by a 3 nA pull-up once the boost is off. su, which switches only when the
-start-up path ends, keeps the track beside bp and fbs that rstb had. The script prints every
-net's span into `build/layout/magic.log` and stops if two nets on one track overlap. A gate pin
-or a well tie next to a pin of its own net is joined to it by a metal2 jog, so the pair takes
-one wire into the channel (the integrator's well ties take the pins beside them, for example).
+and the references, because bp is held only by a 3 nA pull-up once the boost is off. su, which
+switches only when the start-up path ends, keeps the track beside bp and fbs that rstb had. The
+script prints every net's span into `build/layout/magic.log` and stops if two nets on one track
+overlap. A gate pin or a well tie next to a pin of its own net is joined to it by a metal2 jog,
+so the pair takes one wire into the channel (the integrator's well ties take the pins beside
+them, for example).
 
 ## The input
 
@@ -144,13 +145,13 @@ netgen LVS against `ip/core.sp` with `ip/csa.sp` and `ip/fbk.sp`, capacitance ex
 one row from `layout/core_bench.sp`: the core's own supply current at rest, with the bias block
 and the coupling block as schematics, a 200 fF detector and 1 nA of leakage.
 
-| check | result (signoff run signoff/core.toml in the clean-clone CI run of f4fb46a) |
+| check | result (signoff run signoff/core.toml in the clean-clone CI run of 61d8c3f) |
 |---|---|
 | drc | no errors |
 | lvs | 72 devices and 17 ports match |
-| pex | 681 fF of wiring, capacitance only |
-| core_idd, tt | 8.55 uA (5 to 14 uA) |
-| core_idd, ss_cold | 8.02 uA |
+| pex | 722 fF of wiring, capacitance only |
+| core_idd, tt | 8.54 uA (5 to 14 uA) |
+| core_idd, ss_cold | 8.00 uA |
 | core_idd, ff_hot | 9.09 uA |
 | cf_plates_swapped fault | caught by lvs |
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work, and a second set of cases came in later. Each row
 gives the failing case, its severity, what we changed (or why nothing yet) and the run that
 now covers it. R1 to R15 follow the plan review's order, C1 to C3 are the second review's
-cases, N1 to N6 are faults we found ourselves, R16 to R25 come from the review of the first
+cases, N1 to N7 are faults we found ourselves, R16 to R25 come from the review of the first
 cut and of the plan's second revision, R26 to R33 from the review of the drawn and
 extracted second revision, R34 to R38 from the review of the plan's third revision, and S1 to
 S8 from one reviewer who read only the specification and the split return's plan (the feedback
@@ -216,6 +216,12 @@ Figures name their run; "full run" is
      - None yet. The search and the sweep agree at every corner in the full run, with the
        sweep's code changes in the same place as the search's.
      - calibrate bench (code_error)
+   * - N7
+     - A 50 us supply ramp, ibias rising, rst_n 21 us later, tt, 1 nA: search 5, sweep 4
+       (scratch run, extracted core of 2c0050d).
+     - medium
+     - The datasheet limits the ramp to 1 us.
+     - none; benches ramp in 1 us
    * - R16
      - The search sees the channel's noise. At 164 e of ENC one 3-of-4 search leaves about 80 e
        rms of trimmed spread, while the first cut printed only the noiseless rule's 28.6 e.

@@ -164,7 +164,7 @@ plots, and the IHP SG13G2 kit under `$PDK_ROOT`.
 | vcal | in | injection level, up to 0.5 V; 1500 e is 0.112 V at tt |
 | pad | in | detector bump; electrons and leakage leave the pad |
 | inj | in | 1 injects electrons (vcal to vss), 0 holds the plate at vcal |
-| rst_n | in | low from power-up until at least 21 us after the supply is up, for a calibration on a settled channel; the start-up path runs while it is low and the power-on timer runs |
+| rst_n | in | low from power-up until at least 21 us after a supply ramp of at most 1 us, for a calibration on a settled channel; the start-up path runs while it is low and the power-on timer runs |
 | code2..code0 | in | trim code; 0 is the highest threshold |
 | hit | out | high while din is above dref |
 

@@ -40,7 +40,7 @@ The analog channel (pixel):
 | vcal | in | injection level, up to 0.5 V (1500 e is 0.112 V at tt) |
 | pad | in | detector bump; electrons and leakage leave the pad |
 | inj | in | 1 injects electrons (vcal to vss), 0 holds the plate at vcal |
-| rst_n | in | low from power-up until at least 21 us after the supply is up, for a calibration on a settled channel; the start-up path runs while it is low and the power-on timer runs |
+| rst_n | in | low from power-up until at least 21 us after a supply ramp of at most 1 us, for a calibration on a settled channel; the start-up path runs while it is low and the power-on timer runs |
 | code2, code1, code0 | in | trim code, 0 is the highest threshold |
 | hit | out | high while din is above dref |
 
@@ -62,19 +62,23 @@ The calibration logic (calib.sv):
 | parameter | min | typ | max | unit |
 |---|---|---|---|---|
 | supply vdd | 1.08 | 1.2 | 1.32 | V |
+| supply ramp from 0 to vdd | | | 1 | us |
 | temperature | 0 | 27 | 70 | C |
 | bias current ibias | | 1 | | uA |
 | clock | | 10 | | MHz |
 | detector capacitance | | 200 | | fF |
 | detector leakage, sourced by the feedback | 0 | 1 | 20 | nA |
 
-At power-up the supply ramps from 0 and ibias flows from the start or rises with the supply. A
-power-on timer in the feedback ends the start-up path 11 to 14 us after the supply ramp, and
-rst_n must stay low until at least 21 us after the supply is up, so that the channel has settled
-before the search. The timer starts from a discharged node: after a supply dip that leaves ton
-charged, the start-up path does not run again until ton has discharged, which is not
-characterised. The timer counts from the bias, so ibias must flow from the supply ramp on; a bias that comes
-later delays the timer's end by as much, and rst_n must then be held longer by the same time.
+At power-up the supply ramps from 0 in at most 1 us, and ibias flows from the start or rises
+with the supply. After a 50 us ramp, with ibias rising with the supply and rst_n released 21 us
+later, the channel is still settling during the search, and at typical the search's code
+differs from the sweep's. A power-on timer in the feedback ends the start-up path 11 to 14 us
+after the supply ramp, and rst_n must stay low until at least 21 us after the supply is up, so
+that the channel has settled before the search. The timer starts from a discharged node: after
+a supply dip that leaves ton charged, the start-up path does not run again until ton has
+discharged, which is not characterised. The timer counts from the bias, so ibias must flow from
+the supply ramp on; a bias that comes later delays the timer's end by as much, and rst_n must
+then be held longer by the same time.
 
 Every figure is given at three corners:
 

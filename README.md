@@ -112,7 +112,8 @@ at tt, ss_cold and ff_hot with 1 nA (calibrate, codes 4, 5 and 4) and with 20 nA
 the same codes), and din sits 0.13 to 0.44 mV from rest before the first slot with 1 nA and 0.01
 to 0.16 mV with 20 nA. Start-up misses 10 us at every corner: the startup bench releases rst_n at
 7 us, while the boosted leakage integrator still rings, and the unboosted loop needs 4 to 5 us
-from there (design failures document). The datasheet is generated from that run.
+from there (design failures document). The datasheet is generated from the clean-clone CI run
+of 671e5ba, which changed documents only and gave the same figures.
 
 The gain at din for a detector pulse is 14.4, 13.8 and 14.7 uV/e on the extracted core (noise
 bench), against 17.6, 16.8 and 18.1 uV/e on the schematic in the revision before. In the
@@ -298,7 +299,10 @@ of each run in the clean-clone `.ci/run` of revision f98833d, 8 cores, as the be
 A spread mismatch sample takes 118 to 148 s of CPU, against the 20 s the plan aimed at, and
 the 40 samples are most of the spec check's 23 minutes. The whole `.ci/run` took 29.0 minutes
 of wall time and 181.6 minutes of CPU (`time .ci/run`: 180.6 user, 1.0 system). `make mc` took
-about 70 minutes on 6 cores in the revision before.
+about 70 minutes on 6 cores in the revision before. The clean-clone `.ci/run` of 671e5ba took
+42.7 minutes of wall time and 257.4 minutes of CPU (256.0 user, 1.3 system), over the 30 minutes
+and about 200 CPU-minutes aimed at (open list, ci-time); the per-bench table has not been taken
+again since f98833d.
 
 ## Layout of the repository
 
